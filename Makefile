@@ -1,0 +1,36 @@
+# sicchop build
+
+CELLS := bias modulator biquad mfb demodulator lowpass
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+NETS := $(wildcard cells/*.net)
+DRAWN := $(NETS:.net=.sch) $(NETS:.net=.sym)
+NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
+
+.PHONY: all netlists schematics sequencer test check clean
+
+all: netlists sequencer
+
+netlists: $(NETLISTS)
+
+# redraw every schematic from its device list
+schematics:
+	$(PYTHON) tools/netsch.py $(NETS)
+
+# xschem needs a private config folder; runs that start together need undo in memory
+build/%.spice: cells/%.sch $(DRAWN) | build
+	mkdir -p $(XSCHEM_HOME)/.xschem build/xschem/$*
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o $(CURDIR)/build/xschem/$* $(CURDIR)/$< >build/xschem/$*/log 2>&1
+	grep -q '^\.subckt $* ' build/xschem/$*/$*.spice || { cat build/xschem/$*/log; exit 1; }
+	grep -v '^\*\*\*\*\*\|^\*\*\.\|^\.end$$' build/xschem/$*/$*.spice >$@
+
+build:
+	mkdir -p build
+
+clean:
+	rm -rf build

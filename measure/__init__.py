@@ -1,0 +1,1 @@
+"""Figures taken from the project's own ngspice runs."""

@@ -1,0 +1,102 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import channel
+from measure.waves import WaveError
+
+PERIOD = 5e-6
+STEP = 1.1e-3
+END = 1.8e-3
+RELEASE = 20e-6
+READY = 830e-6
+
+
+def synthetic(gain=1000.0, offset=5e-6, start=100e-6, tau=50e-6, ripple=2e-3, signal=50e-6, polarity=1):
+    time = np.arange(0.0, END + 1e-12, 10e-9)
+    target_high = polarity * gain * (signal + offset)
+    target_low = polarity * gain * (-signal + offset)
+    out = np.where(time < start, 0.0, target_high * (1 - np.exp(-(time - start) / tau)))
+    late = time >= STEP
+    out[late] = target_low + (target_high - target_low) * np.exp(-(time[late] - STEP) / tau)
+    out = out + ripple * np.sign(np.sin(2 * math.pi * time / PERIOD + 0.3))
+    supply = np.full_like(time, 1.2)
+    pd = np.where(time < RELEASE, 1.2, 0.0)
+    ready = np.where(time < READY, 0.0, 1.2)
+    return {"time": time, "v(outp)": 0.6 + out / 2, "v(outn)": 0.6 - out / 2,
+            "v(ready)": ready, "v(pd)": pd, "v(vdd)": supply}
+
+
+def figures(**kwargs):
+    return channel.channel_figures(synthetic(**kwargs), 50e-6, STEP, PERIOD)
+
+
+def test_known_gain_offset_and_wake():
+    result = figures()
+    assert result["gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert result["offset_uv"] == pytest.approx(5.0, abs=0.05)
+    assert result["ready_gain_db"] == pytest.approx(20 * math.log10(1000 * 55 / 50), abs=0.02)
+    # 1% of the plateau is reached tau * ln(100) after the output starts
+    assert result["wake_us"] == pytest.approx(80 + 50 * math.log(100) + 2.5, abs=3.0)
+    assert result["ready_us"] == pytest.approx(810.0, abs=0.1)
+
+
+def test_twice_the_gain_reads_6_db_more():
+    assert figures(gain=2000.0)["gain_db"] == pytest.approx(66.02, abs=0.01)
+
+
+def test_offset_sign_follows_the_input():
+    assert figures(offset=-5e-6)["offset_uv"] == pytest.approx(-5.0, abs=0.05)
+    assert figures(offset=8e-6)["offset_uv"] == pytest.approx(8.0, abs=0.05)
+
+
+def test_slower_settling_reads_later():
+    fast = figures(tau=30e-6)["wake_us"]
+    slow = figures(tau=60e-6)["wake_us"]
+    assert slow - fast == pytest.approx(30 * math.log(100), abs=3.0)
+
+
+def test_inverted_output_fails():
+    with pytest.raises(WaveError, match="polarity"):
+        figures(polarity=-1)
+
+
+def test_unsettled_output_fails():
+    with pytest.raises(WaveError, match="not settled"):
+        figures(tau=400e-6)
+
+
+def write(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    wave = tmp_path / "channel.txt"
+    table = synthetic()
+    step = 5
+    write(wave, {name: values[::step] for name, values in table.items()})
+    assert channel.main(["--wave", str(wave), "--input-uv", "50", "--step-ms", "1.1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_db"]) == pytest.approx(60.0, abs=0.02)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert channel.main(["--wave", str(tmp_path / "none.txt"), "--input-uv", "50", "--step-ms", "1.1"]) == 1
+    assert "no such waveform" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    wave = tmp_path / "channel.txt"
+    wave.write_text("time v(outp) v(outn) v(ready) v(pd) v(vdd)\n0 0.6 0.6 0 1.2 1.2\n1e-9 0.6 nanx 0 1.2\n")
+    assert channel.main(["--wave", str(wave), "--input-uv", "50", "--step-ms", "1.1"]) == 1
+    assert capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path):
+    wave = tmp_path / "channel.txt"
+    wave.write_text("time v(outp)\n0 0.6\n1e-9 0.6\n")
+    with pytest.raises(WaveError, match="no column"):
+        channel.read_table(wave, ["time", "v(outp)", "v(outn)"])
