@@ -10,11 +10,43 @@ NETS := $(wildcard cells/*.net)
 DRAWN := $(NETS:.net=.sch) $(NETS:.net=.sym)
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists schematics sequencer test check clean
+.PHONY: all netlists schematics sequencer python channel test check clean
 
 all: netlists sequencer
 
+python: build/python.stamp
+
+build/python.stamp: requirements.txt | build
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# the whole channel at the typical corner
+channel: all python
+	signoff sim signoff/sicchop.toml channel --corner tt
+
 netlists: $(NETLISTS)
+
+sequencer: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/rtl/directed.vvp: rtl/sequencer.sv tests/rtl/sequencer_directed.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# unit tests: measurement code, the drawn schematics and the sequencer's directed cases
+test: build/rtl/directed.vvp python
+	$(PYTHON) -m pytest -q tests
+
+# everything CI runs
+check: all test
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+	cat signoff/pending
 
 # redraw every schematic from its device list
 schematics:

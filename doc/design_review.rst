@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, and a second
+review of the plan added three cases. Each row gives the failing case, how serious it was, what
+was changed, and the test or run that covers it now. Rows marked "not covered yet" wait for a
+part that is not built; the same items stand in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The MFB input, (1 + jQ)/R1 at its centre, loads the biquad's 1.5 uS gm2 with about
+       8 uS, so the biquad gives 24 dB and the channel about 43 dB.
+     - fatal
+     - Source followers at the mfb input, R2 at most 2 MOhm, follower output resistance at
+       most R1/10.
+     - ``biquad`` bench loaded by the mfb cell's followers; ``function_typical`` and
+       ``dc_gain`` rows from the ``channel`` bench.
+   * - 2
+     - At slow the centres fall 17 % and the summed phase error reaches 48 degrees, so the
+       gain is 54.2 dB at Q = 0.8.
+     - fatal
+     - Q of 0.5 and 0.6, the MFB centre placed so the typical phase sums to zero.
+     - ``dc_gain`` and ``function`` rows at every corner (``channel`` bench). The model's
+       per-corner gain is not covered yet.
+   * - 3
+     - The gyrator shorts the biquad output at DC, so gm1's offset current puts about
+       230 mV on the gyrator's inner node at 3 sigma.
+     - serious
+     - Heavily degenerated gyrator transconductors whose tail current carries gm1's offset
+       current.
+     - The ``biquad`` bench prints the inner node's DC level. The 30-sample mismatch run at
+       slow is not covered yet.
+   * - 4
+     - Folded noise adds in power at any phase while the signal demodulates as cos of the
+       phase, so the plan's 29 nV becomes 42 nV at fast.
+     - fatal
+     - Lower Q, noise referred to the demodulated DC gain.
+     - ``noise`` bench at every corner; the known-answer test in which a 60 degree phase
+       doubles the referred noise.
+   * - 5
+     - With EN behind the synchroniser the bias settles 60 to 65 us after PD falls, and with
+       CLK stopped it never starts.
+     - fatal
+     - EN is the inverse of PD with no clock.
+     - ``bias_startup`` measured from PD; the sequencer's directed case with CLK stopped.
+   * - 6
+     - VDD ramps with PD low and nothing resets the sequencer, so READY may come up high.
+     - serious
+     - PD must be high while VDD ramps; EN needs no flop.
+     - The ``startup`` and ``channel`` benches ramp VDD with PD high; the datasheet pin table.
+   * - 7
+     - GAIN high changed the biquad's load, and a floating R3 of R1/0.9 moves the centre
+       1.38 times. READY stayed high while the output re-settled after a GAIN change.
+     - serious
+     - Followers isolate the biquad, floating R3 = 2.22 R1, GAIN synchronised, and each
+       change restarts the READY count.
+     - ``mfb`` bench at GAIN high; the sequencer's directed GAIN-change case. A channel run
+       at GAIN high is the ``channel_gain_high`` bench.
+   * - 8
+     - gm1 at 150 uS with heavy degeneration needs 21 uA for the pair alone.
+     - serious
+     - gm1 lightly degenerated, its current set by noise at fast.
+     - ``active_power`` and ``noise`` rows.
+   * - 9
+     - The switched input resistance of 7 MOhm and 2 to 3 pF of Cin lose 1.1 to 1.7 dB, not
+       0.5 dB, against the gate capacitance.
+     - serious
+     - Cin of 4 pF, the real loss in the gain and noise tables.
+     - ``dc_gain`` row on transistors. The model's input-network term is not covered yet.
+   * - 10
+     - The wake-up line used the typical low-pass settling. At slow READY came only 90 us
+       after the output settled.
+     - minor
+     - READY at 160 cycles, settling at slow stated.
+     - ``wake_up`` and ``function`` rows at slow.
+   * - 11
+     - CLK stops while PD is low, CHOP freezes and READY stays high.
+     - minor
+     - The datasheet requires CLK whenever PD is low.
+     - Datasheet only. Not checked by any bench.
+   * - 12
+     - d_cosim draws no supply current, so the sequencer's leakage is missing from
+       ``pd_ua``.
+     - minor
+     - Stated as a term until the sequencer runs as kit cells in the supply bench.
+     - Not covered yet (listed pending).
+   * - 13
+     - The clock-gating latch has no reset, so CHOP is unknown for the first CLK-high phase.
+     - minor
+     - PD clears the latch.
+     - The sequencer's directed case (CHOP low in power-down from an unknown start). The
+       reset test of the logic bench is not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The model's offset takes only spike charge, so a 25 mV offset of the un-chopped
+       low-pass buffers (22 uV at the input) passes a model row of about 11 uV.
+     - serious
+     - Each mismatch sample of the model adds the simulated DC output offset of the
+       low-pass and demodulator, divided by the demodulated gain, with its sign.
+     - Not built yet: the rule is part of the model's pending item.
+   * - S2
+     - With GAIN high the gain ahead of the low-pass falls 20 dB, so 4 uV of buffer offset
+       becomes 40 uV at the input.
+     - serious
+     - Buffer input pairs sized for about 1 mV at 3 sigma, and the channel run also at
+       GAIN high against the same 20 uV.
+     - ``channel_gain_high`` bench and its ``offset_gain_high`` row at every corner. The
+       mismatch run at GAIN high waits for the model.
+   * - S3
+     - READY stays high for 5 to 15 us after a GAIN change, while the old gain is still
+       active, because GAIN passes the synchroniser first.
+     - serious
+     - READY is forced low while GAIN differs from GAINQ, and the count restarts on the edge
+       that updates GAINQ.
+     - The sequencer's directed case reads READY 1 ns after a GAIN change.

@@ -1,0 +1,178 @@
+"""Input-referred noise of the chopped channel, estimated from .noise in each held chop phase.
+
+ngspice has no periodic noise analysis, so we hold CHOP in each phase, take the output noise
+of the chopped path and its transfer from the input, and fold the noise onto baseband through
+the odd harmonics of the square-wave demodulator. Folded noise adds in power at any phase,
+while the signal demodulates as the real part of the response, so the noise is referred to
+the demodulated DC gain. The baseband path (demodulator and low-pass) adds its own 100 Hz
+noise at the output.
+"""
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.waves import WaveError, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def harmonic_weights(harmonics):
+    """Odd harmonic numbers k and the demodulator's power weight 8/(pi k)^2 at each."""
+    k = np.arange(1, harmonics + 1, 2)
+    return k, 8.0 / (math.pi * k) ** 2
+
+
+def interpolate_complex(freq, response, at):
+    if np.any(at < freq[0]) or np.any(at > freq[-1]):
+        raise WaveError(f"harmonics reach {at.max():g} Hz, the sweep ends at {freq[-1]:g} Hz")
+    return np.interp(at, freq, response.real) + 1j * np.interp(at, freq, response.imag)
+
+
+def interpolate_density(freq, density, at):
+    if np.any(at < freq[0]) or np.any(at > freq[-1]):
+        raise WaveError(f"harmonics reach {at.max():g} Hz, the sweep ends at {freq[-1]:g} Hz")
+    if np.any(density <= 0):
+        raise WaveError("a noise density is not positive")
+    return np.exp(np.interp(np.log(at), np.log(freq), np.log(density)))
+
+
+def demodulated_gain(freq, response, chop_hz, harmonics=15):
+    """DC gain of modulator, linear path and demodulator: sum over odd k of 8/(pi k)^2 Re H(k fc)."""
+    k, weight = harmonic_weights(harmonics)
+    return float(np.sum(weight * interpolate_complex(freq, response, k * chop_hz).real))
+
+
+def folded_density(freq, density, chop_hz, baseband_hz, harmonics=15):
+    """Output noise power density at baseband after the square-wave demodulator (V^2/Hz)."""
+    k, weight = harmonic_weights(harmonics)
+    below = interpolate_density(freq, density, k * chop_hz - baseband_hz)
+    above = interpolate_density(freq, density, k * chop_hz + baseband_hz)
+    return float(np.sum(0.5 * weight * (below + above)))
+
+
+def input_density(freq, phase_a, phase_b, chop_hz, baseband_hz, baseband_density, harmonics=15):
+    """Input-referred density (V/rtHz) from both held phases and the baseband output noise.
+
+    Each phase is (response, density) at freq. Phase B sees the input crossed, so the
+    chopped path's own response is the half difference of the two.
+    """
+    response = 0.5 * (phase_a[0] - phase_b[0])
+    density = 0.5 * (phase_a[1] + phase_b[1])
+    gain = demodulated_gain(freq, response, chop_hz, harmonics)
+    if gain <= 0:
+        raise WaveError(f"demodulated gain {gain:g} is not positive")
+    folded = folded_density(freq, density, chop_hz, baseband_hz, harmonics)
+    return math.sqrt(folded + baseband_density) / gain, gain
+
+
+DECK = """* sicchop noise, chop phase {phase}
+.include {header}
+.include {netlist}
+.include {core}
+
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vcontrol_en en 0 {{vdd}}
+vcontrol_rst rst 0 0
+vcontrol_chop chop 0 {chop}
+vcontrol_gain gainq 0 0
+
+* detector model, its resistance noiseless
+vreference ref_source 0 0.6
+rreference ref_source ref 1k noisy=0
+vinput source ref dc 0 ac 1
+rdetector source inp 200k noisy=0
+cdetector inp ref 1p
+
+xcore vdd vss inp ref outp outn en rst chop gainq channel_core
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+alter rdetector 1
+ac dec 100 1k 4meg
+let response_re = real(v(xcore.mfbp) - v(xcore.mfbn))
+let response_im = imag(v(xcore.mfbp) - v(xcore.mfbn))
+wrdata {stem}_ac.txt response_re response_im
+alter rdetector 200k
+noise v(xcore.mfbp, xcore.mfbn) vinput dec 100 1k 4meg
+setplot noise1
+let density = onoise_spectrum * onoise_spectrum
+wrdata {stem}_noise.txt density
+noise v(outp, outn) vinput lin 3 {baseband_low} {baseband_high}
+setplot noise3
+let density = onoise_spectrum * onoise_spectrum
+wrdata {stem}_baseband.txt density
+.endc
+.end
+"""
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+"""
+
+
+def run_phase(folder, phase, chop, baseband_hz, timeout):
+    stem = f"phase_{phase}"
+    deck = folder / f"{stem}.sp"
+    deck.write_text(DECK.format(
+        phase=phase, chop=chop, stem=stem,
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        core=ROOT / "spice" / "channel_core.spice",
+        baseband_low=baseband_hz * 0.99, baseband_high=baseband_hz * 1.01))
+    log = folder / f"{stem}.log"
+    with log.open("w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text()
+    if result.returncode != 0 or "rror" in text:
+        raise WaveError(f"ngspice failed on {deck.name}; see {log}")
+    ac = read_table(folder / f"{stem}_ac.txt", ["frequency", "response_re", "response_im"])
+    noise = read_table(folder / f"{stem}_noise.txt", ["frequency", "density"])
+    baseband = read_table(folder / f"{stem}_baseband.txt", ["frequency", "density"])
+    if not np.allclose(ac["frequency"], noise["frequency"], rtol=1e-9):
+        raise WaveError(f"{stem}: the ac and noise sweeps differ")
+    response = ac["response_re"] + 1j * ac["response_im"]
+    return ac["frequency"], response, noise["density"], float(np.median(baseband["density"]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--chop-khz", type=float, default=200.0)
+    parser.add_argument("--at-hz", type=float, default=100.0)
+    parser.add_argument("--harmonics", type=int, default=15)
+    parser.add_argument("--timeout", type=float, default=900.0)
+    args = parser.parse_args(argv)
+
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+        vdd = os.environ["SIGNOFF_VDD"]
+        freq, response_a, density_a, baseband_a = run_phase(folder, "a", vdd, args.at_hz, args.timeout)
+        freq_b, response_b, density_b, baseband_b = run_phase(folder, "b", 0, args.at_hz, args.timeout)
+        baseband = 0.5 * (baseband_a + baseband_b)
+        density, gain = input_density(freq, (response_a, density_a), (response_b, density_b),
+                                      args.chop_khz * 1e3, args.at_hz, baseband, args.harmonics)
+    except (WaveError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    print(f"chopped_gain_db = {20 * math.log10(gain):.6g}")
+    print(f"baseband_nv = {math.sqrt(baseband) / gain * 1e9:.6g}")
+    print(f"density_nv = {density * 1e9:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

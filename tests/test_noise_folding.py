@@ -1,0 +1,89 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import noise
+from measure.waves import WaveError
+
+FC = 200e3
+FREQ = np.logspace(3, math.log10(4e6), 2000)
+
+
+def narrowband(gain, phase_deg, width=0.02):
+    """A response that passes only a narrow band around the chop frequency."""
+    band = np.abs(FREQ / FC - 1) < width
+    return np.where(band, gain * np.exp(1j * math.radians(phase_deg)), 1e-9)
+
+
+def test_flat_response_demodulates_to_its_own_gain():
+    response = np.full(FREQ.shape, 100.0 + 0j)
+    gain = noise.demodulated_gain(FREQ, response, FC, harmonics=9)
+    weights = sum(8 / (math.pi * k) ** 2 for k in (1, 3, 5, 7, 9))
+    assert gain == pytest.approx(100.0 * weights, rel=1e-6)
+
+
+def test_fundamental_alone_gives_eight_over_pi_squared():
+    assert noise.demodulated_gain(FREQ, narrowband(1.0, 0.0), FC) == pytest.approx(8 / math.pi**2, rel=1e-6)
+
+
+def test_quarter_period_delay_gives_zero_and_swapped_phase_flips_sign():
+    assert noise.demodulated_gain(FREQ, narrowband(1.0, 90.0), FC) == pytest.approx(0.0, abs=1e-9)
+    assert noise.demodulated_gain(FREQ, narrowband(1.0, 180.0), FC) == pytest.approx(-8 / math.pi**2, rel=1e-6)
+
+
+def test_white_noise_folds_to_itself():
+    density = np.full(FREQ.shape, 4e-16)
+    folded = noise.folded_density(FREQ, density, FC, 100.0, harmonics=15)
+    weights = sum(8 / (math.pi * k) ** 2 for k in range(1, 16, 2))
+    assert folded == pytest.approx(4e-16 * weights, rel=1e-6)
+
+
+def test_sixty_degree_phase_doubles_the_referred_noise():
+    density = np.full(FREQ.shape, 1e-14)
+    straight = noise.input_density(FREQ, (narrowband(100.0, 0.0), density),
+                                   (narrowband(-100.0, 0.0), density), FC, 100.0, 0.0)[0]
+    shifted = noise.input_density(FREQ, (narrowband(100.0, 60.0), density),
+                                  (narrowband(-100.0, 60.0), density), FC, 100.0, 0.0)[0]
+    assert shifted / straight == pytest.approx(2.0, rel=1e-6)
+
+
+def test_baseband_noise_adds_in_power():
+    density = np.full(FREQ.shape, 1e-14)
+    phase_a = (narrowband(100.0, 0.0), density)
+    phase_b = (narrowband(-100.0, 0.0), density)
+    alone = noise.input_density(FREQ, phase_a, phase_b, FC, 100.0, 0.0)
+    more = noise.input_density(FREQ, phase_a, phase_b, FC, 100.0, 3e-14)
+    gain = alone[1]
+    assert more[0] == pytest.approx(math.sqrt((alone[0] * gain) ** 2 + 3e-14) / gain, rel=1e-9)
+
+
+def test_inverted_path_fails():
+    density = np.full(FREQ.shape, 1e-14)
+    with pytest.raises(WaveError, match="not positive"):
+        noise.input_density(FREQ, (narrowband(-100.0, 0.0), density),
+                            (narrowband(100.0, 0.0), density), FC, 100.0, 0.0)
+
+
+def test_sweep_too_short_fails():
+    short = FREQ[FREQ < 1e6]
+    with pytest.raises(WaveError, match="sweep ends"):
+        noise.folded_density(short, np.full(short.shape, 1e-16), FC, 100.0, harmonics=15)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    with pytest.raises(WaveError, match="no such waveform"):
+        noise.read_table(tmp_path / "phase_a_noise.txt", ["frequency", "density"])
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    path = tmp_path / "phase_a_noise.txt"
+    path.write_text("frequency density\n1000 1e-15\n2000 oops\n")
+    with pytest.raises(WaveError, match="not a number"):
+        noise.read_table(path, ["frequency", "density"])
+
+
+def test_command_without_a_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert noise.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
