@@ -15,7 +15,9 @@ cdetector inp ref 1p
 * digital pins through kit buffers, 2 ns edges
 vclock clock_ideal 0 pulse(0 {vdd} 0 2n 2n 2.498u 5u)
 vpowerdown pd_ideal 0 pwl(0 0 10u {vdd} 20u {vdd} 20.002u 0)
-vgain gain_ideal 0 0
+* GAIN low unless a row sets gain_pin
+.param gain_pin=0
+vgain gain_ideal 0 {gain_pin*vdd}
 xclock clk clock_ideal vdd vss sg13g2_buf_2
 xpowerdown pd pd_ideal vdd vss sg13g2_buf_2
 xgain gain gain_ideal vdd vss sg13g2_buf_2

@@ -1,0 +1,89 @@
+* stability_mfb: differential and common-mode loop gains of the MFB op-amp, Tian's method
+
+* supplies and bias
+vsup vdd 0 {vdd}
+vcmref vcmr 0 {vdd/2}
+rcm vcmr vcm 1meg
+iimfb vdd imfb 0.5u
+ven en 0 {vdd}
+vgain gain 0 0
+vgainb gainb 0 {vdd}
+vchop chop 0 {vdd}
+
+* whole cell with its inputs at VCM, whose IMFB diode also biases the op-amp below
+xdut vdd 0 vcmr vcmr outp outn imfb vcm gain en mfb
+
+* the MFB network at gain low around a second op-amp, broken at its outputs
+xfp vdd 0 vcmr fp imfb mfb_follower
+xfn vdd 0 vcmr fn imfb mfb_follower
+xnp 0 fp yp ip dp gainb mfb_network
+xnn 0 fn yn in dn gainb mfb_network
+xmw3 dp gain dn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xa vdd 0 in ip op on yp yn vcm imfb mfb_opamp
+
+* probes and injections
+vprp op yp dc 0 ac 0
+vprn on yn dc 0 ac 0
+iinp 0 yp dc 0 ac 0
+iinn 0 yn dc 0 ac 0
+
+* next stage on the network side
+xdem vdd 0 chop yp yn lp ln demodulator
+iilp vdd ilp 0.5u
+vrst rst 0 0
+xlp vdd 0 lp ln lpp lpn ilp vcm en rst lowpass
+clpp lpp 0 2p
+clpn lpn 0 2p
+
+.control
+save yp yn vprp#branch vprn#branch
+
+* differential loop
+alter vprp acmag = 1
+alter vprn acmag = -1
+ac dec 40 1k 1g
+let vd = (v(yp) - v(yn))/2
+let id = (i(vprp) - i(vprn))/2
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter iinp acmag = 1
+alter iinn acmag = -1
+ac dec 40 1k 1g
+let vi = (v(yp) - v(yn))/2
+let ii = (i(vprp) - i(vprn))/2
+let t = -1/(1 - 1/(2*(ac1.id*vi - ac1.vd*ii) - ac1.vd - ii))
+let m_mag = db(t)
+let m_ph = 180/pi*cph(t)
+meas ac m_fc when m_mag=0 fall=last
+meas ac m_phc find m_ph at=m_fc
+let mfb_pm_deg = 180 + m_phc
+let m_fc_mhz = m_fc/1e6
+echo "mfb_pm_deg = $&mfb_pm_deg"
+echo "m_diff_fc_mhz = $&m_fc_mhz"
+
+* common-mode loop
+alter iinp acmag = 0
+alter iinn acmag = 0
+alter vprp acmag = 1
+alter vprn acmag = 1
+ac dec 40 1k 1g
+let vd = (v(yp) + v(yn))/2
+let id = (i(vprp) + i(vprn))/2
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter iinp acmag = 1
+alter iinn acmag = 1
+ac dec 40 1k 1g
+let vi = (v(yp) + v(yn))/2
+let ii = (i(vprp) + i(vprn))/2
+let t = -1/(1 - 1/(2*(ac3.id*vi - ac3.vd*ii) - ac3.vd - ii))
+let m_mag = db(t)
+let m_ph = 180/pi*cph(t)
+meas ac m_fc when m_mag=0 fall=last
+meas ac m_phc find m_ph at=m_fc
+let mfb_cmfb_pm_deg = 180 + m_phc
+let m_fc_mhz = m_fc/1e6
+echo "mfb_cmfb_pm_deg = $&mfb_cmfb_pm_deg"
+echo "m_cm_fc_mhz = $&m_fc_mhz"
+.endc
+.end

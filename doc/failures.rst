@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that now stands.
+Figures come from the block's own bench at the corner named.
+
+Bias
+----
+
+Start-up stuck on
+   The start-up node's pull-up (w = 0.15 um, l = 20 um, about 0.3 uA) was stronger than the
+   transistor that releases it, so the start-up device stayed on and each output gave
+   1.67 uA. The pull-up was lengthened to l = 100 um (about 60 nA) and the release device
+   sized like the core diode. A release device of l = 0.5 um still failed at slow.
+
+Leakage of 210 nA at fast with EN low
+   The power-down switch held the PMOS gates at VDD, but the wide NMOS of the core
+   (Vgs = 0) still conducted through the rppd resistor, and no PMOS was off in that path.
+   A series PMOS driven by the inverted enable now sits between the mirror gate and that
+   NMOS, and the start-up device moved to that node. Leakage fell to 10 nA.
+
+Low-pass
+--------
+
+Buffer gain of about 36
+   In a follower the NMOS pair's drain-source voltage equals its gate-source voltage
+   (0.24 V), and the long NMOS of this kit has an Early voltage of only about 2 V there,
+   even at l = 10 um. A self-cascoded pair gained almost nothing. The simple op-amp was kept,
+   and the filter's DC gain is -0.24 dB (within 0.03 dB of that at every corner).
+
+Corner at 4.3 kHz instead of 5.5 kHz
+   The rhigh resistor measured 5.59 MOhm against 5.1 MOhm calculated, and the pair's input
+   capacitance and finite gain lowered Q. The section was retuned by AC to R = 4.8 MOhm and
+   C1/C2 = 8.7/3.5 pF.
+
+Buffer offset of 1.2 mV at 3 sigma
+   Most of it came from the small PMOS load (w = 2 um, l = 8 um). Larger loads and a larger
+   pair brought it to 0.84 mV at 3 sigma per buffer (30 samples at tt), and the phase margin
+   fell from 81 to 69 degrees.
+
+MFB stage
+---------
+
+Centre at 155 kHz with 26 degrees of lag
+   The op-amp's finite GBW and the resistive load of the next stage mattered far more than
+   the plan assumed. R1, Ca and Cb are now predistorted with the real load in place.
+
+Output common mode 47 mV high
+   The PMOS reference mirror sat at a high drain voltage and carried 44 % too much current.
+   It is now cascoded, with its gate on VCM.
+
+Leakage of 105 nA at fast with EN low
+   PMOS gate pull-ups fed leaky NMOS mirrors, and a 0.13 um supply switch leaked. One
+   0.5 um PMOS header with no pull-ups now gives 20 nA.
+
+Centre moved to 246 kHz on the real load
+   The stage had been tuned on a 2 MOhm and 0.5 pF stand-in for the low-pass. It was
+   retuned with the demodulator and low-pass cells as its load.
