@@ -31,7 +31,12 @@ let start_us = (m_settle - 150u) * 1e6
 let iref_ua = m_final * 1e6
 let pd_na = m_pd * 1e9
 let on_ua = m_on * 1e6
-echo "start_us = $&start_us"
+* a reference resting near zero also settles, so it gets no start time
+if m_final < 100n
+  echo "reference did not start: $&iref_ua uA at the end"
+else
+  echo "start_us = $&start_us"
+end
 echo "iref_ua = $&iref_ua"
 echo "pd_na = $&pd_na"
 echo "m_supply_ua = $&on_ua"

@@ -56,3 +56,12 @@ Leakage of 105 nA at fast with EN low
 Centre moved to 246 kHz on the real load
    The stage had been tuned on a 2 MOhm and 0.5 pF stand-in for the low-pass. It was
    retuned with the demodulator and low-pass cells as its load.
+
+Testbenches
+-----------
+
+Start time read from a reference that never started
+   With the bias core switch on the wrong enable phase, the reference current stayed at
+   5 pA, which also "settles" within 2 %, so the startup bench reported a start time of
+   2 us. The bench now gives no start time when the final current is under 0.1 uA, so the
+   ``bias_startup`` row fails for a dead reference.

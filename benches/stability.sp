@@ -1,5 +1,6 @@
-* stability_mfb: differential and common-mode loop gains of the MFB op-amp, Tian's method
+* sicchop stability: loop gain of each feedback loop by Tian's method
 
+* MFB op-amp in its network
 * supplies and bias
 vsup vdd 0 {vdd}
 vcmref vcmr 0 {vdd/2}
@@ -35,8 +36,31 @@ xlp vdd 0 lp ln lpp lpn ilp vcm en rst lowpass
 clpp lpp 0 2p
 clpn lpn 0 2p
 
+
+* Sallen-Key buffer: supply, bias and VCM from the bias cell
+vlp_en lp_en 0 {vdd}
+vlp_rst lp_rst 0 0
+xlp_bias vdd 0 lp_en lp_ibq lp_imfb lp_ilp lp_vcm bias
+xlp_mbq lp_ibq lp_ibq 0 0 sg13_lv_nmos w=4u l=2u ng=1
+xlp_mmfb lp_imfb lp_imfb 0 0 sg13_lv_nmos w=4u l=2u ng=1
+
+* whole low-pass cell, which also holds the ILP diode
+xlp_cell vdd 0 lp_inp lp_inn lp_outp lp_outn lp_ilp lp_vcm lp_en lp_rst lowpass
+rlp_sp lp_vcm lp_inp 3k
+rlp_sn lp_vcm lp_inn 3k
+clp_p lp_outp 0 2p
+clp_n lp_outn 0 2p
+
+* one section with its loop broken between buffer output and network
+vlp_rstq lp_rstq 0 0
+rlp_sx lp_vcm lp_inx 3k
+xlp_sec vdd 0 lp_inx lp_outx lp_drive lp_ilp lp_rstq lowpass_section
+vlp_probe lp_drive lp_outx dc 0 ac 0
+ilp_probe 0 lp_drive dc 0 ac 0
+clp_x lp_outx 0 2p
+
 .control
-save yp yn vprp#branch vprn#branch
+save yp yn vprp#branch vprn#branch lp_drive vlp_probe#branch
 
 * differential loop
 alter vprp acmag = 1
@@ -85,5 +109,29 @@ let mfb_cmfb_pm_deg = 180 + m_phc
 let m_fc_mhz = m_fc/1e6
 echo "mfb_cmfb_pm_deg = $&mfb_cmfb_pm_deg"
 echo "m_cm_fc_mhz = $&m_fc_mhz"
+
+* Sallen-Key buffer loop
+alter iinn acmag = 0
+alter iinp acmag = 0
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter vlp_probe acmag = 1
+ac dec 40 10 1g
+let vd = v(lp_drive)
+let id = i(vlp_probe)
+alter vlp_probe acmag = 0
+alter ilp_probe acmag = 1
+ac dec 40 10 1g
+let vi = v(lp_drive)
+let ii = i(vlp_probe)
+let t = -1/(1 - 1/(2*(ac5.id*vi - ac5.vd*ii) + ac5.vd + ii))
+let m_mag = db(t)
+let m_ph = 180/pi*cph(t)
+meas ac m_fc when m_mag=0 cross=last
+meas ac m_phc find m_ph at=m_fc
+let buffer_pm_deg = 180 + m_phc
+let m_fc_khz = m_fc/1e3
+echo "buffer_pm_deg = $&buffer_pm_deg"
+echo "m_buffer_fc_khz = $&m_fc_khz"
 .endc
 .end
