@@ -59,8 +59,35 @@ vlp_probe lp_drive lp_outx dc 0 ac 0
 ilp_probe 0 lp_drive dc 0 ac 0
 clp_x lp_outx 0 2p
 
+
+
+* biquad common-mode loops, on the MFB part's supplies and VCM
+
+* the cell itself, inputs at VCM, loaded by the mfb
+iibq vdd ibq 0.5u
+iimfb0 vdd imfb0 0.5u
+xbq_dut vdd 0 vcm vcm bq_outp bq_outn ibq vcm en rst biquad
+xbq_mfb vdd 0 bq_outp bq_outn bq_mp bq_mn imfb0 vcm gain en mfb
+
+* tank common-mode loop broken at its control line
+iibq1 vdd ibq1 0.5u
+iimfb1 vdd imfb1 0.5u
+xcut1 vdd 0 vcm vcm op1 on1 ibq1 vcm en rst cmoa cmob cmi1 cmi1 biquad_core
+xmfb1 vdd 0 op1 on1 mp1 mn1 imfb1 vcm gain en mfb
+vpo cmoa cmob dc 0 ac 0
+iio 0 cmob dc 0 ac 0
+
+* inner common-mode loop broken at its control line
+iibq2 vdd ibq2 0.5u
+iimfb2 vdd imfb2 0.5u
+xcut2 vdd 0 vcm vcm op2 on2 ibq2 vcm en rst cmo2 cmo2 cmia cmib biquad_core
+xmfb2 vdd 0 op2 on2 mp2 mn2 imfb2 vcm gain en mfb
+vpi cmia cmib dc 0 ac 0
+iii 0 cmib dc 0 ac 0
+
+
 .control
-save yp yn vprp#branch vprn#branch lp_drive vlp_probe#branch
+save yp yn vprp#branch vprn#branch lp_drive vlp_probe#branch cmob cmib vpo#branch vpi#branch
 
 * differential loop
 alter vprp acmag = 1
@@ -133,5 +160,47 @@ let buffer_pm_deg = 180 + m_phc
 let m_fc_khz = m_fc/1e3
 echo "buffer_pm_deg = $&buffer_pm_deg"
 echo "m_buffer_fc_khz = $&m_fc_khz"
+
+* biquad common-mode loops
+alter vlp_probe acmag = 0
+alter ilp_probe acmag = 0
+
+alter vpo acmag = 1
+alter vpi acmag = 1
+ac dec 40 1k 1g
+let vdo = v(cmob)
+let ido = i(vpo)
+let vdi = v(cmib)
+let idi = i(vpi)
+
+* current injection
+alter vpo acmag = 0
+alter vpi acmag = 0
+alter iio acmag = 1
+alter iii acmag = 1
+ac dec 40 1k 1g
+let tout = -1/(1 - 1/(2*(ac7.ido*v(cmob) - ac7.vdo*i(vpo)) - ac7.vdo - i(vpo)))
+let tin = -1/(1 - 1/(2*(ac7.idi*v(cmib) - ac7.vdi*i(vpi)) - ac7.vdi - i(vpi)))
+
+* phase margins at unity loop gain
+let m_mag_out = abs(tout)
+let m_ph_out = 180/pi*cph(tout)
+let m_mag_in = abs(tin)
+let m_ph_in = 180/pi*cph(tin)
+meas ac m_dc_out find m_mag_out at=1k
+meas ac m_dc_in find m_mag_in at=1k
+meas ac m_fu_out when m_mag_out=1 fall=1
+meas ac m_fu_in when m_mag_in=1 fall=1
+meas ac m_phu_out find m_ph_out at=m_fu_out
+meas ac m_phu_in find m_ph_in at=m_fu_in
+let m_pm_out = 180 + m_phu_out
+let m_pm_in = 180 + m_phu_in
+let biquad_cmfb_pm_deg = m_pm_out
+if m_pm_in < m_pm_out
+  let biquad_cmfb_pm_deg = m_pm_in
+end
+echo "m_pm_tank_deg = $&m_pm_out"
+echo "m_pm_inner_deg = $&m_pm_in"
+echo "biquad_cmfb_pm_deg = $&biquad_cmfb_pm_deg"
 .endc
 .end
