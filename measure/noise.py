@@ -75,6 +75,10 @@ DECK = """* sicchop noise, chop phase {phase}
 .include {netlist}
 .include {core}
 
+* the whole chain at once needs more Newton iterations than the default to find its
+* operating point, and without one ngspice falls back to a transient point that is wrong
+.option itl1=1000 itl6=1000
+
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 vcontrol_en en 0 {{vdd}}
@@ -138,13 +142,16 @@ def run_phase(folder, phase, chop, baseband_hz, timeout):
     text = log.read_text()
     if result.returncode != 0 or "rror" in text:
         raise WaveError(f"ngspice failed on {deck.name}; see {log}")
+    if "source stepping failed" in text:
+        raise WaveError(f"no operating point for {deck.name}; see {log}")
     ac = read_table(folder / f"{stem}_ac.txt", ["frequency", "response_re", "response_im"])
     noise = read_table(folder / f"{stem}_noise.txt", ["frequency", "density"])
     baseband = read_table(folder / f"{stem}_baseband.txt", ["frequency", "density"])
-    if not np.allclose(ac["frequency"], noise["frequency"], rtol=1e-9):
-        raise WaveError(f"{stem}: the ac and noise sweeps differ")
-    response = ac["response_re"] + 1j * ac["response_im"]
-    return ac["frequency"], response, noise["density"], float(np.median(baseband["density"]))
+    # the noise sweep places its points slightly apart from the ac sweep's
+    freq = noise["frequency"]
+    response = interpolate_complex(ac["frequency"], ac["response_re"] + 1j * ac["response_im"],
+                                   np.clip(freq, ac["frequency"][0], ac["frequency"][-1]))
+    return freq, response, noise["density"], float(np.median(baseband["density"]))
 
 
 def main(argv=None):
@@ -162,6 +169,8 @@ def main(argv=None):
         vdd = os.environ["SIGNOFF_VDD"]
         freq, response_a, density_a, baseband_a = run_phase(folder, "a", vdd, args.at_hz, args.timeout)
         freq_b, response_b, density_b, baseband_b = run_phase(folder, "b", 0, args.at_hz, args.timeout)
+        if not np.allclose(freq, freq_b):
+            raise WaveError("the two phases were swept at different frequencies")
         baseband = 0.5 * (baseband_a + baseband_b)
         density, gain = input_density(freq, (response_a, density_a), (response_b, density_b),
                                       args.chop_khz * 1e3, args.at_hz, baseband, args.harmonics)
