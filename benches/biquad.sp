@@ -26,12 +26,12 @@ xdut vddbq 0 bp bn outp outn ibq vcm en rst biquad
 xmfb vdd 0 outp outn mp mn imfb vcm gain en mfb
 
 .control
-save bp bn outp outn vcm xdut.innp xdut.innn vbq#branch
+save bp bn outp outn vcm xdut.xc.innp xdut.xc.innn vbq#branch
 op
 let m_outp = v(outp)
 let m_outn = v(outn)
 let out_cm_v = (m_outp + m_outn)/2
-let inner_dc_mv = (v(xdut.innp) - v(xdut.innn))*1000
+let inner_dc_mv = (v(xdut.xc.innp) - v(xdut.xc.innn))*1000
 let m_idd_ua = i(vbq)*1e6
 let m_vcm_v = v(vcm)
 echo "out_cm_v = $&out_cm_v"
