@@ -65,3 +65,13 @@ Start time read from a reference that never started
    5 pA, which also "settles" within 2 %, so the startup bench reported a start time of
    2 us. The bench now gives no start time when the final current is under 0.1 uA, so the
    ``bias_startup`` row fails for a dead reference.
+
+No operating point for the noise deck at slow
+   The held-phase deck of the whole chain found no DC solution at ss, 1.08 V, -20 C: Newton,
+   gmin and source stepping failed, and a solution accepted from source stepping put VCM
+   50 mV low. The biquad gates and the midpoints of the modulator's pseudo-resistors are held
+   only by devices that conduct less than gmin there, so their DC level is undefined. The deck
+   now ties those four nodes to VCM through noiseless 100 GOhm resistors, which settle them
+   where reset leaves them in the chip (1 TOhm was not enough). The typical figure moved from
+   28.8 to 28.6 nV/rtHz. The bench also fails on ngspice's transient fallback now.
+

@@ -93,6 +93,15 @@ vinput source ref dc 0 ac 1
 rdetector source inp 200k noisy=0
 cdetector inp ref 1p
 
+* DC hold on the biquad gates and the pseudo-resistor midpoints
+* At slow the pseudo-resistors conduct less than gmin, so these nodes have no defined DC level and
+* Newton fails. 100 GOhm to VCM, noiseless, fixes them where reset leaves them; at the chop
+* frequency it is 1e5 times the impedance of Cin, and 1 TOhm was tried and is not enough.
+rhold_modp xcore.modp xcore.vcm 100g noisy=0
+rhold_modn xcore.modn xcore.vcm 100g noisy=0
+rhold_bp xcore.xmodulator.bp xcore.vcm 100g noisy=0
+rhold_bn xcore.xmodulator.bn xcore.vcm 100g noisy=0
+
 xcore vdd vss inp ref outp outn en rst chop gainq channel_core
 cloadp outp 0 2p
 cloadn outn 0 2p
@@ -142,8 +151,8 @@ def run_phase(folder, phase, chop, baseband_hz, timeout):
     text = log.read_text()
     if result.returncode != 0 or "rror" in text:
         raise WaveError(f"ngspice failed on {deck.name}; see {log}")
-    if "source stepping failed" in text:
-        raise WaveError(f"no operating point for {deck.name}; see {log}")
+    if "source stepping failed" in text or "Transient op" in text:
+        raise WaveError(f"no true operating point for {deck.name}; see {log}")
     ac = read_table(folder / f"{stem}_ac.txt", ["frequency", "response_re", "response_im"])
     noise = read_table(folder / f"{stem}_noise.txt", ["frequency", "density"])
     baseband = read_table(folder / f"{stem}_baseband.txt", ["frequency", "density"])

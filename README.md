@@ -32,7 +32,7 @@ exists yet.
 | Wake-up to 1 % (us) | channel | 282 | 375 | 207 | 1000 |
 | Active power (uW) | supply | 40.4 | | | 60 |
 | Power-down current (uA) | supply | 0.005 | 0.0005 | 0.117 | 1 |
-| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | 28.8 | no figure | 32.5 | 40 |
+| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | 28.6 | 59.9 | 32.3 | 40 |
 | Biquad Q | biquad | 0.52 | 0.51 | 0.53 | 3 |
 | MFB Q | mfb | 0.59 | 0.60 | 0.57 | 2 |
 | MFB op-amp phase margin (deg) | stability | 115 | 112 | 124 | 45 |
@@ -44,8 +44,9 @@ exists yet.
 
 The noise is an estimate from `.noise` of the chopped path held in each chop phase, folded over
 the odd harmonics and referred to the demodulated gain, because ngspice has no periodic noise
-analysis and its devices are silent in transient. At slow the held-phase deck finds no DC
-operating point, so that corner has no noise figure yet. The power-down current leaves out the
+analysis and its devices are silent in transient. At slow the noise misses its limit. The
+modulator switches there read about six times the resistance of their design note, which is the
+likely cause and has not yet been split out by contributor. The power-down current leaves out the
 sequencer, which runs in d_cosim and draws no supply current. What is not met or not built yet
 stands in `signoff/pending`, which CI prints.
 
@@ -65,7 +66,7 @@ The project's sign-off is the `signoff` command, which is installed on the machi
 tool that this project needs. `make check` runs the tests and `signoff run` on every
 configuration in `signoff/`, as CI does (`.ci/run`). Only a last line of SIGNOFF PASS is signed
 off. Today the run ends in SIGNOFF FAIL, because the model, the logic bench and the flow are not
-built and the noise row has no slow figure.
+built and the noise row misses its limit at slow.
 
 ## Layout of the tree
 
