@@ -65,8 +65,8 @@ First review
      - serious
      - Followers isolate the biquad, floating R3 = 2.22 R1, GAIN synchronised, and each
        change restarts the READY count.
-     - ``mfb`` bench at GAIN high; the sequencer's directed GAIN-change case. A channel run
-       at GAIN high is the ``channel_gain_high`` bench.
+     - ``mfb`` bench at GAIN high; the sequencer's directed GAIN-change case. The
+       ``offset_gain_high`` row runs the ``channel`` bench with GAIN high.
    * - 8
      - gm1 at 150 uS with heavy degeneration needs 21 uA for the pair alone.
      - serious
@@ -127,8 +127,8 @@ Second review
      - serious
      - Buffer input pairs sized for about 1 mV at 3 sigma, and the channel run also at
        GAIN high against the same 20 uV.
-     - ``channel_gain_high`` bench and its ``offset_gain_high`` row at every corner. The
-       mismatch run at GAIN high waits for the model.
+     - The ``offset_gain_high`` row, the ``channel`` bench with GAIN high at every corner,
+       on nominal devices. No mismatch run covers GAIN high yet (listed pending).
    * - S3
      - READY stays high for 5 to 15 us after a GAIN change, while the old gain is still
        active, because GAIN passes the synchroniser first.
