@@ -1,16 +1,14 @@
 * biquad: bandpass response between the modulator and the mfb followers
 
-* supplies and bias
+* supplies, and every bias from the bias cell as in the channel
 vsup vdd 0 {vdd}
 vbq vdd vddbq 0
-vcmref vcmr 0 {vdd/2}
-rcm vcmr vcm 1meg
-iibq vdd ibq 0.5u
-iimfb vdd imfb 0.5u
 ven en 0 {vdd}
 vrst rst 0 0
 vchop chop 0 {vdd}
 vgain gain 0 0
+xbias vdd 0 en ibq imfb ilp vcm bias
+xilp ilp ilp 0 0 sg13_lv_nmos w=2.2u l=2u ng=1
 
 * differential source at the detector common mode
 vsig sig 0 dc 0 ac 1
@@ -25,8 +23,17 @@ xmod vdd 0 chop inp inn rst vcm bp bn modulator
 xdut vddbq 0 bp bn outp outn ibq vcm en rst biquad
 xmfb vdd 0 outp outn mp mn imfb vcm gain en mfb
 
+* DC hold on the biquad gates and the pseudo-resistor midpoints
+* At slow the pseudo-resistors conduct less than gmin, so these nodes have no DC level and the
+* operating point fails. 100 GOhm to VCM, noiseless, puts them where reset leaves them in the chip.
+rhold_p bp vcm 100g noisy=0
+rhold_n bn vcm 100g noisy=0
+rhold_bp xmod.bp vcm 100g noisy=0
+rhold_bn xmod.bn vcm 100g noisy=0
+btemperature temperature 0 v=temper
+
 .control
-save bp bn outp outn vcm xdut.xc.innp xdut.xc.innn vbq#branch
+save bp bn outp outn vcm xdut.xc.innp xdut.xc.innn vbq#branch temperature
 op
 let m_outp = v(outp)
 let m_outn = v(outn)
@@ -38,6 +45,29 @@ echo "out_cm_v = $&out_cm_v"
 echo "m_vcm_v = $&m_vcm_v"
 echo "inner_dc_mv = $&inner_dc_mv"
 echo "m_idd_ua = $&m_idd_ua"
+let gate_mv = ((v(bp) + v(bn))/2 - v(vcm))*1000
+echo "gate_mv = $&gate_mv"
+
+* hot: where the gates settle with the pseudo-resistors and leakage alone
+let hot = v(temperature) gt 50
+if hot
+  alter rhold_p = 1e18
+  alter rhold_n = 1e18
+  alter rhold_bp = 1e18
+  alter rhold_bn = 1e18
+  op
+  let free_gate_mv = ((v(bp) + v(bn))/2 - v(vcm))*1000
+  echo "free_gate_mv = $&free_gate_mv"
+  ac dec 200 10k 3meg
+  let m_free_mag = abs((v(outp) - v(outn))/(v(bp) - v(bn)))
+  meas ac m_free_peak max m_free_mag
+  let free_gain_db = 20*log10(m_free_peak)
+  echo "free_gain_db = $&free_gain_db"
+  alter rhold_p = 100g
+  alter rhold_n = 100g
+  alter rhold_bp = 100g
+  alter rhold_bn = 100g
+end
 
 ac dec 200 10k 3meg
 let m_vin = v(bp) - v(bn)
@@ -58,7 +88,6 @@ echo "gain_db = $&gain_db"
 
 * power-down current from a transient, EN low from the start
 alter ven dc = 0
-alter iibq dc = 0
 tran 100n 20u
 meas tran m_pd avg vbq#branch from=15u to=20u
 let m_pd_na = m_pd*1e9

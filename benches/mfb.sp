@@ -1,24 +1,22 @@
 * mfb: AC response of the MFB stage loaded by the demodulator and the lowpass
 
-* supplies and bias
+* supplies, and bias and VCM from the bias cell
 vsup vdd 0 {vdd}
-vcmref vcmr 0 {vdd/2}
-rcm vcmr vcm 1meg
-iimfb vdd imfb 0.5u
 ven en 0 {vdd}
 vgain gain 0 0
 vchop chop 0 {vdd}
+xbias vdd 0 en ibq_spare imfb ilp vcm bias
+xibq_spare ibq_spare ibq_spare 0 0 sg13_lv_nmos w=4u l=2u ng=1
 
 * biquad stand-in, 1 MOhm source per side
-vinp sp vcmr dc 0 ac 0.5
-vinn sn vcmr dc 0 ac -0.5
+vinp sp vcm dc 0 ac 0.5
+vinn sn vcm dc 0 ac -0.5
 rsp sp inp 1meg
 rsn sn inn 1meg
 
 xdut vdd 0 inp inn outp outn imfb vcm gain en mfb
 xdem vdd 0 chop outp outn dp dn demodulator
 
-iilp vdd ilp 0.5u
 vrst rst 0 0
 xlp vdd 0 dp dn lpp lpn ilp vcm en rst lowpass
 clpp lpp 0 2p

@@ -57,6 +57,13 @@ Centre moved to 246 kHz on the real load
    The stage had been tuned on a 2 MOhm and 0.5 pF stand-in for the low-pass. It was
    retuned with the demodulator and low-pass cells as its load.
 
+Fold sources at the edge of saturation at slow
+   With the bias cell's 0.36 uA at slow in place of the ideal 0.5 uA, the op-amp's PMOS fold
+   sources sat at VSD = 98 mV, about their saturation voltage, and the NMOS sinks at 132 mV.
+   Both come from the bias current across the 0.6 MOhm replica resistors, which fall with
+   the current. The resistors are now 0.9 MOhm, which leaves 139 mV and 186 mV at slow
+   (operating point of the mfb cell with its bias cell at ss, 1.08 V, -20 C).
+
 Testbenches
 -----------
 
@@ -74,4 +81,17 @@ No operating point for the noise deck at slow
    now ties those four nodes to VCM through noiseless 100 GOhm resistors, which settle them
    where reset leaves them in the chip (1 TOhm was not enough). The typical figure moved from
    28.8 to 28.6 nV/rtHz. The bench also fails on ngspice's transient fallback now.
+
+Block benches on ideal bias
+   The biquad, mfb and stability benches took 0.5 uA from ideal sources and VCM from an
+   ideal half-supply, while the bias cell gives 0.36 uA at slow and 0.70 uA at fast, so their
+   centre frequencies and margins described a chip that does not exist (biquad centre 209 kHz
+   in the bench at slow against 155 kHz on the bias cell). Every block bench now takes its
+   currents and VCM from a bias cell of its own.
+
+Biquad bench on a transient operating point
+   At slow the biquad bench's operating point came from ngspice's transient fallback, which
+   left the gates 43 mV above VCM. It had the same floating gate nodes as the noise deck and
+   takes the same 100 GOhm holds. Every deck bench now runs ``measure.operating_point`` after
+   it, which fails the run on any fallback.
 

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.operating_point import OperatingPointError, check_log
 from measure.waves import WaveError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -151,8 +152,10 @@ def run_phase(folder, phase, chop, baseband_hz, timeout):
     text = log.read_text()
     if result.returncode != 0 or "rror" in text:
         raise WaveError(f"ngspice failed on {deck.name}; see {log}")
-    if "source stepping failed" in text or "Transient op" in text:
-        raise WaveError(f"no true operating point for {deck.name}; see {log}")
+    try:
+        check_log(log)
+    except OperatingPointError as error:
+        raise WaveError(str(error)) from None
     ac = read_table(folder / f"{stem}_ac.txt", ["frequency", "response_re", "response_im"])
     noise = read_table(folder / f"{stem}_noise.txt", ["frequency", "density"])
     baseband = read_table(folder / f"{stem}_baseband.txt", ["frequency", "density"])
