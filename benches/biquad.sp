@@ -1,7 +1,7 @@
 * biquad: bandpass response between the modulator and the mfb followers
 
 * supplies, and every bias from the bias cell as in the channel
-vsup vdd 0 {vdd}
+vsup vdd 0 pwl(0 {vdd} 1 {vdd})
 vbq vdd vddbq 0
 ven en 0 {vdd}
 vrst rst 0 0
@@ -25,16 +25,26 @@ xmfb vdd 0 outp outn mp mn imfb vcm gain en mfb
 
 * DC hold on the biquad gates and the pseudo-resistor midpoints
 * At slow the pseudo-resistors conduct less than gmin, so these nodes have no DC level and the
-* operating point fails. 100 GOhm to VCM, noiseless, puts them where reset leaves them in the chip.
-rhold_p bp vcm 100g noisy=0
-rhold_n bn vcm 100g noisy=0
-rhold_bp xmod.bp vcm 100g noisy=0
-rhold_bn xmod.bn vcm 100g noisy=0
+* operating point fails. 10 GOhm to VCM, noiseless, puts them where reset leaves them in the chip
+* (100 GOhm failed in two of thirty mismatch samples at slow). At the chop frequency it is 1e4
+* times the impedance of Cin.
+rhold_p bp vcm 10g noisy=0
+rhold_n bn vcm 10g noisy=0
+rhold_bp xmod.bp vcm 10g noisy=0
+rhold_bn xmod.bn vcm 10g noisy=0
 btemperature temperature 0 v=temper
 
+* starting guesses for the tank, inner and fold nodes
+* With mismatch at slow, Newton and the stepping methods failed in some samples from the
+* default start at zero; these only guide the first iterations.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xc.innp)={vdd/2} v(xdut.xc.innn)={vdd/2}
+.nodeset v(xdut.xc.fp)={vdd-0.2} v(xdut.xc.fn)={vdd-0.2}
+
 .control
-save bp bn outp outn vcm xdut.xc.innp xdut.xc.innn vbq#branch temperature
+save vdd bp bn outp outn vcm xdut.xc.innp xdut.xc.innn vbq#branch temperature
 op
+let m_vdd = v(vdd)
+set supply = "$&m_vdd"
 let m_outp = v(outp)
 let m_outn = v(outn)
 let out_cm_v = (m_outp + m_outn)/2
@@ -63,10 +73,10 @@ if hot
   meas ac m_free_peak max m_free_mag
   let free_gain_db = 20*log10(m_free_peak)
   echo "free_gain_db = $&free_gain_db"
-  alter rhold_p = 100g
-  alter rhold_n = 100g
-  alter rhold_bp = 100g
-  alter rhold_bn = 100g
+  alter rhold_p = 10g
+  alter rhold_n = 10g
+  alter rhold_bp = 10g
+  alter rhold_bn = 10g
 end
 
 ac dec 200 10k 3meg
@@ -86,10 +96,12 @@ echo "q = $&q"
 echo "f0_khz = $&f0_khz"
 echo "gain_db = $&gain_db"
 
-* power-down current from a transient, EN low from the start
+* power-down current from a transient, EN low through a supply ramp, since with EN low
+* nothing defines the DC level of most nodes and the operating point would fail
 alter ven dc = 0
-tran 100n 20u
-meas tran m_pd avg vbq#branch from=15u to=20u
+alter @vsup[pwl] = [ 0 0 10u $supply 1 $supply ]
+tran 100n 30u
+meas tran m_pd avg vbq#branch from=25u to=30u
 let m_pd_na = m_pd*1e9
 echo "m_pd_na = $&m_pd_na"
 .endc

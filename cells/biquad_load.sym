@@ -7,9 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 40 {}
+B 4 -80 -20 80 60 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
+L 4 -100 40 -80 40 {}
 L 4 100 0 80 0 {}
 L 4 100 20 80 20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
@@ -20,5 +21,7 @@ B 5 -102.5 17.5 -97.5 22.5 {name=INNN dir=inout}
 T {INNN} -70.0 14 0 0 0.15 0.15 {}
 B 5 97.5 17.5 102.5 22.5 {name=VCMFB dir=in}
 T {VCMFB} 70.0 14 0 1 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=VBP dir=in}
+T {VBP} -70.0 34 0 0 0.15 0.15 {}
 T {@symname} -60 -16 0 0 0.2 0.2 {}
 T {@name} -60 -36 0 0 0.2 0.2 {}

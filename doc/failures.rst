@@ -78,8 +78,9 @@ No operating point for the noise deck at slow
    gmin and source stepping failed, and a solution accepted from source stepping put VCM
    50 mV low. The biquad gates and the midpoints of the modulator's pseudo-resistors are held
    only by devices that conduct less than gmin there, so their DC level is undefined. The deck
-   now ties those four nodes to VCM through noiseless 100 GOhm resistors, which settle them
-   where reset leaves them in the chip (1 TOhm was not enough). The typical figure moved from
+   now ties those four nodes to VCM through noiseless 10 GOhm resistors, which settle them
+   where reset leaves them in the chip (1 TOhm was not enough, and 100 GOhm failed in two of
+   thirty mismatch samples of the biquad bench). The typical figure moved from
    28.8 to 28.6 nV/rtHz. The bench also fails on ngspice's transient fallback now.
 
 Block benches on ideal bias
@@ -92,6 +93,6 @@ Block benches on ideal bias
 Biquad bench on a transient operating point
    At slow the biquad bench's operating point came from ngspice's transient fallback, which
    left the gates 43 mV above VCM. It had the same floating gate nodes as the noise deck and
-   takes the same 100 GOhm holds. Every deck bench now runs ``measure.operating_point`` after
+   takes the same holds. Every deck bench now runs ``measure.operating_point`` after
    it, which fails the run on any fallback.
 

@@ -96,12 +96,13 @@ cdetector inp ref 1p
 
 * DC hold on the biquad gates and the pseudo-resistor midpoints
 * At slow the pseudo-resistors conduct less than gmin, so these nodes have no defined DC level and
-* Newton fails. 100 GOhm to VCM, noiseless, fixes them where reset leaves them; at the chop
-* frequency it is 1e5 times the impedance of Cin, and 1 TOhm was tried and is not enough.
-rhold_modp xcore.modp xcore.vcm 100g noisy=0
-rhold_modn xcore.modn xcore.vcm 100g noisy=0
-rhold_bp xcore.xmodulator.bp xcore.vcm 100g noisy=0
-rhold_bn xcore.xmodulator.bn xcore.vcm 100g noisy=0
+* Newton fails. 10 GOhm to VCM, noiseless, fixes them where reset leaves them. At the chop
+* frequency it is 1e4 times the impedance of Cin. 1 TOhm is not enough, and 100 GOhm failed in
+* some mismatch samples of the biquad bench, which holds the same nodes.
+rhold_modp xcore.modp xcore.vcm 10g noisy=0
+rhold_modn xcore.modn xcore.vcm 10g noisy=0
+rhold_bp xcore.xmodulator.bp xcore.vcm 10g noisy=0
+rhold_bn xcore.xmodulator.bn xcore.vcm 10g noisy=0
 
 xcore vdd vss inp ref outp outn en rst chop gainq channel_core
 cloadp outp 0 2p
