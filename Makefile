@@ -61,6 +61,10 @@ build/%.spice: cells/%.sch $(DRAWN) | build
 	grep -q '^\.subckt $* ' build/xschem/$*/$*.spice || { cat build/xschem/$*/log; exit 1; }
 	grep -v '^\*\*\*\*\*\|^\*\*\.\|^\.end$$' build/xschem/$*/$*.spice >$@
 
+# the hand-drawn subcells are netlisted inside their parent
+build/biquad.spice: $(wildcard cells/biquad_*.sch cells/biquad_*.sym)
+build/mfb.spice: $(wildcard cells/mfb_*.sch cells/mfb_*.sym)
+
 build:
 	mkdir -p build
 
