@@ -22,8 +22,8 @@ T {core branch about 0.25 uA,
 outputs twice that (0.49 uA)} -600 420 0 0 0.25 0.25 {}
 T {VCM 0.6 V} 120 420 0 0 0.25 0.25 {}
 
-C {iopin.sym} -1240 -500 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -1240 440 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -1240 -500 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -1240 440 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -1240 -150 0 0 {name=p3 lab=EN}
 C {opin.sym} 1160 -100 0 0 {name=p4 lab=IBQ}
 C {opin.sym} 1160 -150 0 0 {name=p5 lab=IMFB}

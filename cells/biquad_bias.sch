@@ -16,10 +16,10 @@ P 4 5 0 -440 280 -440 280 380 0 380 0 -440 {dash=5}
 P 4 5 300 -440 600 -440 600 380 300 380 300 -440 {dash=5}
 P 4 5 620 -440 980 -440 980 380 620 380 620 -440 {dash=5}
 
-C {iopin.sym} -760 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -760 400 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -760 -400 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -760 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -760 -300 0 0 {name=p3 lab=EN}
-C {iopin.sym} -760 100 0 0 {name=p4 lab=IBQ}
+C {iopin.sym} -760 100 2 0 {name=p4 lab=IBQ}
 C {opin.sym} 1060 -200 0 0 {name=p5 lab=ENB}
 C {opin.sym} 1060 -150 0 0 {name=p6 lab=ENI}
 C {opin.sym} 1060 0 0 0 {name=p7 lab=VBP}

@@ -11,8 +11,8 @@ T {sense pairs} -570 200 0 0 0.3 0.3 {}
 P 4 5 -580 -440 580 -440 580 -50 -580 -50 -580 -440 {dash=5}
 P 4 5 -580 -10 580 -10 580 240 -580 240 -580 -10 {dash=5}
 
-C {iopin.sym} -640 -420 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -640 260 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -640 -420 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -640 260 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -640 20 0 0 {name=p3 lab=INP}
 C {ipin.sym} -640 60 0 0 {name=p4 lab=INN}
 C {ipin.sym} -640 100 0 0 {name=p5 lab=VCM}

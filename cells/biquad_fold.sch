@@ -12,10 +12,10 @@ P 4 5 -680 -440 680 -440 680 -180 -680 -180 -680 -440 {dash=5}
 P 4 5 -680 -160 680 -160 680 130 -680 130 -680 -160 {dash=5}
 P 4 5 -680 150 680 150 680 280 -680 280 -680 150 {dash=5}
 
-C {iopin.sym} -740 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -740 300 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -740 -230 0 0 {name=p3 lab=FP}
-C {iopin.sym} 740 -230 2 0 {name=p4 lab=FN}
+C {iopin.sym} -740 -400 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -740 300 2 0 {name=p2 lab=VSS}
+C {iopin.sym} -740 -230 2 0 {name=p3 lab=FP}
+C {iopin.sym} 740 -230 0 0 {name=p4 lab=FN}
 C {opin.sym} 780 -60 0 0 {name=p5 lab=OUTP}
 C {opin.sym} 780 -20 0 0 {name=p6 lab=OUTN}
 C {ipin.sym} -740 -80 0 0 {name=p7 lab=VBP}

@@ -8,7 +8,7 @@ T {Biquad input transconductor gm1, lightly degenerated} -520 -220 0 0 0.5 0.5 {
 T {5.5 uA per side, the input pair in weak inversion} -520 -160 0 0 0.25 0.25 {}
 
 C {ipin.sym} -520 120 0 0 {name=p1 lab=EN}
-C {iopin.sym} -520 360 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -520 360 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -520 0 0 0 {name=p3 lab=INP}
 C {ipin.sym} -520 40 0 0 {name=p4 lab=INN}
 C {opin.sym} 520 -40 0 0 {name=p5 lab=OUTP}

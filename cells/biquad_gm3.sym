@@ -7,30 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 80 {}
-L 4 -100 0 -80 0 {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+L 4 0 -100 0 -80 {}
+L 4 0 80 0 100 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 -20 -80 -20 {}
+L 4 80 -20 100 -20 {}
+L 4 80 20 100 20 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
-L 4 -100 60 -80 60 {}
-L 4 100 0 80 0 {}
-L 4 100 20 80 20 {}
-L 4 100 40 80 40 {}
-L 4 100 60 80 60 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-T {VDD} -70.0 -6 0 0 0.15 0.15 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VSS dir=inout}
-T {VSS} 70.0 -6 0 1 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=INP dir=in}
-T {INP} -70.0 14 0 0 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=INN dir=in}
-T {INN} 70.0 14 0 1 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=OUTP dir=out}
-T {OUTP} -70.0 34 0 0 0.15 0.15 {}
-B 5 97.5 37.5 102.5 42.5 {name=OUTN dir=out}
-T {OUTN} 70.0 34 0 1 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VTN dir=in}
-T {VTN} -70.0 54 0 0 0.15 0.15 {}
-B 5 97.5 57.5 102.5 62.5 {name=VBP dir=in}
-T {VBP} 70.0 54 0 1 0.15 0.15 {}
-T {@symname} -60 -16 0 0 0.2 0.2 {}
-T {@name} -60 -36 0 0 0.2 0.2 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=INP dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=INN dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=OUTP dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=OUTN dir=out}
+B 5 -102.5 17.5 -97.5 22.5 {name=VTN dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=VBP dir=in}
+T {VDD} 4 -76 0 0 0.15 0.15 {}
+T {VSS} 4 64 0 0 0.15 0.15 {}
+T {INP} -74 -46 0 0 0.15 0.15 {}
+T {INN} -74 -26 0 0 0.15 0.15 {}
+T {OUTP} 74 -26 0 1 0.15 0.15 {}
+T {OUTN} 74 14 0 1 0.15 0.15 {}
+T {VTN} -74 14 0 0 0.15 0.15 {}
+T {VBP} -74 34 0 0 0.15 0.15 {}
+T {@symname} -70 84 0 0 0.2 0.2 {}
+T {@name} -70 -100 0 0 0.2 0.2 {}

@@ -12,8 +12,8 @@ P 4 5 -640 -220 -280 -220 -280 380 -640 380 -640 -220 {dash=5}
 P 4 5 -260 -220 260 -220 260 380 -260 380 -260 -220 {dash=5}
 P 4 5 280 -220 680 -220 680 380 280 380 280 -220 {dash=5}
 
-C {iopin.sym} -700 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -700 400 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -700 -200 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -700 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 0 0 0 {name=p3 lab=INP}
 C {ipin.sym} -700 60 0 0 {name=p4 lab=INN}
 C {opin.sym} 740 -40 0 0 {name=p5 lab=OUTP}

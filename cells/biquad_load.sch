@@ -6,7 +6,7 @@ S {}
 E {}
 T {Biquad gyrator inner-node loads} -300 -220 0 0 0.5 0.5 {}
 
-C {iopin.sym} -300 -100 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -100 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 100 2 0 {name=p2 lab=INNP}
 C {iopin.sym} 300 100 0 0 {name=p3 lab=INNN}
 C {ipin.sym} -300 140 0 0 {name=p4 lab=VCMFB}
