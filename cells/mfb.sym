@@ -7,36 +7,39 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 100 {}
-L 4 -100 0 -80 0 {}
-L 4 -100 20 -80 20 {}
-L 4 -100 40 -80 40 {}
-L 4 -100 60 -80 60 {}
-L 4 -100 80 -80 80 {}
-L 4 100 0 80 0 {}
-L 4 100 20 80 20 {}
-L 4 100 40 80 40 {}
-L 4 100 60 80 60 {}
-L 4 100 80 80 80 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-T {VDD} -70.0 -6 0 0 0.15 0.15 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VSS dir=inout}
-T {VSS} 70.0 -6 0 1 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=INP dir=in}
-T {INP} -70.0 14 0 0 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=INN dir=in}
-T {INN} 70.0 14 0 1 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=OUTP dir=out}
-T {OUTP} -70.0 34 0 0 0.15 0.15 {}
-B 5 97.5 37.5 102.5 42.5 {name=OUTN dir=out}
-T {OUTN} 70.0 34 0 1 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=IMFB dir=inout}
-T {IMFB} -70.0 54 0 0 0.15 0.15 {}
-B 5 97.5 57.5 102.5 62.5 {name=VCM dir=in}
-T {VCM} 70.0 54 0 1 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=GAIN dir=in}
-T {GAIN} -70.0 74 0 0 0.15 0.15 {}
-B 5 97.5 77.5 102.5 82.5 {name=EN dir=in}
-T {EN} 70.0 74 0 1 0.15 0.15 {}
-T {@symname} -60 -16 0 0 0.2 0.2 {}
-T {@name} -60 -36 0 0 0.2 0.2 {}
+L 4 -100 -100 100 -100 {}
+L 4 100 -100 100 100 {}
+L 4 100 100 -100 100 {}
+L 4 -100 100 -100 -100 {}
+L 4 0 -120 0 -100 {}
+L 4 0 100 0 120 {}
+L 4 -120 -60 -100 -60 {}
+L 4 -120 -40 -100 -40 {}
+L 4 -120 0 -100 0 {}
+L 4 -120 20 -100 20 {}
+L 4 -120 60 -100 60 {}
+L 4 -120 80 -100 80 {}
+L 4 100 -60 120 -60 {}
+L 4 100 -40 120 -40 {}
+B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
+B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=INP dir=in}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=INN dir=in}
+B 5 117.5 -62.5 122.5 -57.5 {name=OUTP dir=out}
+B 5 117.5 -42.5 122.5 -37.5 {name=OUTN dir=out}
+B 5 -122.5 -2.5 -117.5 2.5 {name=IMFB dir=inout}
+B 5 -122.5 17.5 -117.5 22.5 {name=VCM dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=GAIN dir=in}
+B 5 -122.5 77.5 -117.5 82.5 {name=EN dir=in}
+T {VDD} 4 -96 0 0 0.15 0.15 {}
+T {VSS} 4 84 0 0 0.15 0.15 {}
+T {INP} -94 -66 0 0 0.15 0.15 {}
+T {INN} -94 -46 0 0 0.15 0.15 {}
+T {OUTP} 94 -66 0 1 0.15 0.15 {}
+T {OUTN} 94 -46 0 1 0.15 0.15 {}
+T {IMFB} -94 -6 0 0 0.15 0.15 {}
+T {VCM} -94 14 0 0 0.15 0.15 {}
+T {GAIN} -94 54 0 0 0.15 0.15 {}
+T {EN} -94 74 0 0 0.15 0.15 {}
+T {@symname} -90 104 0 0 0.2 0.2 {}
+T {@name} -90 -120 0 0 0.2 0.2 {}
