@@ -52,7 +52,7 @@ N -1240 -150 -1080 -150 {lab=EN}
 N -1020 -150 -960 -150 {lab=ENB}
 C {lab_pin.sym} -960 -150 2 0 {name=l3 lab=ENB}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -760 -250 0 0 {name=MS2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 200 0 1 {name=MN1 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -250 0 0 {name=l4 lab=ENB}
 N -740 -250 -715 -250 {lab=VDD}
 N -715 -250 -715 -280 {lab=VDD}
@@ -62,7 +62,7 @@ start-up node, about 60 nA} -900 -380 0 0 0.2 0.2 {}
 N -740 -500 -740 -280 {lab=VDD}
 N -740 -220 -740 70 {lab=SU}
 C {lab_wire.sym} -740 -130 3 0 {name=l6 lab=SU}
-C {sg13g2_pr/sg13_lv_nmos.sym} -890 100 0 0 {name=MS4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 200 0 0 {name=MN2 l=2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -910 100 0 0 {name=l7 lab=ENB}
 N -870 100 -845 100 {lab=VSS}
 N -845 100 -845 130 {lab=VSS}
@@ -72,7 +72,7 @@ off in power-down} -910 250 0 0 0.2 0.2 {}
 N -870 70 -870 40 {lab=SU}
 N -870 40 -740 40 {lab=SU}
 N -870 130 -870 440 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 1 {name=MS3 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -320 290 0 0 {name=R1 w=0.5u l=113u model=rppd body=VSS spiceprefix=X b=4 m=1}
 N -740 100 -765 100 {lab=VSS}
 N -765 100 -765 130 {lab=VSS}
 N -765 130 -740 130 {lab=VSS}
@@ -107,13 +107,13 @@ from PG in power-down} -460 -230 0 0 0.2 0.2 {}
 N -320 -220 -320 170 {lab=ND}
 C {lab_wire.sym} -320 50 3 0 {name=l14 lab=ND}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 200 0 1 {name=MN1 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -400 0 0 {name=MO1 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -540 200 -565 200 {lab=VSS}
 N -565 200 -565 230 {lab=VSS}
 N -565 230 -540 230 {lab=VSS}
 T {unit diode,
 weak inversion} -610 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 200 0 0 {name=MN2 l=2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -400 0 0 {name=MO2 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 200 2 0 {name=l16 lab=VSS}
 T {eight units,
 weak inversion} -300 130 0 0 0.2 0.2 {}
@@ -125,7 +125,7 @@ N -460 140 -540 140 {lab=NG}
 N -540 230 -540 440 {lab=VSS}
 N -320 230 -320 260 {lab=NS}
 C {lab_wire.sym} -320 245 3 0 {name=l18 lab=NS}
-C {sg13g2_pr/rppd.sym} -320 290 0 0 {name=R1 w=0.5u l=113u model=rppd body=VSS spiceprefix=X b=4 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -400 0 0 {name=MO3 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {sets I = n VT ln8 / R} -300 340 0 0 0.2 0.2 {}
 N -320 320 -320 440 {lab=VSS}
 
@@ -139,17 +139,17 @@ N -440 -160 -320 -160 {lab=ND}
 N -440 -70 -440 -40 {lab=NG}
 N -440 -40 -540 -40 {lab=NG}
 
-C {sg13g2_pr/cap_cpara.sym} -600 0 0 0 {name=CP2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -760 -250 0 0 {name=MS2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -600 30 2 0 {name=l20 lab=VSS}
 T {core wire} -660 50 0 0 0.2 0.2 {}
 N -600 -30 -600 -40 {lab=NG}
 N -600 -40 -540 -40 {lab=NG}
-C {sg13g2_pr/cap_cpara.sym} -250 -10 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 1 {name=MS3 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -250 20 2 0 {name=l21 lab=VSS}
 T {core wire} -230 30 0 0 0.2 0.2 {}
 N -250 -40 -320 -40 {lab=ND}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -660 310 0 0 {name=MD2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -890 100 0 0 {name=MS4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 310 0 0 {name=l22 lab=ENB}
 N -640 310 -615 310 {lab=VSS}
 N -615 310 -615 340 {lab=VSS}
@@ -172,7 +172,7 @@ N -320 -320 -160 -320 {lab=PG}
 N -160 -320 -80 -320 {lab=PG}
 N -80 -320 -20 -320 {lab=PG}
 C {lab_pin.sym} -20 -320 2 0 {name=l26 lab=PG}
-C {sg13g2_pr/cap_cpara.sym} -80 -290 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -660 310 0 0 {name=MD2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -260 2 0 {name=l27 lab=VSS}
 T {mirror gate line} -140 -240 0 0 0.2 0.2 {}
 
@@ -198,12 +198,12 @@ C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 sp
 T {VCM decoupling, 2.4 pF} 200 -60 0 0 0.2 0.2 {}
 N 300 0 300 30 {lab=VCM}
 N 300 90 300 440 {lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 380 60 0 0 {name=CP3 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -80 -290 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
 T {VCM line} 390 120 0 0 0.2 0.2 {}
 N 380 0 380 30 {lab=VCM}
 N 380 90 380 440 {lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -400 0 0 {name=MO1 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 0 0 0 {name=CP2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 520 -400 0 0 {name=l31 lab=PG}
 N 560 -400 585 -400 {lab=VDD}
 N 585 -400 585 -430 {lab=VDD}
@@ -213,7 +213,7 @@ two units} 580 -360 0 0 0.2 0.2 {}
 N 560 -500 560 -430 {lab=VDD}
 N 560 -370 560 -100 {lab=IBQ}
 N 560 -100 1160 -100 {lab=IBQ}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -400 0 0 {name=MO2 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -250 -10 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 760 -400 0 0 {name=l33 lab=PG}
 N 800 -400 825 -400 {lab=VDD}
 N 825 -400 825 -430 {lab=VDD}
@@ -223,7 +223,7 @@ two units} 820 -360 0 0 0.2 0.2 {}
 N 800 -500 800 -430 {lab=VDD}
 N 800 -370 800 -150 {lab=IMFB}
 N 800 -150 1160 -150 {lab=IMFB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -400 0 0 {name=MO3 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 380 60 0 0 {name=CP3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1000 -400 0 0 {name=l35 lab=PG}
 N 1040 -400 1065 -400 {lab=VDD}
 N 1065 -400 1065 -430 {lab=VDD}

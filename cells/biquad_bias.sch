@@ -29,7 +29,7 @@ C {opin.sym} 1060 100 0 0 {name=p9 lab=VBNC}
 N -760 -400 860 -400 {lab=VDD}
 N -760 400 860 400 {lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 250 0 1 {name=MN0 l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -200 0 0 {name=MI1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -420 250 -445 250 {lab=VSS}
 N -445 250 -445 280 {lab=VSS}
 N -445 280 -420 280 {lab=VSS}
@@ -47,7 +47,7 @@ N -340 250 -340 190 {lab=IBQ}
 N -340 190 -420 190 {lab=IBQ}
 N -420 280 -420 400 {lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -620 250 0 0 {name=MN5 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -100 0 0 {name=MI2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -640 250 0 0 {name=l1 lab=ENB}
 N -600 250 -575 250 {lab=VSS}
 N -575 250 -575 280 {lab=VSS}
@@ -57,12 +57,12 @@ in power-down} -660 160 0 0 0.2 0.2 {}
 N -600 100 -600 220 {lab=IBQ}
 N -600 280 -600 400 {lab=VSS}
 
-C {sg13g2_pr/cap_cpara.sym} -500 130 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 0 {name=MI3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -500 160 2 0 {name=l2 lab=VSS}
 T {tail gate line to
 every transconductor} -560 30 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 250 0 0 {name=MN1 l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -100 0 0 {name=MI4 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -200 250 -175 250 {lab=VSS}
 N -175 250 -175 280 {lab=VSS}
 N -175 280 -200 280 {lab=VSS}
@@ -71,7 +71,7 @@ N -200 280 -200 400 {lab=VSS}
 N -200 130 -200 220 {lab=N1}
 C {lab_wire.sym} -200 180 3 0 {name=l3 lab=N1}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -220 100 0 0 {name=MP1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 250 0 1 {name=MN0 l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 100 0 0 {name=l4 lab=ENB}
 N -200 100 -175 100 {lab=VBP}
 N -175 100 -175 70 {lab=VBP}
@@ -80,7 +80,7 @@ T {series switch, body on
 its source because that
 sits a Vsg below VDD} -160 140 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -220 -200 0 0 {name=MP2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 250 0 0 {name=MN5 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -200 -200 -175 -200 {lab=VDD}
 N -175 -200 -175 -230 {lab=VDD}
 N -175 -230 -200 -230 {lab=VDD}
@@ -92,7 +92,7 @@ N -240 -200 -260 -200 {lab=VBP}
 N -260 -200 -260 -140 {lab=VBP}
 N -260 -140 -200 -140 {lab=VBP}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 -200 0 0 {name=MP3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 250 0 0 {name=MN1 l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 -200 0 0 {name=l5 lab=ENI}
 N -60 -200 -35 -200 {lab=VDD}
 N -35 -200 -35 -230 {lab=VDD}
@@ -107,12 +107,12 @@ N -60 -100 -200 -100 {lab=VBP}
 N -200 -40 -140 -40 {lab=VBP}
 N -140 -40 -100 -40 {lab=VBP}
 C {lab_pin.sym} -100 -40 2 0 {name=l6 lab=VBP}
-C {sg13g2_pr/cap_cpara.sym} -140 0 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 100 0 0 {name=MP1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 30 2 0 {name=l7 lab=VSS}
 T {PMOS source gate line} -160 50 0 0 0.2 0.2 {}
 N -140 -40 -140 -30 {lab=VBP}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 250 0 0 {name=MN2 l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -200 0 0 {name=MP2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 250 0 0 {name=l8 lab=IBQ}
 N 100 250 125 250 {lab=VSS}
 N 125 250 125 280 {lab=VSS}
@@ -120,7 +120,7 @@ N 125 280 100 280 {lab=VSS}
 T {one unit} 140 300 0 0 0.2 0.2 {}
 N 100 280 100 400 {lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -200 0 0 {name=MP4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -200 0 0 {name=MP3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -200 0 0 {name=l9 lab=ENB}
 N 100 -200 125 -200 {lab=VDD}
 N 125 -200 125 -230 {lab=VDD}
@@ -130,7 +130,7 @@ N 100 -400 100 -230 {lab=VDD}
 N 100 -170 100 -80 {lab=N2}
 C {lab_wire.sym} 100 -120 3 0 {name=l10 lab=N2}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -50 0 0 {name=MP5 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 250 0 0 {name=MN2 l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 -50 2 0 {name=l11 lab=VDD}
 T {long diode, leaves
 about 0.35 V across
@@ -142,11 +142,11 @@ N 40 10 100 10 {lab=VBPC}
 N 100 60 160 60 {lab=VBPC}
 N 160 60 200 60 {lab=VBPC}
 C {lab_pin.sym} 200 60 2 0 {name=l12 lab=VBPC}
-C {sg13g2_pr/cap_cpara.sym} 160 90 0 0 {name=CP3 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -200 0 0 {name=MP4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 120 2 0 {name=l13 lab=VSS}
 T {cascode gate line} 140 160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -200 0 0 {name=MP7 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -50 0 0 {name=MP5 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -200 0 0 {name=l14 lab=VBP}
 N 400 -200 425 -200 {lab=VDD}
 N 425 -200 425 -230 {lab=VDD}
@@ -155,7 +155,7 @@ T {half unit} 440 -250 0 0 0.2 0.2 {}
 N 400 -400 400 -230 {lab=VDD}
 N 400 -170 400 220 {lab=VBNC}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 250 0 0 {name=MN3 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -200 0 0 {name=MP7 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 400 250 425 250 {lab=VSS}
 N 425 250 425 280 {lab=VSS}
 N 425 280 400 280 {lab=VSS}
@@ -167,7 +167,7 @@ N 360 250 340 250 {lab=VBNC}
 N 340 250 340 190 {lab=VBNC}
 N 340 190 400 190 {lab=VBNC}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 250 0 1 {name=MN4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 250 0 0 {name=MN3 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 250 2 0 {name=l15 lab=ENB}
 N 520 250 495 250 {lab=VSS}
 N 495 250 495 280 {lab=VSS}
@@ -181,15 +181,15 @@ N 520 280 520 400 {lab=VSS}
 N 400 60 460 60 {lab=VBNC}
 N 460 60 500 60 {lab=VBNC}
 C {lab_pin.sym} 500 60 2 0 {name=l16 lab=VBNC}
-C {sg13g2_pr/cap_cpara.sym} 460 90 0 0 {name=CP4 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 250 0 1 {name=MN4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 120 2 0 {name=l17 lab=VSS}
 T {cascode gate line} 420 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -200 0 0 {name=MI1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -500 130 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
 N 700 -200 725 -200 {lab=VDD}
 N 725 -200 725 -230 {lab=VDD}
 N 725 -230 700 -230 {lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -100 0 0 {name=MI2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -140 0 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
 N 700 -100 725 -100 {lab=VSS}
 N 725 -100 725 -70 {lab=VSS}
 N 725 -70 700 -70 {lab=VSS}
@@ -205,11 +205,11 @@ C {lab_pin.sym} 620 -150 0 0 {name=l18 lab=EN}
 N 700 -150 800 -150 {lab=ENB}
 C {lab_wire.sym} 760 -150 0 0 {name=l19 lab=ENB}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 0 {name=MI3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 160 90 0 0 {name=CP3 model=cparasitic C=10f spiceprefix=X}
 N 860 -200 885 -200 {lab=VDD}
 N 885 -200 885 -230 {lab=VDD}
 N 885 -230 860 -230 {lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -100 0 0 {name=MI4 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 460 90 0 0 {name=CP4 model=cparasitic C=10f spiceprefix=X}
 N 860 -100 885 -100 {lab=VSS}
 N 885 -100 885 -70 {lab=VSS}
 N 885 -70 860 -70 {lab=VSS}

@@ -32,10 +32,10 @@ N -640 20 -420 20 {lab=INP}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 20 0 1 {name=M2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 20 0 0 {name=l2 lab=VSS}
 T {reference side} -170 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=M4 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 20 0 1 {name=M3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 20 2 0 {name=l3 lab=VSS}
 T {reference side} 90 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 20 0 1 {name=M3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=M4 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 20 0 0 {name=l4 lab=VSS}
 C {lab_pin.sym} 420 20 2 0 {name=l5 lab=INN}
 T {senses the
@@ -83,7 +83,7 @@ N 0 -60 120 -60 {lab=REF}
 N 120 -60 220 -60 {lab=REF}
 C {lab_wire.sym} -110 -60 0 0 {name=l10 lab=REF}
 N 0 -60 0 -170 {lab=REF}
-C {sg13g2_pr/cap_cpara.sym} 120 -30 0 0 {name=CP2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=M7 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 0 2 0 {name=l11 lab=VSS}
 T {drain wire} 60 -40 0 1 0.2 0.2 {}
 
@@ -91,19 +91,19 @@ N -380 -10 -380 -170 {lab=SENSE}
 N 380 -10 380 -100 {lab=SENSE}
 N 380 -100 -380 -100 {lab=SENSE}
 C {lab_wire.sym} -200 -100 0 0 {name=l12 lab=SENSE}
-C {sg13g2_pr/cap_cpara.sym} -460 -110 0 0 {name=CP3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -320 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 -80 2 0 {name=l13 lab=VSS}
 T {drain wire} -560 -130 0 0 0.2 0.2 {}
 N -460 -140 -380 -140 {lab=SENSE}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=M7 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -200 0 0 {name=M8 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -200 0 0 {name=l14 lab=ENB}
 N -380 -200 -355 -200 {lab=SX}
 N -355 -200 -355 -230 {lab=SX}
 N -355 -230 -380 -230 {lab=SX}
 T {series switch, body on its source
 because that sits a Vsg below VDD} -560 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -320 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -320 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -380 -320 -355 -320 {lab=VDD}
 N -355 -320 -355 -350 {lab=VDD}
 N -355 -350 -380 -350 {lab=VDD}
@@ -116,19 +116,19 @@ N -420 -320 -440 -320 {lab=SX}
 N -440 -320 -440 -270 {lab=SX}
 N -440 -270 -380 -270 {lab=SX}
 C {lab_wire.sym} -380 -245 3 0 {name=l15 lab=SX}
-C {sg13g2_pr/cap_cpara.sym} -260 -230 0 0 {name=CP4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -320 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 -200 2 0 {name=l16 lab=VSS}
 T {drain wire} -240 -180 0 0 0.2 0.2 {}
 N -260 -260 -380 -260 {lab=SX}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -200 0 0 {name=M8 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 -220 0 0 {name=CP1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -40 -200 0 0 {name=l17 lab=ENB}
 N 0 -200 25 -200 {lab=OUT}
 N 25 -200 25 -230 {lab=OUT}
 N 25 -230 0 -230 {lab=OUT}
 T {series switch, body on its source
 because that sits a Vsg below VDD} 60 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -320 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 120 -30 0 0 {name=CP2 model=cparasitic C=2f spiceprefix=X}
 N 0 -320 25 -320 {lab=VDD}
 N 25 -320 25 -350 {lab=VDD}
 N 25 -350 0 -350 {lab=VDD}
@@ -140,7 +140,7 @@ N -40 -320 -60 -320 {lab=OUT}
 N -60 -320 -60 -270 {lab=OUT}
 N -60 -270 0 -270 {lab=OUT}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -320 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -460 -110 0 0 {name=CP3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 80 -320 0 0 {name=l18 lab=ENI}
 N 120 -320 145 -320 {lab=VDD}
 N 145 -320 145 -350 {lab=VDD}
@@ -152,6 +152,6 @@ N 120 -290 120 -250 {lab=OUT}
 N 120 -250 0 -250 {lab=OUT}
 N 120 -250 300 -250 {lab=OUT}
 N 300 -250 640 -250 {lab=OUT}
-C {sg13g2_pr/cap_cpara.sym} 300 -220 0 0 {name=CP1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -260 -230 0 0 {name=CP4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 300 -190 2 0 {name=l19 lab=VSS}
 T {control line} 320 -170 0 0 0.2 0.2 {}

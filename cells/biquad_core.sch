@@ -51,11 +51,11 @@ N -820 -820 -640 -820 {lab=VDD}
 C {lab_pin.sym} -820 -820 0 0 {name=l8 lab=VDD}
 N -820 -580 -640 -580 {lab=VSS}
 C {lab_pin.sym} -820 -580 0 0 {name=l9 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 -750 0 0 {name=MR1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {biquad_gm1.sym} -1000 0 0 0 {name=X1}
 N -800 -750 -775 -750 {lab=VDD}
 N -775 -750 -775 -780 {lab=VDD}
 N -775 -780 -800 -780 {lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -820 -650 0 0 {name=MR2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {biquad_gm2.sym} -700 350 0 0 {name=X2}
 N -800 -650 -775 -650 {lab=VSS}
 N -775 -650 -775 -620 {lab=VSS}
 N -775 -620 -800 -620 {lab=VSS}
@@ -71,11 +71,11 @@ N -880 -520 -880 -700 {lab=RST}
 N -880 -700 -860 -700 {lab=RST}
 N -800 -700 -700 -700 {lab=RSTB}
 C {lab_wire.sym} -740 -700 0 0 {name=l10 lab=RSTB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -660 -750 0 0 {name=MR3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {biquad_gm3.sym} 800 400 0 0 {name=X3}
 N -640 -750 -615 -750 {lab=VDD}
 N -615 -750 -615 -780 {lab=VDD}
 N -615 -780 -640 -780 {lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -660 -650 0 0 {name=MR4 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {biquad_gm4.sym} -700 700 0 0 {name=X4}
 N -640 -650 -615 -650 {lab=VSS}
 N -615 -650 -615 -620 {lab=VSS}
 N -615 -620 -640 -620 {lab=VSS}
@@ -89,7 +89,7 @@ N -700 -650 -680 -650 {lab=RSTB}
 N -640 -700 -560 -700 {lab=RSTI}
 C {lab_pin.sym} -560 -700 2 0 {name=l11 lab=RSTI}
 
-C {biquad_gm1.sym} -1000 0 0 0 {name=X1}
+C {biquad_fold.sym} -300 0 0 0 {name=XF}
 T {input, crossed into the fold
 so OUTP follows INP} -1100 120 0 0 0.2 0.2 {}
 N -1800 -40 -1100 -40 {lab=INP}
@@ -111,7 +111,7 @@ N -490 -60 -460 -60 {lab=FN}
 N -460 -60 -400 -60 {lab=FN}
 C {lab_wire.sym} -700 -60 0 0 {name=l16 lab=FN}
 
-C {biquad_fold.sym} -300 0 0 0 {name=XF}
+C {biquad_load.sym} 1990 400 0 1 {name=XL}
 T {folded cascode output} -380 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 -120 1 0 {name=l17 lab=VDD}
 C {lab_pin.sym} -300 120 3 0 {name=l18 lab=VSS}
@@ -121,7 +121,7 @@ C {lab_pin.sym} -400 20 0 0 {name=l21 lab=VBPC}
 C {lab_pin.sym} -400 60 0 0 {name=l22 lab=IBQ}
 C {lab_pin.sym} -400 80 0 0 {name=l23 lab=VBNC}
 
-C {biquad_gm2.sym} -700 350 0 0 {name=X2}
+C {biquad_cmfb.sym} 1100 -500 0 0 {name=XO}
 T {damping, sets Q and the gain} -1100 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} -800 310 0 0 {name=l24 lab=OUTP}
 C {lab_pin.sym} -800 330 0 0 {name=l25 lab=OUTN}
@@ -134,7 +134,7 @@ N -520 330 -520 -80 {lab=FP}
 N -600 370 -490 370 {lab=FN}
 N -490 370 -490 -60 {lab=FN}
 
-C {biquad_gm4.sym} -700 700 0 0 {name=X4}
+C {biquad_cmfb.sym} 1500 -300 0 0 {name=XI}
 T {gyrator, inner node
 back to the tank} -1100 780 0 0 0.2 0.2 {}
 C {lab_pin.sym} -800 660 0 0 {name=l30 lab=INNP}
@@ -169,23 +169,23 @@ N 930 100 2200 100 {lab=OUTN}
 
 C {sg13g2_pr/cap_cmim.sym} 0 -130 2 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -160 1 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 -130 2 0 {name=CP1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 -160 1 0 {name=l37 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 130 0 0 {name=C2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 -160 1 0 {name=l37 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 400 2 0 {name=C3 model=cap_cmim w=38u l=38u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 160 3 0 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 130 0 0 {name=CP2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 530 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 160 3 0 {name=l39 lab=VSS}
 T {C1, C2: tank, 0.29 pF per side
 plus wiring} -40 -240 0 0 0.2 0.2 {}
 T {CP1, CP2: output wire
 to the followers} 120 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MS1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 270 2 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 0 0 0 {name=l40 lab=RSTI}
 C {lab_pin.sym} 300 0 2 0 {name=l41 lab=VSS}
 N 300 -30 300 -100 {lab=OUTP}
 N 300 30 300 100 {lab=OUTN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 2 1 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -820 -750 0 0 {name=MR1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 0 0 0 {name=l42 lab=RSTB}
 C {lab_pin.sym} 460 0 2 0 {name=l43 lab=VDD}
 N 460 -30 460 -100 {lab=OUTP}
@@ -198,7 +198,7 @@ N 640 360 700 360 {lab=OUTP}
 N 670 100 670 380 {lab=OUTN}
 N 670 380 700 380 {lab=OUTN}
 
-C {biquad_gm3.sym} 800 400 0 0 {name=X3}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 -650 0 0 {name=MR2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gyrator, tank to
 inner node, crossed} 700 530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 420 0 0 {name=l44 lab=IBQ}
@@ -229,30 +229,30 @@ N 1850 500 1850 420 {lab=INNP}
 N 1850 420 1910 420 {lab=INNP}
 C {lab_wire.sym} 1180 500 0 0 {name=l49 lab=INNP}
 
-C {sg13g2_pr/cap_cmim.sym} 1000 400 2 0 {name=C3 model=cap_cmim w=38u l=38u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -660 -750 0 0 {name=MR3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1000 430 1000 500 {lab=INNP}
 N 1000 370 1000 300 {lab=INNN}
 T {C3: gyrator,
 floating 2.2 pF} 860 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 530 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -660 -650 0 0 {name=MR4 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 560 3 0 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1080 270 2 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MS1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 240 1 0 {name=l51 lab=VSS}
 T {C4, C5: gyrator, grounded part
 for the common-mode loop} 1080 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 530 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 2 1 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 560 3 0 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 270 2 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 2 1 {name=MS3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 240 1 0 {name=l53 lab=VSS}
 T {CP3, CP4:
 inner wire} 1520 580 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 2 1 {name=MS3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 400 0 0 {name=MS4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 400 0 0 {name=l54 lab=RSTI}
 C {lab_pin.sym} 1620 400 2 0 {name=l55 lab=VSS}
 N 1620 430 1620 500 {lab=INNP}
 N 1620 370 1620 300 {lab=INNN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 400 0 0 {name=MS4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 -130 2 0 {name=CP1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1720 400 0 0 {name=l56 lab=RSTB}
 C {lab_pin.sym} 1760 400 2 0 {name=l57 lab=VDD}
 N 1760 370 1760 300 {lab=INNN}
@@ -260,7 +260,7 @@ N 1760 430 1760 500 {lab=INNP}
 T {MS3, MS4: short the gyrator
 capacitor in reset} 1600 200 0 0 0.2 0.2 {}
 
-C {biquad_load.sym} 1990 400 0 1 {name=XL}
+C {sg13g2_pr/cap_cpara.sym} 100 130 0 0 {name=CP2 model=cparasitic C=5f spiceprefix=X}
 T {inner-node sources} 1930 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1990 320 1 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 2070 400 2 0 {name=l59 lab=CMIB}
@@ -270,7 +270,7 @@ N 900 -560 1000 -560 {lab=OUTP}
 N 930 100 930 -540 {lab=OUTN}
 N 930 -540 1000 -540 {lab=OUTN}
 
-C {biquad_cmfb.sym} 1100 -500 0 0 {name=XO}
+C {sg13g2_pr/cap_cpara.sym} 1500 530 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
 T {tank common mode to VCM} 1040 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -520 0 0 {name=l60 lab=VCM}
 C {lab_pin.sym} 1000 -500 0 0 {name=l61 lab=IBQ}
@@ -280,11 +280,11 @@ C {lab_pin.sym} 1100 -600 1 0 {name=l64 lab=VDD}
 C {lab_pin.sym} 1100 -400 3 0 {name=l65 lab=VSS}
 N 1200 -500 1300 -500 {lab=CMOA}
 N 1300 -500 2200 -500 {lab=CMOA}
-C {sg13g2_pr/cap_cpara.sym} 1300 -470 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 270 2 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1300 -440 3 0 {name=l66 lab=VSS}
 T {control line} 1320 -420 0 0 0.2 0.2 {}
 
-C {biquad_cmfb.sym} 1500 -300 0 0 {name=XI}
+C {sg13g2_pr/cap_cpara.sym} 1300 -470 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
 T {inner common mode to VCM} 1440 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -360 0 0 {name=l67 lab=INNP}
 C {lab_pin.sym} 1400 -340 0 0 {name=l68 lab=INNN}

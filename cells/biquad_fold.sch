@@ -27,7 +27,7 @@ C {ipin.sym} -740 0 0 0 {name=p11 lab=VBNC}
 N -740 -400 500 -400 {lab=VDD}
 N -740 300 180 300 {lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -520 -300 0 0 {name=M3 l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -300 0 1 {name=M1 l=4u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -500 -300 -475 -300 {lab=VDD}
 N -475 -300 -475 -330 {lab=VDD}
 N -475 -330 -500 -330 {lab=VDD}
@@ -37,7 +37,7 @@ N -500 -400 -500 -330 {lab=VDD}
 N -500 -270 -500 -230 {lab=FP}
 N -740 -300 -540 -300 {lab=VCMFB}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 -300 0 0 {name=M11 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=M2 l=4u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -340 -300 0 0 {name=l1 lab=VBP}
 N -300 -300 -275 -300 {lab=VDD}
 N -275 -300 -275 -330 {lab=VDD}
@@ -47,7 +47,7 @@ fixed part to 6.15 uA} -440 -380 0 0 0.2 0.2 {}
 N -300 -400 -300 -330 {lab=VDD}
 N -300 -270 -300 -230 {lab=FP}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -300 0 1 {name=M1 l=4u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -300 0 0 {name=M11 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -180 -300 -205 -300 {lab=VDD}
 N -205 -300 -205 -330 {lab=VDD}
 N -205 -330 -180 -330 {lab=VDD}
@@ -61,12 +61,12 @@ N -500 -230 -400 -230 {lab=FP}
 N -400 -230 -300 -230 {lab=FP}
 N -300 -230 -180 -230 {lab=FP}
 C {lab_wire.sym} -620 -230 0 0 {name=l2 lab=FP}
-C {sg13g2_pr/cap_cpara.sym} -400 -200 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 -300 0 0 {name=M3 l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -400 -170 2 0 {name=l3 lab=VSS}
 T {fold node, three
 transconductors meet here} -660 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=M2 l=4u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 1 {name=M12 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 180 -300 205 -300 {lab=VDD}
 N 205 -300 205 -330 {lab=VDD}
 N 205 -330 180 -330 {lab=VDD}
@@ -80,7 +80,7 @@ N 0 -300 140 -300 {lab=VBP}
 N 0 -300 0 -260 {lab=VBP}
 C {lab_pin.sym} 0 -260 3 0 {name=l4 lab=VBP}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 1 {name=M12 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 1 {name=M4 l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -300 2 0 {name=l5 lab=VBP}
 N 300 -300 275 -300 {lab=VDD}
 N 275 -300 275 -330 {lab=VDD}
@@ -90,7 +90,7 @@ fixed part to 6.15 uA} 250 -380 0 0 0.2 0.2 {}
 N 300 -400 300 -330 {lab=VDD}
 N 300 -270 300 -230 {lab=FN}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 1 {name=M4 l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -120 0 1 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -300 2 0 {name=l6 lab=VCMFB}
 N 500 -300 475 -300 {lab=VDD}
 N 475 -300 475 -330 {lab=VDD}
@@ -105,19 +105,19 @@ N 300 -230 400 -230 {lab=FN}
 N 400 -230 500 -230 {lab=FN}
 N 500 -230 740 -230 {lab=FN}
 C {lab_wire.sym} 620 -230 0 0 {name=l7 lab=FN}
-C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -120 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 -170 2 0 {name=l8 lab=VSS}
 T {fold node, three
 transconductors meet here} 500 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -120 0 1 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 50 0 1 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -120 0 0 {name=l9 lab=VDD}
 T {fold cascode, 0.5 uA} -400 -140 0 0 0.2 0.2 {}
 N -180 -90 -180 20 {lab=OUTP}
 N -180 -35 -300 -35 {lab=OUTP}
 C {lab_pin.sym} -300 -35 0 0 {name=l10 lab=OUTP}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -120 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 50 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -120 2 0 {name=l11 lab=VDD}
 T {fold cascode, 0.5 uA} 280 -140 0 0 0.2 0.2 {}
 N 180 -90 180 20 {lab=OUTN}
@@ -129,13 +129,13 @@ N 0 -120 140 -120 {lab=VBPC}
 N 0 -120 0 -80 {lab=VBPC}
 C {lab_pin.sym} 0 -80 3 0 {name=l13 lab=VBPC}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 50 0 1 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 200 0 1 {name=M9 l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 50 0 0 {name=l14 lab=VSS}
 T {sink cascode} -360 30 0 0 0.2 0.2 {}
 N -180 80 -180 170 {lab=K1}
 C {lab_wire.sym} -180 140 3 0 {name=l15 lab=K1}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 50 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 200 0 0 {name=M10 l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 50 2 0 {name=l16 lab=VSS}
 T {sink cascode} 280 30 0 0 0.2 0.2 {}
 N 180 80 180 170 {lab=K2}
@@ -146,23 +146,23 @@ N 0 50 140 50 {lab=VBNC}
 N 0 50 0 90 {lab=VBNC}
 C {lab_pin.sym} 0 90 3 0 {name=l18 lab=VBNC}
 
-C {sg13g2_pr/cap_cpara.sym} -280 130 0 0 {name=CP3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 -200 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -280 160 2 0 {name=l19 lab=VSS}
 T {sink wire} -400 180 0 0 0.2 0.2 {}
 N -280 100 -180 100 {lab=K1}
-C {sg13g2_pr/cap_cpara.sym} 280 130 0 0 {name=CP4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 280 160 2 0 {name=l20 lab=VSS}
 T {sink wire} 320 180 0 0 0.2 0.2 {}
 N 280 100 180 100 {lab=K2}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 200 0 1 {name=M9 l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -280 130 0 0 {name=CP3 model=cparasitic C=2f spiceprefix=X}
 N -180 200 -205 200 {lab=VSS}
 N -205 200 -205 230 {lab=VSS}
 N -205 230 -180 230 {lab=VSS}
 T {two units, 0.5 uA} -360 240 0 0 0.2 0.2 {}
 N -180 230 -180 300 {lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 200 0 0 {name=M10 l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 280 130 0 0 {name=CP4 model=cparasitic C=2f spiceprefix=X}
 N 180 200 205 200 {lab=VSS}
 N 205 200 205 230 {lab=VSS}
 N 205 230 180 230 {lab=VSS}

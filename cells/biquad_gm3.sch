@@ -46,7 +46,7 @@ C {lab_pin.sym} 420 -60 0 0 {name=l6 lab=OUTN}
 N 480 30 480 170 {lab=S2}
 C {lab_wire.sym} 480 90 3 0 {name=l7 lab=S2}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 200 0 0 {name=M8 l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 1 {name=M3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -480 200 -455 200 {lab=VSS}
 N -455 200 -455 230 {lab=VSS}
 N -455 230 -480 230 {lab=VSS}
@@ -54,7 +54,7 @@ T {half unit, 0.125 uA} -620 250 0 0 0.2 0.2 {}
 N -700 200 -520 200 {lab=VTN}
 N -480 230 -480 400 {lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 1 {name=M9 l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 2 1 {name=M4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 480 200 455 200 {lab=VSS}
 N 455 200 455 230 {lab=VSS}
 N 455 230 480 230 {lab=VSS}
@@ -62,16 +62,16 @@ C {lab_pin.sym} 520 200 2 0 {name=l8 lab=VTN}
 T {half unit, 0.125 uA} 520 250 0 0 0.2 0.2 {}
 N 480 230 480 400 {lab=VSS}
 
-C {sg13g2_pr/cap_cpara.sym} -360 150 0 0 {name=CP1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 200 0 0 {name=M6 l=1u w=14u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -360 180 2 0 {name=l9 lab=VSS}
 T {source wire} -420 200 0 0 0.2 0.2 {}
 N -360 120 -480 120 {lab=S1}
-C {sg13g2_pr/cap_cpara.sym} 360 150 0 0 {name=CP2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -100 0 0 {name=M7 l=60u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 180 2 0 {name=l10 lab=VSS}
 T {source wire} 300 200 0 0 0.2 0.2 {}
 N 360 120 480 120 {lab=S2}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 1 {name=M3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 200 0 0 {name=M8 l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 100 0 0 {name=l11 lab=VSS}
 T {half of the degeneration,
 factor near 11} -430 270 0 0 0.2 0.2 {}
@@ -79,7 +79,7 @@ N -240 70 -240 50 {lab=S1}
 N -240 50 -480 50 {lab=S1}
 N -240 130 -240 300 {lab=SM}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 2 1 {name=M4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 1 {name=M9 l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 100 2 0 {name=l12 lab=VSS}
 T {other half} 270 270 0 0 0.2 0.2 {}
 N 240 70 240 50 {lab=S2}
@@ -92,7 +92,7 @@ N -240 300 0 300 {lab=SM}
 N 0 300 240 300 {lab=SM}
 C {lab_wire.sym} -120 300 0 0 {name=l13 lab=SM}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -100 0 0 {name=M7 l=60u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -360 150 0 0 {name=CP1 model=cparasitic C=2f spiceprefix=X}
 N 0 -100 25 -100 {lab=VDD}
 N 25 -100 25 -130 {lab=VDD}
 N 25 -130 0 -130 {lab=VDD}
@@ -103,12 +103,12 @@ N -700 -100 -40 -100 {lab=VBP}
 N 0 -70 0 100 {lab=DG}
 C {lab_wire.sym} 0 40 3 0 {name=l14 lab=DG}
 
-C {sg13g2_pr/cap_cpara.sym} 80 -30 0 0 {name=CP3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 360 150 0 0 {name=CP2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 80 0 2 0 {name=l15 lab=VSS}
 T {gate wire} 100 20 0 0 0.2 0.2 {}
 N 80 -60 0 -60 {lab=DG}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 200 0 0 {name=M6 l=1u w=14u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 80 -30 0 0 {name=CP3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 200 2 0 {name=l16 lab=VSS}
 T {level shift, its current
 runs on through both

@@ -28,7 +28,7 @@ C {ipin.sym} -900 -440 0 0 {name=p10 lab=EN}
 
 N -900 -700 240 -700 {lab=VDD}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 -600 0 0 {name=MH1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -600 0 0 {name=ME1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -640 -600 0 0 {name=l1 lab=ENB}
 N -600 -600 -575 -600 {lab=VDD}
 N -575 -600 -575 -630 {lab=VDD}
@@ -40,15 +40,15 @@ N -600 -570 -600 -520 {lab=VDDI}
 N -600 -520 -540 -520 {lab=VDDI}
 N -540 -520 -460 -520 {lab=VDDI}
 C {lab_pin.sym} -460 -520 2 0 {name=l2 lab=VDDI}
-C {sg13g2_pr/cap_cpara.sym} -540 -490 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -500 0 0 {name=ME2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -540 -460 2 0 {name=l3 lab=VSS}
 T {switched supply} -520 -440 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -220 -600 0 0 {name=ME1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -600 0 0 {name=MG1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -200 -600 -175 -600 {lab=VDD}
 N -175 -600 -175 -630 {lab=VDD}
 N -175 -630 -200 -630 {lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -500 0 0 {name=ME2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -500 0 0 {name=MG2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -200 -500 -175 -500 {lab=VSS}
 N -175 -500 -175 -470 {lab=VSS}
 N -175 -470 -200 -470 {lab=VSS}
@@ -66,11 +66,11 @@ N -200 -570 -200 -530 {lab=ENB}
 N -200 -550 -140 -550 {lab=ENB}
 C {lab_pin.sym} -140 -550 2 0 {name=l6 lab=ENB}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -600 0 0 {name=MG1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -600 0 0 {name=MG3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 80 -600 105 -600 {lab=VDD}
 N 105 -600 105 -630 {lab=VDD}
 N 105 -630 80 -630 {lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -500 0 0 {name=MG2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -500 0 0 {name=MG4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 80 -500 105 -500 {lab=VSS}
 N 105 -500 105 -470 {lab=VSS}
 N 105 -470 80 -470 {lab=VSS}
@@ -87,11 +87,11 @@ N 80 -570 80 -530 {lab=GAINB}
 N 80 -550 180 -550 {lab=GAINB}
 C {lab_wire.sym} 150 -550 0 0 {name=l9 lab=GAINB}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -600 0 0 {name=MG3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 560 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 240 -600 265 -600 {lab=VDD}
 N 265 -600 265 -630 {lab=VDD}
 N 265 -630 240 -630 {lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -500 0 0 {name=MG4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 560 0 0 {name=MB2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 240 -500 265 -500 {lab=VSS}
 N 265 -500 265 -470 {lab=VSS}
 N 265 -470 240 -470 {lab=VSS}
@@ -106,7 +106,7 @@ N 240 -570 240 -530 {lab=GAINI}
 N 240 -550 320 -550 {lab=GAINI}
 C {lab_pin.sym} 320 -550 2 0 {name=l11 lab=GAINI}
 
-C {mfb_follower.sym} -600 -200 0 0 {name=XFP}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 -600 0 0 {name=MH1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {positive side} -660 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} -600 -280 1 0 {name=l12 lab=VDDI}
 C {lab_pin.sym} -600 -120 3 0 {name=l13 lab=VSS}
@@ -115,7 +115,7 @@ N -900 -220 -680 -220 {lab=INP}
 N -520 -200 -380 -200 {lab=FP}
 C {lab_wire.sym} -450 -200 0 0 {name=l15 lab=FP}
 
-C {mfb_network.sym} -300 -180 0 0 {name=XNP}
+C {mfb_follower.sym} -600 -200 0 0 {name=XFP}
 T {positive side} -340 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} -380 -160 0 0 {name=l16 lab=GAINB}
 C {lab_pin.sym} -300 -100 3 0 {name=l17 lab=VSS}
@@ -126,12 +126,12 @@ N -220 -160 -100 -160 {lab=DP}
 N -100 -160 -100 10 {lab=DP}
 C {lab_wire.sym} -100 -80 3 0 {name=l19 lab=DP}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 40 0 0 {name=MW3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {mfb_follower.sym} -600 240 0 0 {name=XFN}
 C {lab_pin.sym} -140 40 0 0 {name=l20 lab=GAINI}
 C {lab_pin.sym} -100 40 2 0 {name=l21 lab=VSS}
 T {connects R3 at gain high} -80 80 0 0 0.2 0.2 {}
 
-C {mfb_follower.sym} -600 240 0 0 {name=XFN}
+C {mfb_network.sym} -300 -180 0 0 {name=XNP}
 T {negative side} -660 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} -600 160 1 0 {name=l22 lab=VDDI}
 C {lab_pin.sym} -600 320 3 0 {name=l23 lab=VSS}
@@ -151,7 +151,7 @@ N -220 200 -100 200 {lab=DN}
 N -100 200 -100 70 {lab=DN}
 C {lab_wire.sym} -100 150 3 0 {name=l29 lab=DN}
 
-C {mfb_opamp.sym} 300 0 0 0 {name=XA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 40 0 0 {name=MW3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {folded cascode with CMFB} 220 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 0 0 0 {name=l30 lab=VDDI}
 C {lab_pin.sym} 400 0 2 0 {name=l31 lab=VSS}
@@ -168,7 +168,7 @@ N -900 500 -700 500 {lab=IMFB}
 N -700 500 -540 500 {lab=IMFB}
 N -540 500 -440 500 {lab=IMFB}
 N -900 700 -540 700 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 560 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {mfb_opamp.sym} 300 0 0 0 {name=XA}
 N -700 560 -675 560 {lab=VSS}
 N -675 560 -675 590 {lab=VSS}
 N -675 590 -700 590 {lab=VSS}
@@ -179,7 +179,7 @@ N -740 560 -760 560 {lab=IMFB}
 N -760 560 -760 515 {lab=IMFB}
 N -760 515 -700 515 {lab=IMFB}
 N -700 590 -700 700 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -560 560 0 0 {name=MB2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -540 -490 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -580 560 0 0 {name=l40 lab=ENB}
 N -540 560 -515 560 {lab=VSS}
 N -515 560 -515 590 {lab=VSS}

@@ -24,11 +24,11 @@ N 0 -20 0 30 {lab=OUT}
 N 0 -20 100 -20 {lab=OUT}
 N 100 -20 240 -20 {lab=OUT}
 
-C {sg13g2_pr/cap_cpara.sym} 100 10 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 60 0 0 {name=M2 l=2u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 40 2 0 {name=l2 lab=VSS}
 T {output wire} 120 60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 60 0 0 {name=M2 l=2u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 10 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 N 0 60 25 60 {lab=VSS}
 N 25 60 25 90 {lab=VSS}
 N 25 90 0 90 {lab=VSS}

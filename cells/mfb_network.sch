@@ -21,14 +21,14 @@ resistance, 82 kOhm} -400 -120 0 0 0.2 0.2 {}
 N -270 0 -200 0 {lab=B}
 N -200 0 -130 0 {lab=B}
 C {lab_wire.sym} -240 0 0 0 {name=l1 lab=B}
-C {sg13g2_pr/cap_cpara.sym} -200 30 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -100 0 3 0 {name=R4 w=0.5u l=166u model=rppd body=VSS spiceprefix=X b=9 m=1}
 C {lab_pin.sym} -200 60 2 0 {name=l2 lab=VSS}
 T {resistor joint} -300 80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} -100 0 3 0 {name=R4 w=0.5u l=166u model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 3 0 {name=MW1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {nine R1 (0.85 MOhm),
 in series at gain high} -160 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 3 0 {name=MW1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R3 w=0.5u l=102u model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} -100 80 1 0 {name=l3 lab=VSS}
 T {shorts R4 at gain low} -160 170 0 0 0.2 0.2 {}
 N -130 80 -130 0 {lab=B}
@@ -41,34 +41,34 @@ N 0 0 50 0 {lab=A}
 N 50 0 100 0 {lab=A}
 N 100 0 170 0 {lab=A}
 C {lab_wire.sym} 140 0 0 0 {name=l4 lab=A}
-C {sg13g2_pr/cap_cpara.sym} 100 30 0 0 {name=CW2 model=cparasitic C=40f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 50 -100 2 0 {name=CA model=cap_cmim w=11.45u l=11.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 60 2 0 {name=l5 lab=VSS}
 T {Cb bottom plate
 and wire} 120 80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 50 -100 2 0 {name=CA model=cap_cmim w=11.45u l=11.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 1 0 {name=CB model=cap_cmim w=82.5u l=82.5u m=1 spiceprefix=X}
 T {Ca, 0.2 pF} -60 -180 0 0 0.2 0.2 {}
 N 50 -70 50 0 {lab=A}
 N 50 -130 50 -200 {lab=OUT}
 N 50 -200 320 -200 {lab=OUT}
 N 320 -200 500 -200 {lab=OUT}
 
-C {sg13g2_pr/cap_cmim.sym} 200 0 1 0 {name=CB model=cap_cmim w=82.5u l=82.5u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 320 -100 0 0 {name=R2 w=0.5u l=393u model=rppd body=VSS spiceprefix=X b=9 m=1}
 T {Cb, 10.2 pF,
 bottom plate on A} 160 -80 0 0 0.2 0.2 {}
 N 230 0 280 0 {lab=SUM}
 N 280 0 320 0 {lab=SUM}
 N 320 0 500 0 {lab=SUM}
-C {sg13g2_pr/cap_cpara.sym} 280 30 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 30 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 280 60 2 0 {name=l6 lab=VSS}
 T {summing node} 300 80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 320 -100 0 0 {name=R2 w=0.5u l=393u model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/cap_cpara.sym} 100 30 0 0 {name=CW2 model=cparasitic C=40f spiceprefix=X}
 T {R2, 2 MOhm} 340 -180 0 0 0.2 0.2 {}
 N 320 -130 320 -200 {lab=OUT}
 N 320 -70 320 0 {lab=SUM}
 
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R3 w=0.5u l=102u model=rppd body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/cap_cpara.sym} 280 30 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
 T {half of the floating
 2.22 R1 (104 kOhm)} 30 150 0 0 0.2 0.2 {}
 N 0 70 0 0 {lab=A}
