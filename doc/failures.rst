@@ -75,3 +75,11 @@ No operating point for the noise deck at slow
    where reset leaves them in the chip (1 TOhm was not enough). The typical figure moved from
    28.8 to 28.6 nV/rtHz. The bench also fails on ngspice's transient fallback now.
 
+
+Inner-node offset moved with the netlist order
+   When the biquad cells were first drawn by hand, the biquad bench read an inner-node offset
+   (``inner_dc_mv``) of -0.37 mV instead of 0.15 mV at tt, although netgen matched the new and
+   old netlists device for device. Only the order of the instances had changed, and the same
+   old netlist reordered gave the same shift, so the figure sits at the solver's resolution on
+   that node. The drawn sheets now list their devices in the old order, which restores every
+   figure exactly. The inner-node offset should be read as "under 1 mV", not to its last digit.
