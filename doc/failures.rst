@@ -81,5 +81,6 @@ Inner-node offset moved with the netlist order
    (``inner_dc_mv``) of -0.37 mV instead of 0.15 mV at tt, although netgen matched the new and
    old netlists device for device. Only the order of the instances had changed. The old biquad
    netlist with the reordered MFB netlist still read -0.37 mV, and both old netlists gave
-   0.15 mV again, so the figure sits at the solver's resolution on that node. The drawn sheets now list their devices in the old order, which restores every
-   figure exactly. The inner-node offset should be read as "under 1 mV", not to its last digit.
+   0.15 mV again, so the figure sits at the solver's resolution on that node. The drawn sheets
+   now list their devices in the old order, which restores every figure exactly. The
+   inner-node offset should be read as "under 1 mV", not to its last digit.
