@@ -82,5 +82,6 @@ Inner-node offset moved with the netlist order
    old netlists device for device. Only the order of the instances had changed. The old biquad
    netlist with the reordered MFB netlist still read -0.37 mV, and both old netlists gave
    0.15 mV again, so the figure sits at the solver's resolution on that node. The drawn sheets
-   now list their devices in the old order, which restores every figure exactly. The
-   inner-node offset should be read as "under 1 mV", not to its last digit.
+   now list their devices in the old order, and the startup, biquad, MFB and stability benches
+   give their old figures exactly. The inner-node offset should be read as "under 1 mV", not to
+   its last digit.
