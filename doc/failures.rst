@@ -19,6 +19,22 @@ Leakage of 210 nA at fast with EN low
    A series PMOS driven by the inverted enable now sits between the mirror gate and that
    NMOS, and the start-up device moved to that node. Leakage fell to 10 nA.
 
+Biquad
+------
+
+Biquad gain and centre scattered under mismatch at slow
+   In 30 mismatch samples at slow the biquad's centre ranged from 55 to 397 kHz and its gain
+   from 35 to 57 dB, and one sample sat with its tank outputs 126 mV apart at DC. The tank's
+   DC offset is the inner-node loads' current mismatch divided by the small gm3 (about
+   0.2 uS). The loads were 0.5/1 um PMOS in weak inversion, each 0.125 uA, so 10 % current
+   mismatch per device gave about 100 mV of tank offset at one sigma, which drove the heavily
+   degenerated gm2 and gm3 out of their linear range. Samples with the loads' mismatch alone
+   gave a tank sigma of 102 mV, with gm3's alone 10 mV. Each load is now split into a long
+   fixed PMOS from VBP (0.75/16 um, 94 nA) and a small common-mode controlled part (0.5/4 um,
+   31 nA). The tank sigma fell to 11 mV, the gain sigma to 0.65 dB and the centre sigma to
+   5 %. Longer gm3 tails were tried as well and made the operating point fail in 5 of 30
+   samples, so they were left as they are.
+
 Low-pass
 --------
 
@@ -96,3 +112,12 @@ Biquad bench on a transient operating point
    takes the same holds. Every deck bench now runs ``measure.operating_point`` after
    it, which fails the run on any fallback.
 
+Inner-node offset moved with the netlist order
+   When the biquad cells were first drawn by hand, the biquad bench read an inner-node offset
+   (``inner_dc_mv``) of -0.37 mV instead of 0.15 mV at tt, although netgen matched the new and
+   old netlists device for device. Only the order of the instances had changed. The old biquad
+   netlist with the reordered MFB netlist still read -0.37 mV, and both old netlists gave
+   0.15 mV again, so the figure sits at the solver's resolution on that node. The drawn sheets
+   now list their devices in the old order, and the startup, biquad, MFB and stability benches
+   give their old figures exactly. The inner-node offset should be read as "under 1 mV", not to
+   its last digit.
