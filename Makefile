@@ -10,7 +10,7 @@ NETS := $(wildcard cells/*.net)
 DRAWN := $(NETS:.net=.sch) $(NETS:.net=.sym)
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists schematics sequencer python channel test check clean
+.PHONY: all netlists schematics sequencer python channel crossings test check clean
 
 all: netlists sequencer
 
@@ -23,6 +23,14 @@ build/python.stamp: requirements.txt | build
 # the whole channel at the typical corner
 channel: all python
 	signoff sim signoff/sicchop.toml channel --corner tt
+
+# every block's bench and the channel at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_hot,fast_hot_low,fast_cold,tt_high_passives,tt_low_passives,sf,fs
+CROSSING_BENCHES := startup biquad mfb stability noise supply channel
+
+crossings: all python
+	signoff sim crossings/sicchop.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings >build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 netlists: $(NETLISTS)
 
