@@ -70,16 +70,16 @@ N 920 200 1100 200 {lab=INN}
 N 920 200 920 290 {lab=INN}
 N 1100 200 1100 290 {lab=INN}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 320 0 0 {name=MSP l=0.15u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 320 0 0 {name=MSP l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 320 0 0 {name=l11 lab=chopb}
 C {lab_pin.sym} 560 320 2 0 {name=l12 lab=INN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 320 0 0 {name=MCP l=0.15u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 320 0 0 {name=MCP l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 320 0 0 {name=l13 lab=phase}
 C {lab_pin.sym} 740 320 2 0 {name=l14 lab=INN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=MCN l=0.15u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=MCN l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 320 0 0 {name=l15 lab=phase}
 C {lab_pin.sym} 920 320 2 0 {name=l16 lab=INN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 320 0 0 {name=MSN l=0.15u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 320 0 0 {name=MSN l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 320 0 0 {name=l17 lab=chopb}
 C {lab_pin.sym} 1100 320 2 0 {name=l18 lab=INN}
 T {four equal PMOS, 6u/0.15u: 3.2 kOhm at slow (noise),
