@@ -82,13 +82,14 @@ C {lab_pin.sym} 920 320 2 0 {name=l16 lab=INN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 320 0 0 {name=MSN l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 320 0 0 {name=l17 lab=chopb}
 C {lab_pin.sym} 1100 320 2 0 {name=l18 lab=INN}
-T {four equal PMOS, 6u/0.15u: 3.2 kOhm at slow (noise),
-1.7 kOhm at tt, 1.1 kOhm at fast; 0.15 um is the length
-with the lowest resistance at slow for its gate area} 500 -20 0 0 0.2 0.2 {}
+T {four equal PMOS, 4u/0.15u: 4.7 kOhm at slow for the
+noise, 2.6 kOhm at tt, 1.7 kOhm at fast; 0.15 um gives the
+lowest resistance at slow for its gate area, and 4 um
+keeps the charge mismatch at fast within the budget} 500 -20 0 0 0.2 0.2 {}
 T {n-well on INN, so the source and drain junctions
 sit at zero bias and leak nothing into INP;
 no NMOS, whose gate leakage at fast and
-mismatch charge land in the 200 kOhm source} 500 60 0 0 0.2 0.2 {}
+mismatch charge land in the 200 kOhm source} 500 80 0 0 0.2 0.2 {}
 T {straight (CHOP high): MSP, MSN
 crossed (CHOP low): MCP, MCN
 INP, INN, XP and XN all sit at 0.6 V} 500 530 0 0 0.2 0.2 {}
@@ -98,13 +99,13 @@ N 560 420 920 420 {lab=XP}
 N 920 350 920 420 {lab=XP}
 N 920 420 1160 420 {lab=XP}
 N 1160 420 1200 420 {lab=XP}
-C {lab_pin.sym} 1160 420 3 0 {name=l19 lab=XP}
+C {lab_pin.sym} 920 420 1 0 {name=l19 lab=XP}
 N 740 350 740 480 {lab=XN}
 N 740 480 1100 480 {lab=XN}
 N 1100 350 1100 480 {lab=XN}
 N 1100 480 1160 480 {lab=XN}
 N 1160 480 1200 480 {lab=XN}
-C {lab_pin.sym} 1160 480 1 0 {name=l20 lab=XN}
+C {lab_pin.sym} 1100 480 1 0 {name=l20 lab=XN}
 
 C {sg13g2_pr/cap_cmim.sym} 1230 420 3 0 {name=CINP model=cap_cmim w=51u l=51u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1230 480 3 0 {name=CINN model=cap_cmim w=51u l=51u m=1 spiceprefix=X}
