@@ -57,6 +57,50 @@ Centre moved to 246 kHz on the real load
    The stage had been tuned on a 2 MOhm and 0.5 pF stand-in for the low-pass. It was
    retuned with the demodulator and low-pass cells as its load.
 
+Modulator
+---------
+
+Noise of 59.9 nV/rtHz at slow
+   A 2u/0.13u complementary pair read 27 kOhm at ss, 1.08 V, -20 C, not the 4.5 kOhm of its
+   note. The short NMOS barely turns on there (its threshold rises at short length), and the
+   PMOS, with its well at VDD, suffers the body effect. With 20u/0.5u switches put in for a
+   test, the noise bench read 29.3 nV/rtHz at slow, which confirmed the cause. The switches are
+   now four PMOS of 4u/0.15u whose n-well sits on INN, so they see no body effect: 4.7 kOhm at
+   slow, 36.3 nV/rtHz.
+
+Offset of 10.8 uV at fast, from leakage rather than charge
+   The modulator bench with the clock stopped read 10.5 uV at fast against 9.7 uV chopped, so
+   the switch charge gave less than 1 uV. The rest was DC leakage into INP and its 200 kOhm:
+   gate tunnelling of the NMOS switch that is on (gate at VDD, channel at 0.6 V) and the PMOS
+   drain junctions, reverse biased to a well at VDD. The NMOS switches were dropped and the
+   PMOS well moved to INN, where the junctions sit at zero bias and the well's own leakage
+   goes into the stiff reference. The PMOS gate tunnelling that remains gave -6.4 uV at fast
+   with 6u switches (clock stopped, gate drift taken out), which scales to about -4 uV at 4u.
+
+Dummy switches moved the offset by 250 uV
+   Half-size dummies on XP and XN, clocked in antiphase, shifted the fast and slow offset by
+   250 to 300 uV, for NMOS and PMOS alike, with a sign set by the phase they were clocked on.
+   Because X is tied to INP in one phase and to INN in the other, a dummy there carries its
+   whole gate charge from one input to the other every period. A dummy on an input node
+   returns its charge within each period, so it cannot cancel a DC current either. The design
+   has no dummies. The charge of the four equal switches cancels at each input. With 6u
+   switches the chopped figure less the stopped one was under 1 uV at every corner.
+
+Mismatch offset of 14 uV with an NMOS beside each PMOS
+   A 2u/0.13u NMOS in parallel with each PMOS cut the nominal fast offset, but 10 mismatch
+   samples at tt gave a sigma of 4.6 uV, against 0.7 uV for the PMOS alone. The short NMOS
+   carries a large channel charge with a large threshold spread. With 6u PMOS alone, the fast
+   corner still gave 2.4 uV sigma (3 sigma at -10.4 uV with the mean) over 30 samples, so the
+   switches were narrowed to 4u.
+
+Gate drift read as offset
+   The first bench released RST while VCM was still rising, so for one chop period the charge
+   through the 4 pF capacitors gave 100 uV, and a 20-period average read 5 uV at tt. EN is now
+   high from the operating point, RST falls at 60 us, and the average starts two periods later.
+   At fast the biquad gates still rise by about 4 V/s, because the pseudo-resistors take
+   milliseconds to carry the gate leakage, and this puts about +3 uV into the figure. It is
+   common to both gates and dies out with the drift.
+
 Testbenches
 -----------
 
