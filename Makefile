@@ -66,3 +66,6 @@ build:
 
 clean:
 	rm -rf build
+
+# baseband cells drawn by hand: the parent netlist follows its sub-schematic
+build/lowpass.spice: cells/lowpass_section.sch cells/lowpass_section.sym
