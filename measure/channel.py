@@ -1,10 +1,11 @@
-"""Gain, offset and wake-up of the channel transient.
+"""Gain, offset, residue and wake-up of the channel transient.
 
 The run applies +input, then -input from the step time to the end. Each plateau is averaged
-over whole chop periods, so the chopping ripple drops out. Gain comes from the difference of
-the plateaus and offset from their mean, referred to the input. Wake-up is PD release to the
-last time that the output, averaged over a sliding chop period, lies outside 1% of the first
-plateau.
+over whole chop periods, so the chopping residue drops out of gain and offset. Gain comes from
+the difference of the plateaus and offset from their mean, referred to the input. The residue is
+the peak-to-peak output over the first plateau's window, as a share of that plateau. Wake-up is
+PD release to the last time that the output itself, residue included, lies outside 1% of the
+first plateau.
 """
 import argparse
 import os
@@ -16,15 +17,26 @@ import numpy as np
 from measure.waves import WaveError, db, first_crossing, read_table, window_mean
 
 
-def sliding_mean(time, value, period):
-    """Mean over the chop period that ends at each sample time from time[0] + period on."""
-    step = period / 200.0
-    grid = np.arange(time[0], time[-1], step)
-    samples = np.interp(grid, time, value)
-    cumulative = np.concatenate(([0.0], np.cumsum(samples) * step))
-    width = int(round(period / step))
-    means = (cumulative[width:] - cumulative[:-width]) / period
-    return grid[width - 1:], means
+def last_outside(time, value, target, band, start, stop):
+    """Last time in (start, stop) at which value lies outside target +- band, or start if never.
+
+    The time is interpolated to where the wave re-enters the band after its last sample outside.
+    """
+    span = np.nonzero((time > start) & (time < stop))[0]
+    if len(span) == 0:
+        raise WaveError(f"no samples between {start:g} and {stop:g} s")
+    error = np.abs(value[span] - target) - band
+    outside = np.nonzero(error > 0)[0]
+    if len(outside) == 0:
+        return start
+    last = span[outside[-1]]
+    if last + 1 >= len(time):
+        return float(time[last])
+    e0 = abs(value[last] - target) - band
+    e1 = abs(value[last + 1] - target) - band
+    if e1 >= 0:
+        return float(time[last + 1])
+    return float(time[last] + e0 / (e0 - e1) * (time[last + 1] - time[last]))
 
 
 def channel_figures(table, input_v, step_s, period_s, plateau_periods=30, settle=0.01):
@@ -45,20 +57,19 @@ def channel_figures(table, input_v, step_s, period_s, plateau_periods=30, settle
     ready = first_crossing(time, table["v(ready)"], half, rising=True, after=release)
     at_ready = window_mean(time, out, ready, ready + period_s)
 
-    grid, means = sliding_mean(time, out, period_s)
-    span = (grid > release) & (grid < step_s)
-    outside = np.nonzero(np.abs(means[span] - high) > settle * abs(high))[0]
-    if len(outside) == 0:
-        settled = release
-    else:
-        settled = float(grid[span][outside[-1]])
-        if settled > step_s - plateau:
-            raise WaveError(f"output not settled within 1% before {step_s * 1e3:g} ms")
+    window = (time >= step_s - plateau) & (time <= step_s)
+    residue = float(np.ptp(out[window])) / abs(high)
+
+    settled = last_outside(time, out, high, settle * abs(high), release, step_s)
+    if settled > step_s - plateau:
+        raise WaveError(f"output not settled within {settle * 100:g}% before {step_s * 1e3:g} ms "
+                        f"(residue {residue * 100:.2f}% peak-to-peak)")
 
     return {
         "ready_gain_db": db(at_ready / input_v),
         "gain_db": db(gain),
         "offset_uv": offset * 1e6,
+        "residue_pct": residue * 100,
         "wake_us": (settled - release) * 1e6,
         "ready_us": (ready - release) * 1e6,
     }

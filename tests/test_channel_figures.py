@@ -13,14 +13,22 @@ RELEASE = 20e-6
 READY = 830e-6
 
 
-def synthetic(gain=1000.0, offset=5e-6, start=100e-6, tau=50e-6, ripple=2e-3, signal=50e-6, polarity=1):
+def synthetic(gain=1000.0, offset=5e-6, start=100e-6, tau=50e-6, ripple=0.0, signal=50e-6, polarity=1,
+              from_above=False):
+    """Output settling exponentially to +gain*(signal+offset), then to the negative plateau.
+
+    ripple is the amplitude of a square wave at the chop frequency, as a share of the first
+    plateau; its sign sets its phase. from_above settles from twice the plateau instead of zero.
+    """
     time = np.arange(0.0, END + 1e-12, 10e-9)
     target_high = polarity * gain * (signal + offset)
     target_low = polarity * gain * (-signal + offset)
-    out = np.where(time < start, 0.0, target_high * (1 - np.exp(-(time - start) / tau)))
+    decay = np.exp(-(time - start) / tau)
+    approach = 1 + decay if from_above else 1 - decay
+    out = np.where(time < start, 0.0, target_high * approach)
     late = time >= STEP
     out[late] = target_low + (target_high - target_low) * np.exp(-(time[late] - STEP) / tau)
-    out = out + ripple * np.sign(np.sin(2 * math.pi * time / PERIOD + 0.3))
+    out = out + ripple * abs(target_high) * np.sign(np.sin(2 * math.pi * time / PERIOD + 0.3))
     supply = np.full_like(time, 1.2)
     pd = np.where(time < RELEASE, 1.2, 0.0)
     ready = np.where(time < READY, 0.0, 1.2)
@@ -37,9 +45,38 @@ def test_known_gain_offset_and_wake():
     assert result["gain_db"] == pytest.approx(60.0, abs=0.01)
     assert result["offset_uv"] == pytest.approx(5.0, abs=0.05)
     assert result["ready_gain_db"] == pytest.approx(20 * math.log10(1000 * 55 / 50), abs=0.02)
-    # 1% of the plateau is reached tau * ln(100) after the output starts
-    assert result["wake_us"] == pytest.approx(80 + 50 * math.log(100) + 2.5, abs=3.0)
+    # 1% of the plateau is reached tau * ln(100) after the output starts, 80 us after release
+    assert result["wake_us"] == pytest.approx(80 + 50 * math.log(100), abs=0.2)
     assert result["ready_us"] == pytest.approx(810.0, abs=0.1)
+    assert result["residue_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_settling_from_above_reads_the_same_time():
+    assert figures(from_above=True)["wake_us"] == pytest.approx(80 + 50 * math.log(100), abs=0.2)
+
+
+# A square residue of amplitude a leaves the 1% band only where the settling error exceeds
+# 1% - a, which it last does tau * ln(1 / (0.01 - a)) after the start, or up to half a chop
+# period earlier when that moment falls in a half period that pushes the other way.
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("from_above", [False, True])
+def test_residue_delays_the_wake_up(sign, from_above):
+    result = figures(ripple=sign * 0.003, from_above=from_above)
+    later = 80 + 50 * math.log(1 / 0.007)
+    assert later - PERIOD / 2 * 1e6 - 0.2 <= result["wake_us"] <= later + 0.2
+    assert result["residue_pct"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_twice_the_residue_reads_twice_and_later():
+    small = figures(ripple=0.002)
+    large = figures(ripple=0.004)
+    assert large["residue_pct"] == pytest.approx(2 * small["residue_pct"], rel=0.01)
+    assert large["wake_us"] - small["wake_us"] == pytest.approx(50 * math.log(0.008 / 0.006), abs=2.6)
+
+
+def test_residue_beyond_the_band_never_settles():
+    with pytest.raises(WaveError, match="not settled"):
+        figures(ripple=0.011)
 
 
 def test_twice_the_gain_reads_6_db_more():
@@ -54,7 +91,7 @@ def test_offset_sign_follows_the_input():
 def test_slower_settling_reads_later():
     fast = figures(tau=30e-6)["wake_us"]
     slow = figures(tau=60e-6)["wake_us"]
-    assert slow - fast == pytest.approx(30 * math.log(100), abs=3.0)
+    assert slow - fast == pytest.approx(30 * math.log(100), abs=0.3)
 
 
 def test_inverted_output_fails():
@@ -75,12 +112,13 @@ def write(path, table):
 
 def test_command_prints_figures(tmp_path, capsys):
     wave = tmp_path / "channel.txt"
-    table = synthetic()
+    table = synthetic(ripple=0.002)
     step = 5
     write(wave, {name: values[::step] for name, values in table.items()})
     assert channel.main(["--wave", str(wave), "--input-uv", "50", "--step-ms", "1.1"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_db"]) == pytest.approx(60.0, abs=0.02)
+    assert float(printed["residue_pct"]) == pytest.approx(0.4, abs=0.01)
 
 
 def test_missing_file_fails(tmp_path, capsys):
