@@ -57,6 +57,12 @@ N -300 -250 940 -250 {lab=OUT}
 N 940 -250 940 100 {lab=OUT}
 N 860 100 940 100 {lab=OUT}
 N 940 100 1000 100 {lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 960 160 0 0 {name=C3 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
+N 960 100 960 130 {lab=OUT}
+N 960 190 960 400 {lab=VSS}
+T {10 pF, holds the output against the
+residue that C1 passes above the
+buffer's loop bandwidth} 980 200 0 0 0.2 0.2 {}
 T {14 pF feedback, sets Q
 against the gate load on B} -280 -230 0 0 0.2 0.2 {}
 

@@ -33,10 +33,6 @@ TRANSIENT = """* sicchop baseband offset
 .include {stdcells}
 .param gain_pin={gain_pin}
 
-* With the default gmin, some samples stopped at 135 us with a time step too small on a node of
-* the kit buffers; a smaller gmin runs them and is no less accurate.
-.option gmin=1e-15
-
 vsupply vdd 0 {{vdd}}
 venable en 0 {{vdd}}
 vreset rst 0 0
@@ -68,7 +64,9 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn)
-tran 100n {stop} 0 1u
+* Keep the step at 200 ns or less: with 1 us some samples stopped at a clock edge with a
+* time step too small inside the kit buffers.
+tran 20n {stop} 0 200n
 let difference = v(outp) - v(outn)
 meas tran output_offset avg difference from={start} to={stop}
 echo "baseband_output_v = $&output_offset"
