@@ -38,6 +38,49 @@ Buffer offset of 1.2 mV at 3 sigma
    pair brought it to 0.84 mV at 3 sigma per buffer (30 samples at tt), and the phase margin
    fell from 81 to 69 degrees.
 
+Buffer offset of 1.3 mV differential at 3 sigma
+   The buffers follow the demodulator, so their offset is not chopped, and at GAIN high it
+   reaches the input divided by only 40 dB (about 13 uV). The NMOS pair's threshold mismatch
+   (3.9 mV um in the kit's model, 320 um2 per device) made 0.30 mV of the 0.32 mV sigma per
+   buffer. The pair is now 160u/30u (4800 um2) and the mirror 12u/48u, which gives 0.39 mV
+   differential at 3 sigma in a DC run of 30 samples at tt (0.36 mV at slow).
+
+Corner at 2.6 kHz with the large pair
+   In weak inversion the pair's gate loads B with 5.5 pF (5.4 to 5.7 pF over the corners),
+   more than the old C2. C2 was dropped, so the gate is now the filter's C2, and the network was
+   retuned with shorter resistors.
+
+Chop residue of 1.3 to 2.1 % on the output
+   Above the corner the current through R1 flows through C1 into the buffer's output, whose
+   impedance is about 1/gm of the pair, so the filter gave only -38 dB at 400 kHz (-36 dB at
+   fast) against an ideal -74 dB. A first-order pole of 2.4 MOhm and 4 pF now sits ahead of R1,
+   and the low-pass alone gave -58 dB at 400 kHz at tt and -50 dB at fast. The channel then
+   still showed 0.77 % at fast, because above the buffer's loop bandwidth (about 140 kHz) the
+   output is held only by its load, and C1 divides against that. C3 (10 pF) on each output
+   brought the low-pass to -57 dB at 400 kHz at fast, left the corner where it was and raised
+   the buffer's phase margin from 71 to 80 degrees.
+
+Input pole of 4.8 MOhm limited the corner to 4 kHz
+   R0 drives the 5.5 pF gate load through R1 and R2 at low frequency, so a 4.8 MOhm R0 (the
+   old R1, to keep the MFB stage's load) left no way to reach 5.5 kHz. R0 is 2.4 MOhm, with
+   R1 = R2 = 1.5 MOhm and C1 = 14 pF. The MFB stage's gain falls by 0.4 to 0.8 dB on the
+   lower load (0.58 dB at tt), and its centre stays within 2 kHz.
+
+Demodulator
+-----------
+
+Time step too small in the baseband bench
+   With a maximum step of 1 us, 5 of 60 mismatch samples at tt (and some at slow and fast)
+   stopped with a time step too small on a node of the kit buffers that drive CHOP and GAIN,
+   mostly at 135 us. A maximum step of 200 ns runs them all. The CHOP line also carries its
+   30 fF wire load now.
+
+No operating point for the held chain under mismatch
+   The baseband bench takes the demodulated gain from the whole chain held in each chop
+   phase. Under mismatch at slow its operating point was not found at GAIN high, and one
+   sample at GAIN low gave a negative gain. The held chain now runs on nominal devices at
+   the same corner and gain; mismatch moves that gain by about 0.3 dB.
+
 MFB stage
 ---------
 
