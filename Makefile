@@ -6,11 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-NETS := $(wildcard cells/*.net)
-DRAWN := $(NETS:.net=.sch) $(NETS:.net=.sym)
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists schematics sequencer python channel crossings test check clean
+.PHONY: all netlists sequencer python channel crossings test check clean
 
 all: netlists sequencer
 
@@ -26,7 +24,7 @@ channel: all python
 
 # every block's bench and the channel at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_hot,fast_hot_low,fast_cold,tt_high_passives,tt_low_passives,sf,fs
-CROSSING_BENCHES := startup biquad mfb stability noise supply channel
+CROSSING_BENCHES := startup modulator biquad mfb stability lowpass baseband noise supply channel
 
 crossings: all python
 	signoff sim crossings/sicchop.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
@@ -44,7 +42,7 @@ build/rtl/directed.vvp: rtl/sequencer.sv tests/rtl/sequencer_directed.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# unit tests: measurement code, the drawn schematics and the sequencer's directed cases
+# unit tests: measurement code and the sequencer's directed cases
 test: build/rtl/directed.vvp python
 	$(PYTHON) -m pytest -q tests
 
@@ -56,12 +54,8 @@ check: all test
 	done
 	cat signoff/pending
 
-# redraw every schematic from its device list
-schematics:
-	$(PYTHON) tools/netsch.py $(NETS)
-
 # xschem needs a private config folder; runs that start together need undo in memory
-build/%.spice: cells/%.sch $(DRAWN) | build
+build/%.spice: cells/%.sch cells/%.sym | build
 	mkdir -p $(XSCHEM_HOME)/.xschem build/xschem/$*
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
@@ -72,6 +66,7 @@ build/%.spice: cells/%.sch $(DRAWN) | build
 # the hand-drawn subcells are netlisted inside their parent
 build/biquad.spice: $(wildcard cells/biquad_*.sch cells/biquad_*.sym)
 build/mfb.spice: $(wildcard cells/mfb_*.sch cells/mfb_*.sym)
+build/lowpass.spice: cells/lowpass_section.sch cells/lowpass_section.sym
 
 build:
 	mkdir -p build

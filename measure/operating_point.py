@@ -6,6 +6,7 @@ the small-signal figures that follow describe another circuit.
 """
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +26,9 @@ def check_log(path):
     text = path.read_text(errors="replace")
     if "Circuit:" not in text:
         raise OperatingPointError(f"{path}: not an ngspice log")
+    error = re.search(r"^\s*(Error|ERROR|Fatal)\b.*", text, re.M)
+    if error:
+        raise OperatingPointError(f"{path}: ngspice reported '{error.group(0).strip()}'")
     for marker in FALLBACKS:
         if marker in text:
             raise OperatingPointError(f"{path}: '{marker}': no true operating point")

@@ -48,3 +48,8 @@ def test_missing_or_foreign_log_fails(tmp_path):
         check_log(tmp_path / "absent.log")
     with pytest.raises(OperatingPointError, match="not an ngspice log"):
         check_log(write(tmp_path, "garbled\x00text"))
+
+
+def test_error_line_fails(tmp_path):
+    with pytest.raises(OperatingPointError, match="no such vector"):
+        check_log(write(tmp_path, CLEAN + "Error: no such vector m_final\n"))
