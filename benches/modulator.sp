@@ -38,6 +38,15 @@ xwire_rst rst vss cparasitic C=25f
 xsink_mfb imfb imfb vss vss sg13_lv_nmos w=2u l=2u
 xsink_lp ilp ilp vss vss sg13_lv_nmos w=2u l=2u
 
+* DC hold on the pseudo-resistor midpoints and the biquad gates
+* At slow the pseudo-resistors conduct less than gmin, so these nodes have no DC level and the
+* operating point falls back to a transient one. 10 GOhm to VCM, noiseless, as in the biquad
+* bench; its time constant on the gates, 44 ms, is far beyond this run.
+rhold_p modp vcm 10g noisy=0
+rhold_n modn vcm 10g noisy=0
+rhold_bp xmodulator.bp vcm 10g noisy=0
+rhold_bn xmodulator.bn vcm 10g noisy=0
+
 * 12 whole chop periods from two periods after RST falls
 .control
 save i(vsense) v(inp) v(ref)

@@ -136,3 +136,82 @@ Second review
      - READY is forced low while GAIN differs from GAINQ, and the count restarts on the edge
        that updates GAINQ.
      - The sequencer's directed case reads READY 1 ns after a GAIN change.
+
+Review of the first channel
+---------------------------
+
+The first channel was read as a designer reads it (netlists, benches, measurement code and the
+waveforms of a CI run), with short runs of single cells at the corners. The repairs below
+follow from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 2u/0.13u modulator switch pair read 26.7 kOhm at slow against its 4.5 kOhm note, and
+       the noise bench read 59.9 nV/rtHz there.
+     - fatal
+     - Four PMOS switches of 4u/0.15u with their n-well on INN, 4.7 kOhm at slow. A test with
+       20u/0.5u switches had confirmed the cause (29.3 nV/rtHz).
+     - ``noise`` row at every corner (36.3 nV/rtHz at slow).
+   * - R2
+     - 10.8 uV of offset at fast with nominal devices.
+     - serious
+     - The modulator bench showed leakage, not switch charge: 10.5 uV with the clock stopped.
+       The NMOS switches were dropped and the PMOS wells moved to INN. Dummy switches were
+       tried and moved the offset by 250 uV, so the design has none.
+     - ``modulator_offset`` and ``modulator_offset_mismatch`` (30 samples) at every corner,
+       and ``offset`` from the ``channel`` bench.
+   * - R3
+     - The un-chopped low-pass offset, 1.4 mV at 3 sigma, is 14 uV at the input at GAIN high,
+       and the GAIN-high row ran on nominal devices.
+     - fatal
+     - Buffer pair of 160u/30u: 0.39 mV differential at 3 sigma at tt, 0.86 mV at fast.
+     - ``baseband_offset_mismatch`` and ``baseband_offset_mismatch_gain_high``, 30 samples at
+       every corner (worst 10.9 uV at fast, GAIN high).
+   * - R4
+     - Wake-up was read on a sliding mean, and the raw output carried 1.3 to 2.1 % of chop
+       residue.
+     - serious
+     - Wake-up read on the raw output. An input pole (2.4 MOhm, 4 pF) and 10 pF on each
+       output cut the residue to 0.1 % at tt and 0.41 % at fast.
+     - ``wake_up`` and ``output_residue`` rows from the ``channel`` bench; known-answer tests of
+       ``measure.channel``.
+   * - R5
+     - Block benches ran on ideal 0.5 uA, which put the biquad centre at 209 kHz at slow
+       against 155 kHz on the bias cell, and the MFB fold sources at 98 mV.
+     - serious
+     - Every block bench takes its currents and VCM from a bias cell of its own. The op-amp's
+       replica resistors grew to 0.9 MOhm, which leaves 139 mV on the fold sources at slow.
+     - ``biquad_q``, ``mfb_q`` and the stability rows.
+   * - R6
+     - The biquad bench's operating point came from the transient fallback.
+     - serious
+     - Floating gate nodes held to VCM through noiseless 10 GOhm, and every bench fails on a
+       fallback (``measure.operating_point``). At fast the free gates settle 134 mV above VCM,
+       where the biquad gain moves by 0.06 dB.
+     - Every deck bench's post step; ``free_gate_mv`` and ``free_gain_db`` of the ``biquad``
+       bench at fast.
+   * - R7
+     - MFB stability was shown at GAIN low only.
+     - minor
+     - None needed: 114 and 65 degrees at fast with GAIN high.
+     - ``mfb_stability_gain_high`` and ``mfb_cmfb_stability_gain_high``.
+   * - R8
+     - The leaf schematics were grids written by a schematic writer.
+     - style
+     - Every leaf sheet drawn by hand, each netlist compared once with netgen, the writer
+       removed.
+     - The netlists themselves. No test compares drawings any more.
+   * - R9
+     - Under mismatch at slow the biquad centre ranged from 55 to 397 kHz, because the
+       inner-node loads' current mismatch over the small gm3 put up to 126 mV on the tank.
+     - fatal
+     - Each inner load split into a long fixed PMOS and a small common-mode part.
+     - ``biquad_inner_mismatch`` and ``biquad_gain_mismatch``, 30 samples at slow.

@@ -167,6 +167,12 @@ Gate drift read as offset
    milliseconds to carry the gate leakage, and this puts about +3 uV into the figure. It is
    common to both gates and dies out with the drift.
 
+No operating point for the modulator bench at slow
+   At slow 26 of the 31 runs of the modulator bench took ngspice's transient fallback, since
+   the biquad gates and the pseudo-resistor midpoints float there as in the noise deck. The
+   bench now takes the same 10 GOhm holds, and every run at slow found a true operating point
+   (nominal 0.19 uV, 3 sigma 2.2 uV over 30 samples).
+
 Testbenches
 -----------
 

@@ -72,7 +72,7 @@ built and the noise row misses its limit at slow.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells as device lists (`.net`) and the xschem schematics and symbols drawn from them by `tools/netsch.py` |
+| `cells/` | leaf cells as xschem schematics and symbols, drawn by hand |
 | `spice/` | hand-written top level: `channel_core` (the six cells and wire loads) and `channel` (with the sequencer in d_cosim) |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, one for each bench in `signoff/sicchop.toml` |
@@ -80,6 +80,6 @@ built and the noise row misses its limit at slow.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review and design failures |
+| `crossings/` | the configuration that `make crossings` runs outside CI |
 
-The `.sch` and `.sym` files are generated. Edit a cell's `.net` and run `make schematics`, and
-`make test` checks that the committed drawings match their device lists.
+`make netlists` turns each leaf schematic into `build/CELL.spice`, which the benches simulate.
