@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.noise import demodulated_gain
-from measure.operating_point import OperatingPointError, check_log
+from measure.operating_point import run_deck
 from measure.waves import WaveError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -161,23 +161,6 @@ def nominal(header):
     return "\n".join(re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", line) for line in lines) + "\n"
 
 
-def run(folder, name, text, timeout):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise WaveError(f"ngspice exited with {result.returncode} on {deck.name}; see {log}")
-    try:
-        check_log(log)
-    except OperatingPointError as error:
-        raise WaveError(str(error)) from None
-    return text
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--chop-khz", type=float, default=200.0)
@@ -198,7 +181,7 @@ def main(argv=None):
         if abs(args.average_us * 1e-6 / period - round(args.average_us * 1e-6 / period)) > 1e-6:
             raise WaveError("the averaging window must hold whole chop periods")
 
-        text = run(folder, "transient", TRANSIENT.format(
+        text = run_deck(folder, "transient", TRANSIENT.format(
             header=header, netlist=netlist, gain_pin=gain_pin, period=f"{period:g}",
             start=f"{start:g}", stop=f"{stop:g}",
             stdcells=STDCELLS.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"))), args.timeout)
@@ -209,7 +192,7 @@ def main(argv=None):
         phases = {}
         for phase, chop in (("a", "{vdd}"), ("b", "0")):
             stem = f"held_{phase}"
-            run(folder, stem, HELD.format(
+            run_deck(folder, stem, HELD.format(
                 phase=phase, chop=chop, stem=stem, header=held_header, netlist=netlist, gain_pin=gain_pin,
                 core=ROOT / "spice" / "channel_core.spice"), args.timeout)
             phases[phase] = read_table(folder / f"{stem}.txt", ["frequency", "response_re", "response_im"])

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.operating_point import OperatingPointError, check_log
+from measure.operating_point import run_deck
 from measure.waves import WaveError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -140,23 +140,11 @@ osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 
 def run_phase(folder, phase, chop, baseband_hz, timeout):
     stem = f"phase_{phase}"
-    deck = folder / f"{stem}.sp"
-    deck.write_text(DECK.format(
+    run_deck(folder, stem, DECK.format(
         phase=phase, chop=chop, stem=stem,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         core=ROOT / "spice" / "channel_core.spice",
-        baseband_low=baseband_hz * 0.99, baseband_high=baseband_hz * 1.01))
-    log = folder / f"{stem}.log"
-    with log.open("w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
-    text = log.read_text()
-    if result.returncode != 0 or "rror" in text:
-        raise WaveError(f"ngspice failed on {deck.name}; see {log}")
-    try:
-        check_log(log)
-    except OperatingPointError as error:
-        raise WaveError(str(error)) from None
+        baseband_low=baseband_hz * 0.99, baseband_high=baseband_hz * 1.01), timeout)
     ac = read_table(folder / f"{stem}_ac.txt", ["frequency", "response_re", "response_im"])
     noise = read_table(folder / f"{stem}_noise.txt", ["frequency", "density"])
     baseband = read_table(folder / f"{stem}_baseband.txt", ["frequency", "density"])

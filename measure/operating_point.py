@@ -7,14 +7,17 @@ the small-signal figures that follow describe another circuit.
 import argparse
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
+
+from measure.waves import WaveError
 
 FALLBACKS = ("Transient op started", "source stepping failed", "DC solution failed",
              "AC operating point failed", "operating point could not be simulated")
 
 
-class OperatingPointError(Exception):
+class OperatingPointError(WaveError):
     pass
 
 
@@ -33,6 +36,20 @@ def check_log(path):
         if marker in text:
             raise OperatingPointError(f"{path}: '{marker}': no true operating point")
     return text.count("Starting dynamic gmin stepping") + text.count("Initial Transient Solution")
+
+
+def run_deck(folder, stem, text, timeout):
+    """Write stem.sp into folder, run it in ngspice and return its log, checked as above."""
+    deck = Path(folder) / f"{stem}.sp"
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    with log.open("w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    if result.returncode != 0:
+        raise OperatingPointError(f"ngspice exited with {result.returncode} on {deck.name}; see {log}")
+    check_log(log)
+    return log.read_text(errors="replace")
 
 
 def main(argv=None):

@@ -1,6 +1,6 @@
 import pytest
 
-from measure.operating_point import OperatingPointError, check_log, main
+from measure.operating_point import OperatingPointError, check_log, main, run_deck
 
 CLEAN = """Note: No compatibility mode selected!
 Circuit: * biquad
@@ -53,3 +53,26 @@ def test_missing_or_foreign_log_fails(tmp_path):
 def test_error_line_fails(tmp_path):
     with pytest.raises(OperatingPointError, match="no such vector"):
         check_log(write(tmp_path, CLEAN + "Error: no such vector m_final\n"))
+
+
+DIVIDER = """* divider
+vsupply top 0 1
+rupper top middle 1k
+rlower middle 0 3k
+.control
+op
+print v(middle)
+.endc
+.end
+"""
+
+
+def test_run_deck_returns_the_checked_log(tmp_path):
+    log = run_deck(tmp_path, "divider", DIVIDER, timeout=60)
+    assert "v(middle) = 7.500000e-01" in log
+
+
+def test_run_deck_fails_on_a_broken_deck(tmp_path):
+    broken = DIVIDER.replace("rlower middle 0 3k", "xabsent middle 0 absent_cell")
+    with pytest.raises(OperatingPointError, match="broken.sp"):
+        run_deck(tmp_path, "broken", broken, timeout=60)
