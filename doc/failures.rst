@@ -214,3 +214,10 @@ Inner-node offset moved with the netlist order
    now list their devices in the old order, and the startup, biquad, MFB and stability benches
    give their old figures exactly. The inner-node offset should be read as "under 1 mV", not to
    its last digit.
+
+Repeated time points in the channel waveform
+   One CI run of the channel bench at fast with GAIN high was rejected with "time does not
+   rise". wrdata prints time to about ten digits, and ngspice's steps near a clock edge can be
+   closer than that, so a few rows carried the same time. The reader now keeps the last of
+   such rows and still fails where time runs backwards.
+

@@ -37,9 +37,12 @@ def read_table(path, columns):
         raise WaveError(f"{path}: a value is not finite")
     table = {name: data[:, header.index(name)] for name in columns}
     time = table[columns[0]]
-    if np.any(np.diff(time) <= 0):
-        raise WaveError(f"{path}: time does not rise")
-    return table
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    # wrdata prints about ten digits, so time points closer than that repeat; the last one stands
+    keep = np.append(step > 0, True)
+    return {name: values[keep] for name, values in table.items()}
 
 
 def window_mean(time, value, start, stop):
