@@ -18,35 +18,44 @@ amplifier is needed.
 ## Results
 
 Every figure below comes from the schematic (transistor level, kit models, estimated wire
-loads), from one `signoff run signoff/sicchop.toml` of this tree. The corners are tt (1.2 V,
-27 C), slow (ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V, 85 C, low passives). No
-layout has been drawn yet, so nothing here comes from an extracted layout, and no model figure
-exists yet.
+loads), from one run of `.ci/run` on a clean clone of commit 3681d11. The corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V, 85 C, low
+passives). No layout has been drawn yet, so nothing here comes from an extracted layout, and no
+model figure exists yet. The GAIN-high channel figures at fast were rejected by that run's
+waveform reader (repeated time points, see the design failures) and were read again from the
+same waveforms with the mended reader.
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Gain at READY (dB) | channel | 61.9 | 59.8 | 61.7 | 55 to 65 |
-| DC gain, GAIN low (dB) | channel | 62.0 | 59.7 | 60.0 | 55 to 65 |
-| Residual input offset (uV) | channel | -0.5 | 0.4 | 10.8 | ±20 |
-| Residual input offset, GAIN high (uV) | channel | -0.5 | 0.4 | 10.8 | ±20 |
-| Wake-up to 1 % (us) | channel | 282 | 375 | 207 | 1000 |
-| Active power (uW) | supply | 40.4 | | | 60 |
-| Power-down current (uA) | supply | 0.005 | 0.0005 | 0.117 | 1 |
-| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | 28.6 | 59.9 | 32.3 | 40 |
-| Biquad Q | biquad | 0.52 | 0.51 | 0.53 | 3 |
-| MFB Q | mfb | 0.59 | 0.60 | 0.57 | 2 |
-| MFB op-amp phase margin (deg) | stability | 115 | 112 | 124 | 45 |
-| MFB common-mode phase margin (deg) | stability | 76 | 80 | 76 | 45 |
-| Sallen-Key buffer phase margin (deg) | stability | 70 | 70 | 69 | 45 |
-| Biquad common-mode phase margin (deg) | stability | 62 | 65 | 60 | 45 |
+| Gain at READY (dB) | channel | 61.9 | 60.4 | 59.5 | 55 to 65 |
+| DC gain, GAIN low (dB) | channel | 62.0 | 60.2 | 59.8 | 55 to 65 |
+| Residual input offset (uV) | channel | -0.4 | 1.2 | -1.3 | ±20 |
+| Residual input offset, GAIN high (uV) | channel | -0.4 | 1.2 | -1.3 | ±20 |
+| Wake-up to 1 % of the raw output (us) | channel | 238 | 313 | 169 | 1000 |
+| Chop residue, peak to peak (% of output) | channel | 0.09 | 0.06 | 0.37 | 1 |
+| Active power (uW) | supply | 40.6 | | | 60 |
+| Power-down current (uA) | supply | 0.006 | 0.0005 | 0.130 | 1 |
+| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | 28.6 | 34.9 | 32.4 | 40 |
+| Modulator offset into the source (uV) | modulator | -0.55 | 0.19 | -1.37 | ±5 |
+| Biquad Q | biquad | 0.51 | 0.51 | 0.52 | 3 |
+| MFB Q | mfb | 0.54 | 0.54 | 0.53 | 2 |
+| Low-pass -3 dB frequency (kHz) | lowpass | 5.68 | 4.09 | 7.85 | 3.6 |
+| MFB op-amp phase margin, GAIN low / high (deg) | stability | 113 / 113 | 116 / 117 | 114 / 113 | 45 |
+| MFB common-mode phase margin, GAIN low / high (deg) | stability | 76 / 69 | 83 / 75 | 72 / 66 | 45 |
+| Sallen-Key buffer phase margin (deg) | stability | 80 | 80 | 83 | 45 |
+| Biquad common-mode phase margin (deg) | stability | 63 | 66 | 60 | 45 |
 | Bias start-up from PD (us) | startup | 3.1 | 3.6 | 2.3 | 50 |
 | Reference current (uA) | startup | 0.49 | 0.36 | 0.70 | 0.1 |
 
+Under 30 fixed-seed mismatch samples, the same run gave a modulator offset of -3.6 uV at 3 sigma
+(limit ±8), a baseband offset referred to the input of -0.48 uV at GAIN low and -4.75 uV at GAIN
+high (limit ±20), all at tt, and at slow a gyrator inner-node level of 24 mV (limit ±100) and a
+biquad gain from 40.6 to 44.3 dB (limit 39.4 to 45.4). The modulator and baseband mismatch rows
+now run at all three corners, which that run did not yet do.
+
 The noise is an estimate from `.noise` of the chopped path held in each chop phase, folded over
 the odd harmonics and referred to the demodulated gain, because ngspice has no periodic noise
-analysis and its devices are silent in transient. At slow the noise misses its limit. The
-modulator switches there read about six times the resistance of their design note, which is the
-likely cause and has not yet been split out by contributor. The power-down current leaves out the
+analysis and its devices are silent in transient. The power-down current leaves out the
 sequencer, which runs in d_cosim and draws no supply current. What is not met or not built yet
 stands in `signoff/pending`, which CI prints.
 
@@ -65,8 +74,8 @@ machine needs ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 PDK under `$
 The project's sign-off is the `signoff` command, which is installed on the machine and is a
 tool that this project needs. `make check` runs the tests and `signoff run` on every
 configuration in `signoff/`, as CI does (`.ci/run`). Only a last line of SIGNOFF PASS is signed
-off. Today the run ends in SIGNOFF FAIL, because the model, the logic bench and the flow are not
-built and the noise row misses its limit at slow.
+off. Today the run ends in SIGNOFF OPEN, not PASS, because the model, the logic bench, the flow and the
+layouts are not built.
 
 ## Layout of the tree
 
