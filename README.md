@@ -47,11 +47,11 @@ same waveforms with the mended reader.
 | Bias start-up from PD (us) | startup | 3.1 | 3.6 | 2.3 | 50 |
 | Reference current (uA) | startup | 0.49 | 0.36 | 0.70 | 0.1 |
 
-Under 30 fixed-seed mismatch samples, the same run gave a modulator offset of -3.6 uV at 3 sigma
-(limit ±8), a baseband offset referred to the input of -0.48 uV at GAIN low and -4.75 uV at GAIN
-high (limit ±20), all at tt, and at slow a gyrator inner-node level of 24 mV (limit ±100) and a
-biquad gain from 40.6 to 44.3 dB (limit 39.4 to 45.4). The modulator and baseband mismatch rows
-now run at all three corners, which that run did not yet do.
+Under 30 fixed-seed mismatch samples at each corner, a second clean-clone run of `.ci/run` (commit
+b95130f, the same circuits) gave a worst modulator offset of -5.9 uV at 3 sigma (fast, limit
+±8) and a worst baseband offset referred to the input of -1.07 uV at GAIN low and -10.7 uV at
+GAIN high (fast, limit ±20). At slow the gyrator inner node sat within 24 mV at 3 sigma (limit
+±100) and the biquad gain within 40.6 to 44.3 dB (limit 39.4 to 45.4).
 
 The noise is an estimate from `.noise` of the chopped path held in each chop phase, folded over
 the odd harmonics and referred to the demodulated gain, because ngspice has no periodic noise
