@@ -29,7 +29,7 @@ def check_log(path):
     text = path.read_text(errors="replace")
     if "Circuit:" not in text:
         raise OperatingPointError(f"{path}: not an ngspice log")
-    error = re.search(r"^\s*(Error|ERROR|Fatal)\b.*", text, re.M)
+    error = re.search(r"^.*(rror|ERROR|Fatal).*$", text, re.M)
     if error:
         raise OperatingPointError(f"{path}: ngspice reported '{error.group(0).strip()}'")
     for marker in FALLBACKS:
