@@ -8,7 +8,10 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists sequencer python channel crossings test check clean
+LAYOUTS := modulator biquad
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlists layout sequencer python channel crossings test check clean
 
 all: netlists sequencer
 
@@ -31,6 +34,21 @@ crossings: all python
 	  --out build/crossings >build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/lvs/%.spice)
+
+# one Magic script a drawn block, run in a folder of its own; it writes CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
+	test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+# the layout holds its own wiring, so LVS compares it with the schematic less its wire loads
+build/lvs/%.spice: build/%.spice
+	mkdir -p build/lvs
+	grep -v -i ' cparasitic ' $< >$@
 
 sequencer: build/rtl/sequencer.vvp
 
