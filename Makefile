@@ -28,9 +28,10 @@ channel: all python
 # every block's bench and the channel at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_hot,fast_hot_low,fast_cold,tt_high_passives,tt_low_passives,sf,fs
 CROSSING_BENCHES := startup modulator biquad mfb stability lowpass baseband noise supply channel
+JOBS ?= 8
 
 crossings: all python
-	signoff sim crossings/sicchop.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	signoff sim crossings/sicchop.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out build/crossings >build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 netlists: $(NETLISTS)
