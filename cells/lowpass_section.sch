@@ -84,11 +84,11 @@ C {lab_pin.sym} -160 -40 0 0 {name=l6 lab=VSS}
 T {reset bypass, narrow and long
 for low leakage when off} -700 -140 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 1 {name=M3 l=48u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 1 {name=M3 l=32u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 580 -60 555 -60 {lab=VDDA}
 N 555 -60 555 -90 {lab=VDDA}
 N 555 -90 580 -90 {lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=M4 l=48u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=M4 l=32u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 -60 845 -60 {lab=VDDA}
 N 845 -60 845 -90 {lab=VDDA}
 N 845 -90 820 -90 {lab=VDDA}
@@ -102,9 +102,11 @@ N 580 -10 640 -10 {lab=X}
 N 640 -10 640 -60 {lab=X}
 N 580 -10 580 70 {lab=X}
 C {lab_wire.sym} 580 30 3 0 {name=l7 lab=X}
-T {mirror, long so that its
-mismatch adds only 0.03 mV
-sigma to the offset} 650 -320 0 0 0.2 0.2 {}
+T {mirror, 32u/32u: Vsg 0.51 V at
+ss, 1.08 V, 85 C leaves the pair
+0.14 V of drain (12u/48u had 0.66 V
+and left it 23 mV); mismatch adds
+about 0.05 mV sigma to the offset} 650 -320 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 100 0 0 {name=M1 l=30u w=160u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 100 605 100 {lab=VSS}

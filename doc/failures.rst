@@ -82,6 +82,15 @@ Input pole of 4.8 MOhm limited the corner to 4 kHz
    R1 = R2 = 1.5 MOhm and C1 = 14 pF. The MFB stage's gain falls by 0.4 to 0.8 dB on the
    lower load (0.58 dB at tt), and its centre stays within 2 kHz.
 
+Buffer out of its range at 1.08 V and 85 C
+   The crossings run gave a low-pass DC gain of -7.9 dB at ss, 1.08 V, 85 C and -6.5 dB at
+   ff, 1.08 V, 85 C, and a corner of 1.2 kHz, which took the channel gain down to 52.6 and
+   54.4 dB. With the input at VCM (0.55 V) the pair's tail rose to 0.39 V as its threshold fell
+   with temperature, while the 12u/48u mirror, in strong inversion, needed 0.66 V of Vsg. The
+   pair was left with 23 mV of drain voltage. The mirror is now 32u/32u (Vsg 0.51 V there,
+   0.14 V left for the pair), and the gain at both crossings is -0.25 dB with the corner at
+   5.0 and 8.5 kHz. The row lowpass_gain_hot_low keeps the case in CI.
+
 Demodulator
 -----------
 
