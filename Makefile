@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 LAYOUTS := modulator biquad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout sequencer python channel crossings test check clean
+.PHONY: all netlists layout pictures sequencer python channel crossings test check clean
 
 all: netlists sequencer
 
@@ -45,6 +45,14 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
 	test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# layout pictures for the datasheet, committed; KLayout's Python module draws them
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+pictures: $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
 
 # the layout holds its own wiring, so LVS compares it with the schematic less its wire loads
 build/lvs/%.spice: build/%.spice
