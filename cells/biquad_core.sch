@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Gm-C biquad core with its common-mode control lines brought out} -1800 -1060 0 0 0.6 0.6 {}
-T {The tank (OUTP, OUTN) carries 0.3 pF per side to ground, the inner node (INNP, INNN) 0.18 pF per side and 2.2 pF across.
-Every capacitor is an array of one 6.13 um cap_cmim unit, as drawn.
+T {The tank (OUTP, OUTN) carries 0.3 pF per side to ground, the inner node (INNP, INNN) 0.15 pF per side and 2.2 pF across.
+Every capacitor is an array of one 5.68 um cap_cmim unit, as drawn.
 gm3 and gm4 form the gyrator inductor, gm2 damps the tank and gm1 drives it.} -1800 -990 0 0 0.3 0.3 {}
 T {bias and enable} -1500 -900 0 0 0.3 0.3 {}
 T {reset} -920 -900 0 0 0.3 0.3 {}
@@ -168,20 +168,20 @@ N 460 100 670 100 {lab=OUTN}
 N 670 100 930 100 {lab=OUTN}
 N 930 100 2200 100 {lab=OUTN}
 
-C {sg13g2_pr/cap_cmim.sym} 0 -130 2 0 {name=C1 model=cap_cmim w=6.13u l=6.13u m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -130 2 0 {name=C1 model=cap_cmim w=5.68u l=5.68u m=6 spiceprefix=X}
 C {lab_pin.sym} 0 -160 1 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 130 0 0 {name=C2 model=cap_cmim w=6.13u l=6.13u m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 130 0 0 {name=C2 model=cap_cmim w=5.68u l=5.68u m=6 spiceprefix=X}
 C {lab_pin.sym} 100 -160 1 0 {name=l37 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 400 2 0 {name=C3 model=cap_cmim w=6.13u l=6.13u m=36 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 400 2 0 {name=C3 model=cap_cmim w=5.68u l=5.68u m=44 spiceprefix=X}
 C {lab_pin.sym} 0 160 3 0 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 530 0 0 {name=C4 model=cap_cmim w=6.13u l=6.13u m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 530 0 0 {name=C4 model=cap_cmim w=5.68u l=5.68u m=3 spiceprefix=X}
 C {lab_pin.sym} 100 160 3 0 {name=l39 lab=VSS}
-T {C1, C2: tank, 5 units,
+T {C1, C2: tank, 6 units,
 0.3 pF per side plus wiring} -40 -240 0 0 0.2 0.2 {}
 T {CP1, CP2: output wire
 to the followers} 120 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1080 270 2 0 {name=C5 model=cap_cmim w=6.13u l=6.13u m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 270 2 0 {name=C5 model=cap_cmim w=5.68u l=5.68u m=3 spiceprefix=X}
 C {lab_pin.sym} 260 0 0 0 {name=l40 lab=RSTI}
 C {lab_pin.sym} 300 0 2 0 {name=l41 lab=VSS}
 N 300 -30 300 -100 {lab=OUTP}
@@ -233,7 +233,7 @@ C {lab_wire.sym} 1180 500 0 0 {name=l49 lab=INNP}
 C {sg13g2_pr/sg13_lv_pmos.sym} -660 -750 0 0 {name=MR3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1000 430 1000 500 {lab=INNP}
 N 1000 370 1000 300 {lab=INNN}
-T {C3: gyrator, 36 units,
+T {C3: gyrator, 44 units,
 floating 2.2 pF} 860 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -660 -650 0 0 {name=MR4 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 560 3 0 {name=l50 lab=VSS}

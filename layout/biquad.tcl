@@ -5,12 +5,16 @@ drc off
 load biquad
 
 set gap 0.6
-set track_pitch 0.6
-set unit_cap 6.13
+set track_pitch 1.0
+set spine_pitch 1.0
+set unit_cap 5.68
 set cap_pitch [expr {$unit_cap + 1.8}]
 set vss_spine -2.0
 set vdd_spine -4.0
-set spine_left -6.5
+set spine_left -6.0
+
+# the tank, fold and inner nets get the spines nearest the devices
+set spine_order {OUTP FP INNP OUTN FN INNN}
 
 set row_y 0.0
 set row_x 0.0
@@ -48,19 +52,20 @@ proc space {width} {
     set row_x [expr {$row_x + $width}]
 }
 
-proc strap {x y net} {
+proc strap {x ylow yhigh net} {
     global row_straps
-    lappend row_straps [list $x $y $net]
+    lappend row_straps [list $x $ylow $yhigh $net]
 }
 
-# One kit MOS at the row cursor, bottom ring on the row rail. Contacts alternate drain and
-# source from the left. A device whose body is not the rail's net is lifted off the rail,
-# kept clear of its neighbours' wells and strapped from its ring.
+# One kit MOS at the row cursor, its bottom ring on the row rail. Contacts alternate drain and source from the left. A device whose body is
+# not the rail's net is lifted off the rail, kept clear of its neighbours' wells and strapped
+# from its ring.
 proc mos {drain gate source w l nf {m 1} {body ""}} {
-    global row_x row_y row_height row_kind row_straps gap instance
+    global row_x row_y row_height row_kind instance gap
     set pitch [expr {$l + 0.38}]
+    set copy [expr {$w + 0.92}]
     set width [expr {$nf * $pitch + 1.02}]
-    set height [expr {$m * ($w + 0.92) + 0.26}]
+    set height [expr {$m * $copy + 0.26}]
     set lift 0.0
     if {$body ne ""} {
         set lift 1.0
@@ -71,17 +76,17 @@ proc mos {drain gate source w l nf {m 1} {body ""}} {
     if {$row_kind eq "n"} {set type sg13_lv_nmos} else {set type sg13_lv_pmos}
     incr instance
     box [um $x0] [um $y0] [um $x0] [um $y0]
-    magic::gencell sg13g2::$type m$instance w $w l $l nf $nf m $m guard 1 \
-        conn_gates 1 viagate 0
+    magic::gencell sg13g2::$type m$instance w $w l $l nf $nf m $m guard 1 conn_gates 1 viagate 0
 
     set cx [expr {$x0 + $width / 2.0}]
     set cy [expr {$y0 + $height / 2.0}]
-    set ylow [expr {$cy - ($m - 1) / 2.0 * ($w + 0.92)}]
+    set ylow [expr {$cy - ($m - 1) / 2.0 * $copy}]
+    set yhigh [expr {$cy + ($m - 1) / 2.0 * $copy}]
 
-    # source and drain columns
+    # source and drain columns; narrow contacts get metal1 up to the minimum area
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
-        strap $x $ylow [expr {$i % 2 == 0 ? $drain : $source}]
+        strap $x $ylow $yhigh [expr {$i % 2 == 0 ? $drain : $source}]
         if {$w < 0.5} {
             rect metal1 [expr {$x - 0.25}] [expr {$ylow - 0.105}] [expr {$x + 0.25}] [expr {$ylow + 0.105}]
         }
@@ -89,19 +94,20 @@ proc mos {drain gate source w l nf {m 1} {body ""}} {
 
     # gate via on every copy, above the first finger
     set gx [expr {$cx + (0.5 - $nf / 2.0) * $pitch}]
+    set lift_gate [expr {$w / 2.0 + 0.22}]
     for {set k 0} {$k < $m} {incr k} {
-        set gy [expr {$ylow + $k * ($w + 0.92) + $w / 2.0 + 0.22}]
+        set gy [expr {$ylow + $k * $copy + $lift_gate}]
         rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.105}] [expr {$gx + 0.15}] [expr {$gy + 0.105}]
         square via1 $gx $gy 0.1
     }
-    strap $gx [expr {$ylow + $w / 2.0 + 0.22}] $gate
+    strap $gx [expr {$ylow + $lift_gate}] [expr {$yhigh + $lift_gate}] $gate
 
     # body tap from the top left corner of the ring
     if {$body ne ""} {
         set by [expr {$y0 + $height}]
         rect metal1 [expr {$x0 - 0.25}] [expr {$by - 0.08}] [expr {$x0 + 0.05}] [expr {$by + 0.13}]
         square via1 [expr {$x0 - 0.1}] [expr {$by + 0.025}] 0.1
-        strap [expr {$x0 - 0.1}] [expr {$by + 0.025}] $body
+        strap [expr {$x0 - 0.1}] [expr {$by + 0.025}] [expr {$by + 0.025}] $body
         space 1.2
     }
 
@@ -122,26 +128,38 @@ proc pair {pattern a b w l nf} {
     }
 }
 
-# Close a row: rail under it, channel above it, one metal3 track a net and a metal2 strap a contact
+# Close a row: supply contacts strap down to the rail, every other net gets a metal3 track
+# in the channel above and a metal2 strap from each of its contacts
 proc end_row {} {
     global row_x row_y row_height row_kind row_straps tracks track_pitch vss_spine vdd_spine
-    if {$row_kind eq "n"} {set spine $vss_spine} else {set spine $vdd_spine}
+    if {$row_kind eq "n"} {
+        set rail VSS
+        set spine $vss_spine
+    } else {
+        set rail VDD
+        set spine $vdd_spine
+    }
     rect metal1 [expr {$spine - 0.5}] [expr {$row_y - 0.2}] $row_x [expr {$row_y + 0.08}]
     square via1 $spine [expr {$row_y - 0.06}] 0.1
 
     set base [expr {$row_y + $row_height + 1.0}]
     set nets {}
     foreach s $row_straps {
-        set net [lindex $s 2]
-        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+        lassign $s x ylow yhigh net
+        if {$net eq $rail} {
+            rect metal2 [expr {$x - 0.1}] [expr {$row_y - 0.21}] [expr {$x + 0.1}] [expr {$yhigh + 0.145}]
+            square via1 $x [expr {$row_y - 0.06}] 0.1
+        } elseif {[lsearch -exact $nets $net] < 0} {
+            lappend nets $net
+        }
     }
     foreach net $nets {
-        set ty [expr {$base + 0.3 + [lsearch -exact $nets $net] * $track_pitch}]
+        set ty [expr {$base + 0.5 + [lsearch -exact $nets $net] * $track_pitch}]
         set xs {}
         foreach s $row_straps {
-            lassign $s x y n
+            lassign $s x ylow yhigh n
             if {$n ne $net} continue
-            rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
+            rect metal2 [expr {$x - 0.1}] [expr {$ylow - 0.145}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
             square via2 $x $ty 0.1
             lappend xs $x
         }
@@ -208,36 +226,40 @@ begin_row n
 pair DABBAABBAABBAD {FP INNP G4.S1} {FN INNN G4.S2} 0.5 1 2
 pair DABBAABBAABBAABBAABBAD {G4.S1 G4.DG G4.SM} {G4.SM G4.DG G4.S2} 0.5 1 2
 mos G4.DG G4.DG G4.SM 0.5 1 1
-mos G4.S1 IBQ VSS 0.5 16 3
-mos G4.S2 IBQ VSS 0.5 16 3
+mos G4.S1 IBQ VSS 0.5 16 1 3
+mos G4.S2 IBQ VSS 0.5 16 1 3
 end_row
 
 # gm3: 17 fingers a side need a dummy in the middle to share one centroid
 begin_row n
 pair DABABABABABABABABADBABABABBBABABABAAD {INNN OUTP G3.S1} {INNP OUTN G3.S2} 0.5 1 1
 pair DABD {G3.S1 G3.DG G3.SM} {G3.SM G3.DG G3.S2} 0.5 1 1
-mos G3.DG G3.DG G3.SM 0.5 1 28
+mos G3.DG G3.DG G3.SM 0.5 1 7 4
 mos G3.S1 IBQ VSS 0.5 32 1
 mos G3.S2 IBQ VSS 0.5 32 1
 end_row
 
-# bias and fold sinks
+# fold cascodes and sinks, reset switches, bias
 begin_row n
-mos ENB EN VSS 0.3 2 1
-mos ENI ENB VSS 0.3 2 1
-mos IBQ IBQ VSS 0.5 16 2
-mos IBQ ENB VSS 0.5 1 1
-mos B.N1 IBQ VSS 0.5 16 2
-mos VBPC IBQ VSS 0.5 16 1
-mos VBNC VBNC VSS 0.3 20 1
-mos VBNC ENB VSS 0.5 0.5 1
 mos OUTP VBNC F.K1 4 1 1
 mos OUTN VBNC F.K2 4 1 1
-mos F.K1 IBQ VSS 0.5 16 2
-mos F.K2 IBQ VSS 0.5 16 2
+mos OUTP RSTI OUTN 1 0.5 1
+mos INNP RSTI INNN 1 0.5 1
+mos F.K1 IBQ VSS 0.5 16 1 2
+mos F.K2 IBQ VSS 0.5 16 1 2
+mos RSTB RST VSS 0.3 2 1
+mos RSTI RSTB VSS 0.3 2 1
+mos ENB EN VSS 0.3 2 1
+mos ENI ENB VSS 0.3 2 1
+mos IBQ ENB VSS 0.5 1 1
+mos VBNC ENB VSS 0.5 0.5 1
+mos IBQ IBQ VSS 0.5 16 1 2
+mos B.N1 IBQ VSS 0.5 16 1 2
+mos VBPC IBQ VSS 0.5 16 1
+mos VBNC VBNC VSS 0.3 20 1
 end_row
 
-# common-mode sensing and reset
+# common-mode sensing
 begin_row n
 foreach {side plus minus} {O OUTP OUTN I INNP INNN} {
     mos $side.SENSE $plus $side.T1 0.5 4 1
@@ -247,41 +269,28 @@ foreach {side plus minus} {O OUTP OUTN I INNP INNN} {
     mos $side.T1 IBQ VSS 0.5 16 1
     mos $side.T2 IBQ VSS 0.5 16 1
 }
-mos RSTB RST VSS 0.3 2 1
-mos RSTI RSTB VSS 0.3 2 1
-mos OUTP RSTI OUTN 1 0.5 1
-mos INNP RSTI INNN 1 0.5 1
 end_row
 
-# fold sources and cascodes, inner-node loads
+# fold sources and cascodes, inner-node loads, reset switches
 begin_row p
-mos FP VBP VDD 1 4 12
-mos FP VBP VDD 1 12 1
-mos FP CMO VDD 1 1 3
 mos OUTP VBPC FP 4 1 1
 mos OUTN VBPC FN 4 1 1
+mos FP CMO VDD 1 1 3
 mos FN CMO VDD 1 1 3
-mos FN VBP VDD 1 12 1
-mos FN VBP VDD 1 4 12
-mos INNP VBP VDD 0.75 16 1
+mos OUTP RSTB OUTN 1 0.5 1
+mos INNP RSTB INNN 1 0.5 1
 mos INNP CMI VDD 0.5 4 1
 mos INNN CMI VDD 0.5 4 1
+mos FP VBP VDD 1 4 6 2
+mos FN VBP VDD 1 4 6 2
+mos FP VBP VDD 1 12 1
+mos FN VBP VDD 1 12 1
+mos INNP VBP VDD 0.75 16 1
 mos INNN VBP VDD 0.75 16 1
 end_row
 
-# degeneration gate bias, bias and common-mode loads, reset
+# degeneration gate bias, bias and common-mode loads, reset inverters
 begin_row p
-mos G2.DG VBP VDD 0.5 24 1
-mos G3.DG VBP VDD 0.5 60 1
-mos G4.DG VBP VDD 0.5 16 1
-mos ENB EN VDD 0.5 2 1
-mos ENI ENB VDD 0.5 2 1
-mos VBP VBP VDD 1 4 1
-mos VBP ENI VDD 0.5 0.5 1
-mos B.N2 ENB VDD 1 0.5 1
-mos VBPC VBPC B.N2 0.5 10 1
-mos VBNC VBP VDD 0.5 4 1
-mos B.N1 ENB VBP 5 0.5 1 1 VBP
 foreach {side out} {O CMO I CMI} {
     mos $side.SX $side.SX VDD 1 1 1
     mos $out $out VDD 1 1 1
@@ -291,23 +300,32 @@ foreach {side out} {O CMO I CMI} {
 }
 mos RSTB RST VDD 0.5 2 1
 mos RSTI RSTB VDD 0.5 2 1
-mos OUTP RSTB OUTN 1 0.5 1
-mos INNP RSTB INNN 1 0.5 1
+mos ENB EN VDD 0.5 2 1
+mos ENI ENB VDD 0.5 2 1
+mos VBP VBP VDD 1 4 1
+mos VBP ENI VDD 0.5 0.5 1
+mos B.N2 ENB VDD 1 0.5 1
+mos VBPC VBPC B.N2 0.5 10 1
+mos VBNC VBP VDD 0.5 4 1
+mos B.N1 ENB VBP 5 0.5 1 1 VBP
+mos G2.DG VBP VDD 0.5 24 1
+mos G4.DG VBP VDD 0.5 16 1
+mos G3.DG VBP VDD 0.5 60 1
 end_row
 
-# capacitor channel and arrays
+# capacitor channel and arrays, tank capacitors nearest the spines
 set cap_drops {}
-set cap_nets {OUTP OUTN INNP INNN VSS}
+set cap_nets {OUTP VSS OUTN INNN INNP}
 set cap_base $row_y
 set cap_y [expr {$cap_base + [llength $cap_nets] * $track_pitch + 4.0}]
 set x 0.0
+set x [expr {[cap_array $x $cap_y 3 2 OUTP VSS] + 3.0}]
+set x [expr {[cap_array $x $cap_y 3 2 OUTN VSS] + 3.0}]
 set x [expr {[cap_array $x $cap_y 3 1 INNP VSS] + 3.0}]
-set x [expr {[cap_array $x $cap_y 5 1 OUTP VSS] + 3.0}]
-set x [expr {[cap_array $x $cap_y 6 6 INNP INNN] + 3.0}]
-set x [expr {[cap_array $x $cap_y 5 1 OUTN VSS] + 3.0}]
 set x [expr {[cap_array $x $cap_y 3 1 INNN VSS] + 3.0}]
+set x [expr {[cap_array $x $cap_y 11 4 INNP INNN] + 3.0}]
 foreach net $cap_nets {
-    set ty [expr {$cap_base + 0.3 + [lsearch -exact $cap_nets $net] * $track_pitch}]
+    set ty [expr {$cap_base + 0.5 + [lsearch -exact $cap_nets $net] * $track_pitch}]
     set xs {}
     foreach d $cap_drops {
         lassign $d dx dy n
@@ -325,24 +343,24 @@ set ports {VDD VSS INP INN OUTP OUTN IBQ VCM EN RST}
 set count {}
 foreach t $tracks {dict incr count [lindex $t 0]}
 set spines {}
+foreach net $spine_order {
+    dict set spines $net [expr {$spine_left - [dict size $spines] * $spine_pitch}]
+}
 set spine_ys {}
 foreach t $tracks {
     lassign $t net ty x1 x2
     if {$net eq "VSS"} {
         set x1 $vss_spine
         square via2 $x1 $ty 0.1
-    } elseif {$net eq "VDD"} {
-        set x1 $vdd_spine
-        square via2 $x1 $ty 0.1
     } elseif {[dict get $count $net] > 1 || [lsearch -exact $ports $net] >= 0} {
         if {![dict exists $spines $net]} {
-            dict set spines $net [expr {$spine_left - [dict size $spines] * 0.7}]
+            dict set spines $net [expr {$spine_left - [dict size $spines] * $spine_pitch}]
         }
         set x1 [dict get $spines $net]
         square via3 $x1 $ty 0.1
         dict lappend spine_ys $net $ty
     }
-    rect metal3 [expr {$x1 - 0.15}] [expr {$ty - 0.15}] [expr {$x2 + 0.15}] [expr {$ty + 0.15}]
+    rect metal3 [expr {$x1 - 0.15}] [expr {$ty - 0.11}] [expr {$x2 + 0.15}] [expr {$ty + 0.11}]
 }
 dict for {net sx} $spines {
     set ys [dict get $spine_ys $net]
@@ -350,7 +368,7 @@ dict for {net sx} $spines {
     set y2 [tcl::mathfunc::max {*}$ys]
     rect metal4 [expr {$sx - 0.15}] [expr {$y1 - 0.15}] [expr {$sx + 0.15}] [expr {max($y2 + 0.15, $y1 + 0.6)}]
     if {[lsearch -exact $ports $net] >= 0} {
-        box [um [expr {$sx - 0.15}]] [um [expr {$y2 - 0.15}]] [um [expr {$sx + 0.15}]] [um [expr {$y2 + 0.15}]]
+        box [um [expr {$sx - 0.15}]] [um [expr {$y1 - 0.15}]] [um [expr {$sx + 0.15}]] [um [expr {$y1 + 0.15}]]
         label $net c metal4
         port make
     }
@@ -359,7 +377,7 @@ dict for {net sx} $spines {
 # supply spines
 foreach {net sx} [list VSS $vss_spine VDD $vdd_spine] {
     rect metal2 [expr {$sx - 0.5}] -1.0 [expr {$sx + 0.5}] $cap_top
-    box [um [expr {$sx - 0.5}]] [um [expr {$cap_top - 1.0}]] [um [expr {$sx + 0.5}]] [um $cap_top]
+    box [um [expr {$sx - 0.5}]] -1um [um [expr {$sx + 0.5}]] 0um
     label $net c metal2
     port make
 }
