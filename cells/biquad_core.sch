@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Gm-C biquad core with its common-mode control lines brought out} -1800 -1060 0 0 0.6 0.6 {}
-T {The tank (OUTP, OUTN) carries 0.3 pF per side to ground, the inner node (INNP, INNN) 0.15 pF per side and 2.2 pF across.
+T {The tank (OUTP, OUTN) carries 0.2 pF of capacitor and about 0.12 pF of drawn wiring per side, the inner node (INNP, INNN) 0.15 pF per side and 2.2 pF across.
 Every capacitor is an array of one 5.68 um cap_cmim unit, as drawn.
 gm3 and gm4 form the gyrator inductor, gm2 damps the tank and gm1 drives it.} -1800 -990 0 0 0.3 0.3 {}
 T {bias and enable} -1500 -900 0 0 0.3 0.3 {}
@@ -168,18 +168,18 @@ N 460 100 670 100 {lab=OUTN}
 N 670 100 930 100 {lab=OUTN}
 N 930 100 2200 100 {lab=OUTN}
 
-C {sg13g2_pr/cap_cmim.sym} 0 -130 2 0 {name=C1 model=cap_cmim w=5.68u l=5.68u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -130 2 0 {name=C1 model=cap_cmim w=5.68u l=5.68u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 -160 1 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 130 0 0 {name=C2 model=cap_cmim w=5.68u l=5.68u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 130 0 0 {name=C2 model=cap_cmim w=5.68u l=5.68u m=4 spiceprefix=X}
 C {lab_pin.sym} 100 -160 1 0 {name=l37 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 400 2 0 {name=C3 model=cap_cmim w=5.68u l=5.68u m=44 spiceprefix=X}
 C {lab_pin.sym} 0 160 3 0 {name=l38 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 530 0 0 {name=C4 model=cap_cmim w=5.68u l=5.68u m=3 spiceprefix=X}
 C {lab_pin.sym} 100 160 3 0 {name=l39 lab=VSS}
-T {C1, C2: tank, 6 units,
-0.3 pF per side plus wiring} -40 -240 0 0 0.2 0.2 {}
-T {CP1, CP2: output wire
-to the followers} 120 180 0 0 0.2 0.2 {}
+T {C1, C2: tank, 4 units, 0.2 pF per side,
+0.3 pF with the drawn wiring} -40 -240 0 0 0.2 0.2 {}
+T {CP1, CP2: tank wiring as drawn
+(extracted 106 and 130 fF)} 120 180 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1080 270 2 0 {name=C5 model=cap_cmim w=5.68u l=5.68u m=3 spiceprefix=X}
 C {lab_pin.sym} 260 0 0 0 {name=l40 lab=RSTI}
@@ -245,15 +245,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 2 1 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg
 C {lab_pin.sym} 1500 560 3 0 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 2 1 {name=MS3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 240 1 0 {name=l53 lab=VSS}
-T {CP3, CP4:
-inner wire} 1520 580 0 0 0.2 0.2 {}
+T {CP3, CP4: inner wiring as drawn
+(extracted 174 and 192 fF)} 1520 580 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 400 0 0 {name=MS4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 400 0 0 {name=l54 lab=RSTI}
 C {lab_pin.sym} 1620 400 2 0 {name=l55 lab=VSS}
 N 1620 430 1620 500 {lab=INNP}
 N 1620 370 1620 300 {lab=INNN}
-C {sg13g2_pr/cap_cpara.sym} 100 -130 2 0 {name=CP1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 -130 2 0 {name=CP1 model=cparasitic C=120f spiceprefix=X}
 C {lab_pin.sym} 1720 400 0 0 {name=l56 lab=RSTB}
 C {lab_pin.sym} 1760 400 2 0 {name=l57 lab=VDD}
 N 1760 370 1760 300 {lab=INNN}
@@ -261,7 +261,7 @@ N 1760 430 1760 500 {lab=INNP}
 T {MS3, MS4: short the gyrator
 capacitor in reset} 1600 200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cpara.sym} 100 130 0 0 {name=CP2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 130 0 0 {name=CP2 model=cparasitic C=120f spiceprefix=X}
 T {inner-node sources} 1930 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1990 320 1 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 2070 400 2 0 {name=l59 lab=CMIB}
@@ -272,7 +272,7 @@ N 900 -560 1000 -560 {lab=OUTP}
 N 930 100 930 -540 {lab=OUTN}
 N 930 -540 1000 -540 {lab=OUTN}
 
-C {sg13g2_pr/cap_cpara.sym} 1500 530 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 530 0 0 {name=CP3 model=cparasitic C=180f spiceprefix=X}
 T {tank common mode to VCM} 1040 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -520 0 0 {name=l60 lab=VCM}
 C {lab_pin.sym} 1000 -500 0 0 {name=l61 lab=IBQ}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1100 -600 1 0 {name=l64 lab=VDD}
 C {lab_pin.sym} 1100 -400 3 0 {name=l65 lab=VSS}
 N 1200 -500 1300 -500 {lab=CMOA}
 N 1300 -500 2200 -500 {lab=CMOA}
-C {sg13g2_pr/cap_cpara.sym} 1500 270 2 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 270 2 0 {name=CP4 model=cparasitic C=180f spiceprefix=X}
 C {lab_pin.sym} 1300 -440 3 0 {name=l66 lab=VSS}
 T {control line} 1320 -420 0 0 0.2 0.2 {}
 

@@ -6,6 +6,7 @@ S {}
 E {}
 T {Biquad folded output stage shared by gm1, gm2 and gm4} -700 -560 0 0 0.5 0.5 {}
 T {fold sources} -680 -470 0 0 0.3 0.3 {}
+T {CP1, CP2: fold wiring as drawn (extracted 107 and 112 fF)} -680 -250 0 0 0.2 0.2 {}
 T {cascodes} -680 -150 0 0 0.3 0.3 {}
 T {sinks} -680 160 0 0 0.3 0.3 {}
 P 4 5 -680 -440 680 -440 680 -180 -680 -180 -680 -440 {dash=5}
@@ -146,11 +147,11 @@ N 0 50 140 50 {lab=VBNC}
 N 0 50 0 90 {lab=VBNC}
 C {lab_pin.sym} 0 90 3 0 {name=l18 lab=VBNC}
 
-C {sg13g2_pr/cap_cpara.sym} -400 -200 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 -200 0 0 {name=CP1 model=cparasitic C=110f spiceprefix=X}
 C {lab_pin.sym} -280 160 2 0 {name=l19 lab=VSS}
 T {sink wire} -400 180 0 0 0.2 0.2 {}
 N -280 100 -180 100 {lab=K1}
-C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CP2 model=cparasitic C=110f spiceprefix=X}
 C {lab_pin.sym} 280 160 2 0 {name=l20 lab=VSS}
 T {sink wire} 320 180 0 0 0.2 0.2 {}
 N 280 100 180 100 {lab=K2}

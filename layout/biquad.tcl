@@ -13,8 +13,9 @@ set vss_spine -2.0
 set vdd_spine -4.0
 set spine_left -6.0
 
-# the tank, fold and inner nets get the spines nearest the devices
-set spine_order {OUTP FP INNP OUTN FN INNN}
+# the tank, fold and inner nets get the spines nearest the devices and the lowest tracks,
+# in an order that gives the P and N nets mirrored neighbours
+set spine_order {FP OUTP INNP INNN OUTN FN}
 
 set row_y 0.0
 set row_x 0.0
@@ -130,8 +131,8 @@ proc pair {pattern a b w l nf} {
 
 # Close a row: supply contacts strap down to the rail, every other net gets a metal3 track
 # in the channel above and a metal2 strap from each of its contacts
-proc end_row {} {
-    global row_x row_y row_height row_kind row_straps tracks track_pitch vss_spine vdd_spine
+proc end_row {{order ""}} {
+    global row_x row_y row_height row_kind row_straps tracks track_pitch vss_spine vdd_spine spine_order
     if {$row_kind eq "n"} {
         set rail VSS
         set spine $vss_spine
@@ -153,6 +154,17 @@ proc end_row {} {
             lappend nets $net
         }
     }
+    # tank, fold and inner nets on the lowest tracks, which keeps their straps short
+    if {$order eq ""} {set order $spine_order}
+    set first {}
+    set rest {}
+    foreach net $order {
+        if {[lsearch -exact $nets $net] >= 0} {lappend first $net}
+    }
+    foreach net $nets {
+        if {[lsearch -exact $first $net] < 0} {lappend rest $net}
+    }
+    set nets [concat $first $rest]
     foreach net $nets {
         set ty [expr {$base + 0.5 + [lsearch -exact $nets $net] * $track_pitch}]
         set xs {}
@@ -210,7 +222,7 @@ pair DABBAABBAABBAABBAABBAD {FN INP G1.S1} {FP INN G1.S2} 10 1 1
 mos G1.S1 ENI G1.TAIL 10 1 1
 mos G1.S2 ENI G1.TAIL 10 1 1
 mos G1.TAIL IBQ VSS 0.5 16 4 11
-end_row
+end_row {INP G1.S1 FN FP G1.S2 INN}
 
 # gm2: pair, degeneration, sinks
 begin_row n
@@ -219,7 +231,7 @@ pair DABBAD {G2.S1 G2.DG G2.SM} {G2.SM G2.DG G2.S2} 0.5 1 1
 mos G2.DG G2.DG G2.SM 0.5 1 3
 mos G2.S1 IBQ VSS 0.5 16 1
 mos G2.S2 IBQ VSS 0.5 16 1
-end_row
+end_row {OUTP G2.S1 FP FN G2.S2 OUTN}
 
 # gm4: pair, degeneration, sinks
 begin_row n
@@ -228,7 +240,7 @@ pair DABBAABBAABBAABBAABBAD {G4.S1 G4.DG G4.SM} {G4.SM G4.DG G4.S2} 0.5 1 2
 mos G4.DG G4.DG G4.SM 0.5 1 1
 mos G4.S1 IBQ VSS 0.5 16 1 3
 mos G4.S2 IBQ VSS 0.5 16 1 3
-end_row
+end_row {INNP G4.S1 FP FN G4.S2 INNN}
 
 # gm3: 17 fingers a side need a dummy in the middle to share one centroid
 begin_row n
@@ -237,7 +249,7 @@ pair DABD {G3.S1 G3.DG G3.SM} {G3.SM G3.DG G3.S2} 0.5 1 1
 mos G3.DG G3.DG G3.SM 0.5 1 7 4
 mos G3.S1 IBQ VSS 0.5 32 1
 mos G3.S2 IBQ VSS 0.5 32 1
-end_row
+end_row {OUTP G3.S1 INNN INNP G3.S2 OUTN}
 
 # fold cascodes and sinks, reset switches, bias
 begin_row n
@@ -319,8 +331,8 @@ set cap_nets {OUTP VSS OUTN INNN INNP}
 set cap_base $row_y
 set cap_y [expr {$cap_base + [llength $cap_nets] * $track_pitch + 4.0}]
 set x 0.0
-set x [expr {[cap_array $x $cap_y 3 2 OUTP VSS] + 3.0}]
-set x [expr {[cap_array $x $cap_y 3 2 OUTN VSS] + 3.0}]
+set x [expr {[cap_array $x $cap_y 2 2 OUTP VSS] + 3.0}]
+set x [expr {[cap_array $x $cap_y 2 2 OUTN VSS] + 3.0}]
 set x [expr {[cap_array $x $cap_y 3 1 INNP VSS] + 3.0}]
 set x [expr {[cap_array $x $cap_y 3 1 INNN VSS] + 3.0}]
 set x [expr {[cap_array $x $cap_y 11 4 INNP INNN] + 3.0}]
