@@ -221,3 +221,46 @@ Repeated time points in the channel waveform
    closer than that, so a few rows carried the same time. The reader now keeps the last of
    such rows and still fails where time runs backwards.
 
+
+Biquad layout
+-------------
+
+Implant rules broken with the gate contact on one end only
+   With ``topc 1 botc 0`` the kit's MOS generator puts its guard ring 0.25 um from the
+   diffusion, and the kit's deck flagged 304 cases of pSD.i and pSD.j (0.30 um from the gate).
+   The devices now keep the generator's default gate contacts at both ends.
+
+Metal1 spacing to the row rails
+   A 0.38 um metal1 rail over the rings' bottom edge counts as a wide line, so M1.e asks
+   0.22 um to the lowest gate contact, which the generator keeps at 0.21 um. The rails are now
+   0.28 um wide.
+
+Small metal1 on 0.3 um devices
+   The 0.3 um wide devices have source and drain metal1 under the 0.09 um2 minimum (M1.d).
+   The script adds a 0.5 by 0.21 um metal1 pad on each of those contacts.
+
+Shared guard rings
+   Abutting the devices so that neighbours share one ring side put two contact arrays on top
+   of each other, which the kit's deck read as contact bars (CntB.a1, CntB.b, CntB.h1). Rings
+   now stand 0.6 um apart.
+
+Capacitor arrays with one row
+   The capacitor generator joins the units of a column and gives the array tabs only when it
+   has two rows or more, so the one-row arrays came out as separate units and LVS counted 17
+   capacitors for 5. TopMetal1 stubs drawn by the script now join every column, kept 1.64 um
+   from the units (TM1.b).
+
+Capacitor unit sized on the generator's perimeter term
+   The first unit (6.13 um) was sized with the generator's 0.19 fF/um perimeter term, while
+   the model uses 0.04 fF/um, so the arrays came out 4 to 6 % small and the schematic's
+   centre frequency rose from 198 to 205 kHz at tt. The unit is now 5.68 um, from the model's
+   figures, and C3 is 44 of them.
+
+Tank wiring on the extraction
+   The first extraction put 270 fF of wiring on each tank node (C1 is 0.3 pF), from long
+   tracks to the spines and supply tracks beside the gate tracks, and the centre fell from 205
+   to 144 kHz at tt with Q at 0.69. Supply contacts now strap down to the row rails, tracks
+   are 1 um apart, the tank, fold and inner nets take the lowest tracks and the spines next
+   to the devices, and the gate tracks of each pair sit away from its drain tracks. That left
+   about 110 and 130 fF on OUTP and OUTN, so C1 and C2 are now four units and CP1 and CP2 in
+   the schematic carry the drawn wiring.
