@@ -81,3 +81,10 @@ C {sg13g2_pr/cap_cpara.sym} 120 240 0 0 {name=CP3 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 120 270 2 0 {name=l14 lab=VSS}
 T {tail wire} 180 270 0 0 0.2 0.2 {}
 N 120 180 120 210 {lab=TAIL}
+T {layout dummies, every terminal on VSS} 140 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 480 0 0 {name=MD1 l=1u w=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 450 0 0 {name=ld1 lab=VSS}
+C {lab_pin.sym} 180 480 2 0 {name=ld2 lab=VSS}
+C {lab_pin.sym} 220 510 0 0 {name=ld3 lab=VSS}
+C {lab_pin.sym} 220 480 0 0 {name=ld4 lab=VSS}
+T {MD1: ends of the input pair row} 160 530 0 0 0.2 0.2 {}

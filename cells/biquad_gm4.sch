@@ -122,3 +122,16 @@ N 0 100 0 170 {lab=DG}
 N -40 200 -40 150 {lab=DG}
 N -40 150 0 150 {lab=DG}
 N 0 230 0 300 {lab=SM}
+T {layout dummies, every terminal on VSS} 140 440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MD1 l=1u w=1u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 490 0 0 {name=ld1 lab=VSS}
+C {lab_pin.sym} 180 520 2 0 {name=ld2 lab=VSS}
+C {lab_pin.sym} 220 550 0 0 {name=ld3 lab=VSS}
+C {lab_pin.sym} 220 520 0 0 {name=ld4 lab=VSS}
+T {MD1: ends of the input pair row} 160 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=MD2 l=1u w=1u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 490 0 0 {name=ld5 lab=VSS}
+C {lab_pin.sym} 440 520 2 0 {name=ld6 lab=VSS}
+C {lab_pin.sym} 480 550 0 0 {name=ld7 lab=VSS}
+C {lab_pin.sym} 480 520 0 0 {name=ld8 lab=VSS}
+T {MD2: ends of the degeneration row} 420 570 0 0 0.2 0.2 {}
