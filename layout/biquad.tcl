@@ -1,8 +1,8 @@
-# Biquad core: rows of kit devices, each row's nets on metal3 tracks in a channel above it,
-# metal4 spines at the left edge joining the channels, capacitor arrays on top
+# Biquad core layout, drawn row by row
 
 drc off
 load biquad
+cellname delete (UNNAMED)
 
 set gap 0.6
 set track_pitch 1.0
@@ -58,9 +58,11 @@ proc strap {x ylow yhigh net} {
     lappend row_straps [list $x $ylow $yhigh $net]
 }
 
-# One kit MOS at the row cursor, its bottom ring on the row rail. Contacts alternate drain and source from the left. A device whose body is
-# not the rail's net is lifted off the rail, kept clear of its neighbours' wells and strapped
-# from its ring.
+# One kit MOS at the row cursor, its bottom ring on the row rail. Contacts alternate drain
+# and source from the left. A device whose body is not the rail's net is lifted off the rail,
+# kept clear of its neighbours' wells and strapped from its ring.
+# The generator's gate contacts stay at both ends: with the top one alone its ring comes
+# within 0.25 um of the diffusion and breaks the pSD rules.
 proc mos {drain gate source w l nf {m 1} {body ""}} {
     global row_x row_y row_height row_kind instance gap
     set pitch [expr {$l + 0.38}]
@@ -209,7 +211,8 @@ proc cap_array {x y nx ny top bottom} {
     lappend cap_drops [list $first [expr {$low - 2.66}] $top]
 
     # bottom plate: metal5 strip along the top edge, via4 to a metal4 drop under the array
-    rect metal5 [expr {$first - 3.665}] [expr {$high - 0.5}] [expr {$last + 3.665}] [expr {$high + 1.0}]
+    set plate [expr {($unit_cap + 1.2) / 2.0}]
+    rect metal5 [expr {$first - $plate}] [expr {$high - 0.5}] [expr {$last + $plate}] [expr {$high + 1.0}]
     set qx [expr {$first + 2.0}]
     square via4 $qx [expr {$high + 0.5}] 0.1
     lappend cap_drops [list $qx [expr {$high + 0.5}] $bottom]
