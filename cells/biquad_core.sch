@@ -284,9 +284,9 @@ N 1200 -500 1300 -500 {lab=CMOA}
 N 1300 -500 2200 -500 {lab=CMOA}
 C {sg13g2_pr/cap_cpara.sym} 1500 270 2 0 {name=CP4 model=cparasitic C=180f spiceprefix=X}
 C {lab_pin.sym} 1300 -440 3 0 {name=l66 lab=VSS}
-T {control line} 1320 -420 0 0 0.2 0.2 {}
+T {control line as drawn, 25 fF} 1320 -420 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cpara.sym} 1300 -470 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 -470 0 0 {name=CP5 model=cparasitic C=25f spiceprefix=X}
 T {inner common mode to VCM} 1440 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -360 0 0 {name=l67 lab=INNP}
 C {lab_pin.sym} 1400 -340 0 0 {name=l68 lab=INNN}
@@ -298,6 +298,6 @@ C {lab_pin.sym} 1500 -400 1 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1500 -200 3 0 {name=l74 lab=VSS}
 N 1600 -300 1680 -300 {lab=CMIA}
 N 1680 -300 2200 -300 {lab=CMIA}
-C {sg13g2_pr/cap_cpara.sym} 1680 -270 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1680 -270 0 0 {name=CP6 model=cparasitic C=26f spiceprefix=X}
 C {lab_pin.sym} 1680 -240 3 0 {name=l75 lab=VSS}
-T {control line} 1700 -220 0 0 0.2 0.2 {}
+T {control line as drawn, 26 fF} 1700 -220 0 0 0.2 0.2 {}

@@ -13,9 +13,9 @@ set vss_spine -2.0
 set vdd_spine -4.0
 set spine_left -6.0
 
-# the tank, fold and inner nets get the spines nearest the devices and the lowest tracks,
-# in an order that gives the P and N nets mirrored neighbours
-set spine_order {FP OUTP INNP INNN OUTN FN}
+# the tank, fold, inner and common-mode control nets get the spines nearest the devices and
+# the lowest tracks, in an order that gives the P and N nets mirrored neighbours
+set spine_order {FP OUTP INNP INNN OUTN FN CMO CMI}
 
 set row_y 0.0
 set row_x 0.0
