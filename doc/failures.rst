@@ -264,3 +264,11 @@ Tank wiring on the extraction
    to the devices, and the gate tracks of each pair sit away from its drain tracks. That left
    about 110 and 130 fF on OUTP and OUTN, so C1 and C2 are now four units and CP1 and CP2 in
    the schematic carry the drawn wiring.
+
+Operating point of one mismatch sample at slow on the extraction
+   With the extracted biquad, sample 3 of the 30 mismatch samples at slow ends with no
+   operating point (every node NaN after gmin and source stepping), while all 30 pass on the
+   schematic. Every run of the biquad bench at slow already needs gmin stepping, and the
+   extra matrix entries of the wiring capacitors, which carry nothing at DC, are enough to
+   tip this sample: without them, or with ``rshunt=1e12``, it converges (42.3 dB). This is
+   not fixed yet. The other 29 samples hold the gain within 40.2 to 44.4 dB at 3 sigma.
