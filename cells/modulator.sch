@@ -107,9 +107,9 @@ N 1100 480 1160 480 {lab=XN}
 N 1160 480 1200 480 {lab=XN}
 C {lab_pin.sym} 1100 480 1 0 {name=l20 lab=XN}
 
-C {sg13g2_pr/cap_cmim.sym} 1230 420 3 0 {name=CINP model=cap_cmim w=51u l=51u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1230 480 3 0 {name=CINN model=cap_cmim w=51u l=51u m=1 spiceprefix=X}
-T {4 pF each, large against
+C {sg13g2_pr/cap_cmim.sym} 1230 420 3 0 {name=CINP model=cap_cmim w=25.5u l=25.5u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1230 480 3 0 {name=CINN model=cap_cmim w=25.5u l=25.5u m=4 spiceprefix=X}
+T {4 pF each, four 25.5 um units, large against
 the 0.4 pF biquad gate} 1220 520 0 0 0.2 0.2 {}
 N 1260 420 1460 420 {lab=OUTP}
 N 1460 420 1640 420 {lab=OUTP}
@@ -189,7 +189,7 @@ VCM passes at any corner} 1780 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 650 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 620 2 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 20 650 2 0 {name=l37 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MRIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 780 2 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 20 750 2 0 {name=l39 lab=VSS}
 N -160 700 -20 700 {lab=RST}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 120 700 3 0 {name=l40 lab=rstb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 650 0 0 {name=MRBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 620 2 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 260 650 2 0 {name=l42 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 750 0 0 {name=MRBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 750 0 0 {name=MRBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 780 2 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 260 750 2 0 {name=l44 lab=VSS}
 N 220 650 220 700 {lab=rstb}
@@ -212,8 +212,10 @@ N 260 680 260 700 {lab=rstd}
 N 260 700 260 720 {lab=rstd}
 N 260 700 380 700 {lab=rstd}
 C {lab_pin.sym} 380 700 2 0 {name=l45 lab=rstd}
-T {minimum inverters, the reset
-is slow and loads only four gates} -120 800 0 0 0.2 0.2 {}
+T {small inverters, the reset is slow
+and loads only four gates; NMOS 1 um wide,
+as the kit's 0.5 um device with gate
+contacts at both ends breaks M2.b} -120 800 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 640 700 0 0 {name=CWXP model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 640 670 0 0 {name=l46 lab=XP}
