@@ -111,21 +111,22 @@ foreach x {-2.885 1.335 -1.335 2.885} {
     rect via3 [expr {$x - 0.1}] -0.1 [expr {$x + 0.1}] 0.1
     pad metal4 $x 0
 }
+# the X buses run 3 um above the clock buses, where their coupling to either phase is small
 foreach x {-2.885 1.335} {
-    rect metal4 [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] 5.6
+    rect metal4 [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] 8.0
 }
-rect metal4 -2.985 5.3 1.435 5.6
+rect metal4 -2.985 7.7 1.435 8.0
 foreach x {-1.335 2.885} {
-    rect metal4 [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] 4.9
-    via 4 $x 4.75
+    rect metal4 [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] 7.3
+    via 4 $x 7.15
 }
-rect metal5 -1.435 4.6 2.985 4.9
-via 4 -2.885 4.75
+rect metal5 -1.435 7.0 2.985 7.3
+via 4 -2.885 7.15
 
 # XP and XN up to the top plates on TopMetal1
 foreach side {-1 1} {
-    topvia [expr {$side * 2.885}] 4.75
-    mrect $side metal6 2.065 3.93 3.705 8.5
+    topvia [expr {$side * 2.885}] 7.15
+    mrect $side metal6 2.065 6.33 3.705 10.5
 }
 
 # chop inverters, below the switch row on the axis
@@ -150,25 +151,27 @@ foreach {x y} {-1 -7.1 -1 -10.98 2 -8.1 2 -13.48} {
     rect metal1 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
 }
 
-# chopb: first drain, second gate through its top contact, riser left of the axis
-rect metal3 -1.855 -11.13 -1.655 -4.35
+# The two clock risers are stacked on the axis (chopb on Metal3 over phase on Metal2). Side by
+# side, each X node would couple more to the riser on its own side, and that imbalance pumps charge
+# into INP at the chop rate.
+
+# chopb: first drain, second gate through its top contact
+rect metal3 -1.855 -11.13 -1.655 -4.85
 via 2 -1.755 -10.98
 via 2 -1.755 -7.1
-via 2 -1.755 -4.5
-rect metal2 -1.855 -4.65 1.6 -4.35
-rect metal2 1.4 -6.025 1.6 -4.35
-via 2 -0.3 -4.5
-rect metal3 -0.4 -4.65 -0.2 3.7
+rect metal3 -1.855 -5.15 1.6 -4.85
+rect metal3 -0.1 -5.15 0.1 3.7
+via 2 1.5 -5.0
+rect metal2 1.4 -6.025 1.6 -4.85
 
-# phase: second drain, riser right of the axis, over the chopb bus on Metal2
+# phase: second drain, under the chopb bus on Metal2
 rect metal3 1.145 -13.63 1.345 -5.9
 via 2 1.245 -13.48
 via 2 1.245 -8.1
-rect metal3 0.2 -6.2 1.345 -5.9
-rect metal3 0.2 -6.2 0.4 3.1
-via 2 0.3 2.95
-rect metal2 0.2 2.8 0.4 4.55
-via 2 0.3 4.35
+rect metal3 -0.1 -6.2 1.345 -5.9
+via 2 0 -6.05
+rect metal2 -0.1 -6.2 0.1 4.55
+via 2 0 4.35
 
 # supplies of the chop inverters
 rect metal1 -61.0 -5.57 2.4 -5.15
@@ -179,7 +182,7 @@ rect metal1 -2.0 -15.2 -1.0 -12.0
 
 foreach side {-1 1} {
     foreach u {14.35 43.05} {
-        foreach y {20.35 49.05} {
+        foreach y {22.35 51.05} {
             set x [expr {$side * $u}]
             box values ${x}um ${y}um ${x}um ${y}um
             set unit [expr {$side < 0 ? "cinp" : "cinn"}]_[expr {int($u)}]_[expr {int($y)}]
@@ -192,13 +195,13 @@ foreach side {-1 1} {
             select clear
         }
     }
-    foreach y {20.35 49.05} {
+    foreach y {22.35 51.05} {
         mrect $side metal6 26.8 [expr {$y - 2}] 30.6 [expr {$y + 2}]
         mrect $side metal5 27.6 [expr {$y - 2}] 29.8 [expr {$y + 2}]
     }
     foreach u {14.35 43.05} {
-        mrect $side metal6 [expr {$u - 2}] 32.8 [expr {$u + 2}] 36.6
-        mrect $side metal5 [expr {$u - 2}] 33.6 [expr {$u + 2}] 35.8
+        mrect $side metal6 [expr {$u - 2}] 34.8 [expr {$u + 2}] 38.6
+        mrect $side metal5 [expr {$u - 2}] 35.6 [expr {$u + 2}] 37.8
     }
 }
 
@@ -230,7 +233,7 @@ proc bias_side {side} {
     mrect $side metal3 8.44 66.8 22.29 67.1
     mvia $side 2 22.19 66.95
     mvia $side 2 8.54 66.95
-    mrect $side metal5 8.1 61.0 9.0 67.4
+    mrect $side metal5 8.1 63.0 9.0 67.4
     set x [expr {$side * 8.54}]
     pad metal4 $x 66.95
     rect via4 [expr {$x - 0.1}] 66.85 [expr {$x + 0.1}] 67.05
@@ -327,8 +330,8 @@ pin RST metal2 -5.8 81.14
 pin VCM metal3 0 76.65
 pin OUTP metal5 -8.55 64
 pin OUTN metal5 8.55 64
-name XP metal4 -2.0 5.45
-name XN metal5 2.0 4.75
+name XP metal4 -2.0 7.85
+name XN metal5 2.0 7.15
 name BP metal2 -17.7 69.4
 name BN metal2 17.7 69.4
 
