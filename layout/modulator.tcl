@@ -33,15 +33,26 @@ proc topvia {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-# a kit device centred on x y
-proc device {name kind x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$kind $name {*}$args nf 1 m 1 guard 1
+# kit cells centred on x y
+proc centre {name x y} {
     lassign [instance list abutment $name] x1 y1 x2 y2
     select cell $name
     lassign [select bbox] bx by
     move to [expr {$bx + $x - ($x1 + $x2) / 2.0}]um [expr {$by + $y - ($y1 + $y2) / 2.0}]um
     select clear
+}
+
+proc device {name kind x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$kind $name {*}$args nf 1 m 1 guard 1
+    centre $name $x $y
+}
+
+# no guard ring here, which would make it a cap_rfcmim
+proc unit {name x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w 25.5 l 25.5
+    centre $name $x $y
 }
 
 proc pin {name layer x y} {
@@ -50,7 +61,7 @@ proc pin {name layer x y} {
     port make
 }
 
-proc name {text layer x y} {
+proc tag {text layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $text c $layer
 }
@@ -102,7 +113,7 @@ foreach side {-1 1} {
     mvia $side 2 1.6 4.35
 }
 rect metal3 -3.3 3.4 3.3 3.7
-rect metal3 -1.75 4.2 1.75 4.5
+rect metal3 -3.3 4.2 3.3 4.5
 
 # XP and XN: inner strips up on Metal4
 foreach x {-2.885 1.335 -1.335 2.885} {
@@ -183,16 +194,8 @@ rect metal1 -2.0 -15.2 -1.0 -12.0
 foreach side {-1 1} {
     foreach u {14.35 43.05} {
         foreach y {22.35 51.05} {
-            set x [expr {$side * $u}]
-            box values ${x}um ${y}um ${x}um ${y}um
-            set unit [expr {$side < 0 ? "cinp" : "cinn"}]_[expr {int($u)}]_[expr {int($y)}]
-            box values 0 0 0 0
-            magic::gencell sg13g2::cap_cmim $unit w 25.5 l 25.5
-            lassign [instance list abutment $unit] x1 y1 x2 y2
-            select cell $unit
-            lassign [select bbox] bx by
-            move to [expr {$bx + $x - ($x1 + $x2) / 2.0}]um [expr {$by + $y - ($y1 + $y2) / 2.0}]um
-            select clear
+            set prefix [expr {$side < 0 ? "cinp" : "cinn"}]
+            unit ${prefix}_[expr {int($u)}]_[expr {int($y)}] [expr {$side * $u}] $y
         }
     }
     foreach y {22.35 51.05} {
@@ -208,11 +211,11 @@ foreach side {-1 1} {
 # pseudo-resistors and reset switches, one mirrored set a side
 
 proc bias_side {side} {
-    set tag [expr {$side < 0 ? "p" : "n"}]
-    device mb${tag}1 sg13_lv_pmos [expr {$side * 20}] 69 w 0.3 l 4
-    device mb${tag}2 sg13_lv_pmos [expr {$side * 20}] 70.48 w 0.3 l 4
-    device mr${tag}p sg13_lv_pmos [expr {$side * 8}] 69 w 0.5 l 0.5
-    device mr${tag}n sg13_lv_nmos [expr {$side * 8}] 74 w 0.5 l 0.5
+    set half [expr {$side < 0 ? "p" : "n"}]
+    device mb${half}1 sg13_lv_pmos [expr {$side * 20}] 69 w 0.3 l 4
+    device mb${half}2 sg13_lv_pmos [expr {$side * 20}] 70.48 w 0.3 l 4
+    device mr${half}p sg13_lv_pmos [expr {$side * 8}] 69 w 0.5 l 0.5
+    device mr${half}n sg13_lv_nmos [expr {$side * 8}] 74 w 0.5 l 0.5
 
     # Metal1 on the narrow pseudo-resistor contacts, grown outward for M1.d
     foreach y {69 70.48} {
@@ -330,10 +333,10 @@ pin RST metal2 -5.8 81.14
 pin VCM metal3 0 76.65
 pin OUTP metal5 -8.55 64
 pin OUTN metal5 8.55 64
-name XP metal4 -2.0 7.85
-name XN metal5 2.0 7.15
-name BP metal2 -17.7 69.4
-name BN metal2 17.7 69.4
+tag XP metal4 -2.0 7.85
+tag XN metal5 2.0 7.15
+tag BP metal2 -17.7 69.4
+tag BN metal2 17.7 69.4
 
 writeall force
 gds write modulator.gds
