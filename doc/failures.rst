@@ -228,8 +228,9 @@ Modulator layout
 Input capacitors too large for one MIM device
    The kit's cap_cmim generator stops at 30 um a side, so the 51 um capacitors could not be
    drawn as one device. Each is now four units of 25.5 um in a 2 by 2 array, and the schematic
-   gives the same device with m = 4. The units add 1 % of perimeter capacitance, and the bench
-   figures moved by at most 0.04 uV at tt, slow and fast.
+   gives the same device with m = 4. The units add 1 % of perimeter capacitance. With this and
+   the wider reset NMOS below, the schematic's bench figures moved by at most 0.04 uV at tt,
+   slow and fast.
 
 Gate ends short of pSD with a single gate contact
    PMOS and NMOS drawn with their gate contact at one end only failed pSD.i and pSD.j at the
@@ -240,11 +241,12 @@ Gate ends short of pSD with a single gate contact
 
 Offset of 5.1 uV on the extracted modulator at tt
    The first layout read 5.09 uV in the modulator bench at tt against -0.57 uV on the
-   schematic. Removing the extracted capacitances to the clock lines, or to XP and XN, brought
-   it back to the schematic figure, while those to INP did almost nothing. The chopb riser ran
+   schematic. In scratch copies of the run, removing the extracted capacitances to the clock
+   lines, or to XP and XN, brought it back to the schematic figure, while removing those to INP
+   did almost nothing. The chopb riser ran
    left of the axis beside the XN stub and the phase riser right of it beside the XP stub, and
    XN and XP ran on different layers just above the phase bus. XN then coupled 0.27 fF to chopb
    and 0.17 fF to phase, and the difference came back into INP once a period through MCP. The
    two risers are now stacked on the axis (chopb on Metal3 over phase on Metal2) and the X
-   buses run 3 um above the clock buses. Both X nodes now see 0.23 fF to chopb and 0.28 fF to
-   phase, and the bench reads -0.56 uV at tt.
+   buses run 3 um above the clock buses. Both X nodes now see 0.22 fF to chopb and 0.32 fF to
+   phase, and the bench reads -0.55 uV at tt.
