@@ -100,6 +100,8 @@ foreach side {-1 1} {
     }
     mrect $side metal3 1.765 -3.8 6.0 -3.5
 }
+
+# INN tie to the switch rings
 rect metal1 3.845 -3.81 4.36 -2.51
 via 1 4.2 -3.65
 pad metal2 4.2 -3.65
@@ -256,15 +258,18 @@ proc bias_side {side} {
     mrect $side metal2 7.86 69.325 8.14 70.1
     mrect $side metal2 7.86 74.325 8.14 75.1
 
-    # wells and substrate
+    # VDD ring tie
     mrect $side metal1 8.9 68.8 17.3 69.2
 }
 bias_side -1
 bias_side 1
 
+# VCM, rstb and rstd buses
 rect metal3 -22.39 76.5 22.39 76.8
 rect metal3 -8.1 67.6 8.1 67.9
 rect metal3 -8.1 72.3 8.1 72.6
+
+# supplies of the bias rows
 rect metal1 -61.0 68.8 -22.7 69.2
 rect metal1 -7.1 68.8 7.1 69.2
 rect metal1 -59.0 73.8 -8.9 74.2
@@ -304,6 +309,7 @@ rect via3 1.655 79.35 1.855 79.55
 rect metal4 1.655 72.3 1.855 79.6
 rect via3 1.655 72.35 1.855 72.55
 
+# sources to the rings, and supplies
 foreach {x y} {-1 79.45 -1 82.83 1 79.45 1 82.83} {
     rect metal1 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
 }
