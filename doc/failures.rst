@@ -1,5 +1,5 @@
 Design failures
-===============
+========
 
 Each entry is a failure met while designing, with its cause and the fix that now stands.
 Figures come from the block's own bench at the corner named.
@@ -281,3 +281,32 @@ Operating point of one mismatch sample at slow on the extraction
    extra matrix entries of the wiring capacitors, which carry nothing at DC, are enough to
    tip this sample: without them, or with ``rshunt=1e12``, it converges (42.3 dB). This is
    not fixed yet. The other 29 samples hold the gain within 40.2 to 44.4 dB at 3 sigma.
+
+Modulator layout
+----------------
+
+Input capacitors too large for one MIM device
+   The kit's cap_cmim generator stops at 30 um a side, so the 51 um capacitors could not be
+   drawn as one device. Each is now four units of 25.5 um in a 2 by 2 array, and the schematic
+   gives the same device with m = 4. The units add 1 % of perimeter capacitance. With this and
+   the wider reset NMOS below, the schematic's bench figures moved by at most 0.04 uV at tt,
+   slow and fast.
+
+Gate ends short of pSD with a single gate contact
+   PMOS and NMOS drawn with their gate contact at one end only failed pSD.i and pSD.j at the
+   other end, where the guard ring's implant sits closer than 0.3 um to the gate. Every device
+   now has contacts at both ends. The 0.5 um NMOS of the reset inverters then broke M2.b
+   between its short source and drain strips and the gate pads, so those two NMOS were widened
+   to 1 um in the schematic as well.
+
+Offset of 5.1 uV on the extracted modulator at tt
+   The first layout read 5.09 uV in the modulator bench at tt against -0.57 uV on the
+   schematic. In scratch copies of the run, removing the extracted capacitances to the clock
+   lines, or to XP and XN, brought it back to the schematic figure, while removing those to INP
+   did almost nothing. The chopb riser ran
+   left of the axis beside the XN stub and the phase riser right of it beside the XP stub, and
+   XN and XP ran on different layers just above the phase bus. XN then coupled 0.27 fF to chopb
+   and 0.17 fF to phase, and the difference came back into INP once a period through MCP. The
+   two risers are now stacked on the axis (chopb on Metal3 over phase on Metal2) and the X
+   buses run 3 um above the clock buses. Both X nodes now see 0.22 fF to chopb and 0.32 fF to
+   phase, and the bench reads -0.55 uV at tt.
