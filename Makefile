@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists layout pictures sequencer python channel crossings test check clean
 
-all: netlists sequencer
+all: netlists layout sequencer
 
 python: build/python.stamp
 

@@ -76,6 +76,40 @@ the count of 160 cycles when the synchronised GAINQ takes the new value.
      - 810 us
      - sequencer directed test and channel bench (805 us at tt)
 
+Layout
+------
+
+The modulator and the biquad are drawn in Magic, each by one script of kit device generators
+and hand-placed wires (``make layout``). Their extracted netlists, with wiring capacitance,
+take the place of the schematics in every bench of the channel configuration. The other blocks
+stay schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Extracted wiring (fF)
+     - Matching
+   * - modulator
+     - 11 728
+     - 185
+     - the four switches mirrored about the INP/INN axis with their clock straps alike, each
+       input capacitor a 2 by 2 array of 25.5 um units
+   * - biquad
+     - 48 908
+     - 2 083
+     - input pairs of gm1 to gm4 common-centroid with dummies, the degeneration pairs of gm2
+       and gm4 likewise, capacitors as arrays of one 5.68 um unit
+
+.. image:: layout_modulator.png
+   :width: 45 %
+
+.. image:: layout_biquad.png
+   :width: 45 %
+
+The pictures are drawn from the built GDS by ``make pictures``.
+
 Figures
 -------
 

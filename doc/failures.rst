@@ -279,8 +279,9 @@ Operating point of one mismatch sample at slow on the extraction
    operating point (every node NaN after gmin and source stepping), while all 30 pass on the
    schematic. Every run of the biquad bench at slow already needs gmin stepping, and the
    extra matrix entries of the wiring capacitors, which carry nothing at DC, are enough to
-   tip this sample: without them, or with ``rshunt=1e12``, it converges (42.3 dB). This is
-   not fixed yet. The other 29 samples hold the gain within 40.2 to 44.4 dB at 3 sigma.
+   tip this sample: without them, or with ``rshunt=1e12``, it converges (42.3 dB). The biquad
+   bench now sets ``rshunt=1e12`` (under 1 pA a node), and all 30 samples at slow converge,
+   with the gain within 40.7 to 44.7 dB at 3 sigma on the extracted modulator and biquad.
 
 Modulator layout
 ----------------

@@ -69,7 +69,7 @@ make test       # unit tests: measurement code, schematics, sequencer
 ```
 
 Both install the Python packages in `requirements.txt` (numpy, scipy, pytest) first. The
-machine needs ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`.
+machine needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 The project's sign-off is the `signoff` command, which is installed on the machine and is a
 tool that this project needs. `make check` runs the tests and `signoff run` on every
@@ -83,12 +83,15 @@ layouts are not built.
 |---|---|
 | `cells/` | leaf cells as xschem schematics and symbols, drawn by hand |
 | `spice/` | hand-written top level: `channel_core` (the six cells and wire loads) and `channel` (with the sequencer in d_cosim) |
+| `layout/` | one Magic script for each drawn block (modulator, biquad) |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, one for each bench in `signoff/sicchop.toml` |
 | `measure/` | figures taken from the runs: channel plateaus and wake-up, noise folding |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the channel, and one for each drawn block), the locked limits and the pending list |
 | `tests/` | unit tests, test cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review and design failures |
+| `doc/` | datasheet, design review, design failures, corners and crossings, layout pictures |
+| `tools/` | the script that draws the layout pictures |
 | `crossings/` | the configuration that `make crossings` runs outside CI |
 
 `make netlists` turns each leaf schematic into `build/CELL.spice`, which the benches simulate.
+`make layout` runs the Magic scripts into `build/layout/CELL.gds`, and signoff extracts them.
