@@ -26,8 +26,7 @@ N -700 400 480 400 {lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 0 0 0 {name=M1 l=1u w=8.5u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 0 2 0 {name=l1 lab=VSS}
-T {0.5 um fingers like
-the degeneration device} -620 -80 0 0 0.2 0.2 {}
+T {0.5 um fingers} -620 -80 0 0 0.2 0.2 {}
 N -700 0 -520 0 {lab=INP}
 N -480 -30 -480 -60 {lab=OUTP}
 N -480 -60 -420 -60 {lab=OUTP}
@@ -38,15 +37,18 @@ C {lab_wire.sym} -480 90 3 0 {name=l3 lab=S1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 1 {name=M2 l=1u w=8.5u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l4 lab=VSS}
 C {lab_pin.sym} 520 0 2 0 {name=l5 lab=INN}
-T {0.5 um fingers like
-the degeneration device} 520 -80 0 0 0.2 0.2 {}
+T {0.5 um fingers} 520 -80 0 0 0.2 0.2 {}
 N 480 -30 480 -60 {lab=OUTN}
 N 480 -60 420 -60 {lab=OUTN}
 C {lab_pin.sym} 420 -60 0 0 {name=l6 lab=OUTN}
 N 480 30 480 170 {lab=S2}
 C {lab_wire.sym} 480 90 3 0 {name=l7 lab=S2}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 1 {name=M3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 100 0 1 {name=M3 l=1.2u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two 0.3 um fingers, drawn
+interleaved with M4 (0.25 um
+fingers at 1 um length break
+M1.b in the kit generator)} -225 160 0 0 0.2 0.2 {}
 N -480 200 -455 200 {lab=VSS}
 N -455 200 -455 230 {lab=VSS}
 N -455 230 -480 230 {lab=VSS}
@@ -54,7 +56,7 @@ T {half unit, 0.125 uA} -620 250 0 0 0.2 0.2 {}
 N -700 200 -520 200 {lab=VTN}
 N -480 230 -480 400 {lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 2 1 {name=M4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 2 1 {name=M4 l=1.2u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 480 200 455 200 {lab=VSS}
 N 455 200 455 230 {lab=VSS}
 N 455 230 480 230 {lab=VSS}
@@ -127,7 +129,7 @@ C {lab_pin.sym} 180 520 2 0 {name=ld2 lab=VSS}
 C {lab_pin.sym} 220 550 0 0 {name=ld3 lab=VSS}
 C {lab_pin.sym} 220 520 0 0 {name=ld4 lab=VSS}
 T {MD1: ends and middle of the input pair row} 160 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=MD2 l=1u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=MD2 l=1.2u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 490 0 0 {name=ld5 lab=VSS}
 C {lab_pin.sym} 440 520 2 0 {name=ld6 lab=VSS}
 C {lab_pin.sym} 480 550 0 0 {name=ld7 lab=VSS}

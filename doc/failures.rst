@@ -283,6 +283,16 @@ Operating point of one mismatch sample at slow on the extraction
    bench now sets ``rshunt=1e12`` (under 1 pA a node), and all 30 samples at slow converge,
    with the gain within 40.7 to 44.7 dB at 3 sigma on the extracted modulator and biquad.
 
+Degeneration of gm3 in 0.25 um fingers
+   To draw gm3's degeneration pair ABBA between dummies like those of gm2 and gm4, each 0.5/1 um
+   device was first split into two 0.25 um fingers. At that width the generator's source and
+   drain metal1 (0.21 um tall, for the via) sits 0.16 um from its gate contact metal at both
+   ends, and the kit's deck flagged 24 cases of M1.b. M3 and M4 are now two fingers of
+   0.3/1.2 um each, the same total W/L, which the generator draws 0.185 um apart. On the
+   extracted biquad the centre moved from 199.3 to 202.3 kHz at tt, from 157.9 to 158.9 kHz at
+   slow and from 248.1 to 255.4 kHz at fast. Q rose by at most 0.013 and the gain fell by under
+   0.03 dB.
+
 Modulator layout
 ----------------
 

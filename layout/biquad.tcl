@@ -248,7 +248,7 @@ end_row {INNP G4.S1 FP FN G4.S2 INNN}
 # gm3: 17 fingers a side need a dummy in the middle to share one centroid
 begin_row n
 pair DABABABABABABABABADBABABABBBABABABAAD {INNN OUTP G3.S1} {INNP OUTN G3.S2} 0.5 1 1
-pair DABD {G3.S1 G3.DG G3.SM} {G3.SM G3.DG G3.S2} 0.5 1 1
+pair DABBAD {G3.S1 G3.DG G3.SM} {G3.SM G3.DG G3.S2} 0.3 1.2 1
 mos G3.DG G3.DG G3.SM 0.5 1 7 4
 mos G3.S1 IBQ VSS 0.5 32 1
 mos G3.S2 IBQ VSS 0.5 32 1
