@@ -40,10 +40,6 @@ btemperature temperature 0 v=temper
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xc.innp)={vdd/2} v(xdut.xc.innn)={vdd/2}
 .nodeset v(xdut.xc.fp)={vdd-0.2} v(xdut.xc.fn)={vdd-0.2}
 
-* One of thirty slow mismatch samples of the extracted biquad found no operating point.
-* 1 TOhm from every node to ground lets it converge, and draws under 1 pA a node.
-.option rshunt=1e12
-
 .control
 save vdd bp bn outp outn vcm xdut.xc.innp xdut.xc.innn vbq#branch temperature
 op

@@ -279,9 +279,12 @@ Operating point of one mismatch sample at slow on the extraction
    operating point (every node NaN after gmin and source stepping), while all 30 pass on the
    schematic. Every run of the biquad bench at slow already needs gmin stepping, and the
    extra matrix entries of the wiring capacitors, which carry nothing at DC, are enough to
-   tip this sample: without them, or with ``rshunt=1e12``, it converges (42.3 dB). The biquad
-   bench now sets ``rshunt=1e12`` (under 1 pA a node), and all 30 samples at slow converge,
-   with the gain within 40.7 to 44.7 dB at 3 sigma on the extracted modulator and biquad.
+   tip this sample: without them, or with ``rshunt=1e12``, it converges (42.3 dB). That shunt
+   was then tried in the bench and made the nominal run at slow fail in the biquad's own
+   configuration (gmin and source stepping both failed), and 1e11 found a wrong point with
+   OUTP at 1.01 V, so the bench has no shunt. With the modulator extracted as well, as in
+   the channel configuration where the mismatch rows run, all 30 samples at slow find their
+   operating point without it.
 
 Degeneration of gm3 in 0.25 um fingers
    To draw gm3's degeneration pair ABBA between dummies like those of gm2 and gm4, each 0.5/1 um
