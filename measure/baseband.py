@@ -98,11 +98,12 @@ rdetector source inp 200k
 cdetector inp ref 1p
 
 * The biquad gates and the pseudo-resistor midpoints have no DC path stronger than gmin at slow,
-* so they are held at VCM through 100 GOhm, as in the noise bench.
-rhold_modp xcore.modp xcore.vcm 100g
-rhold_modn xcore.modn xcore.vcm 100g
-rhold_bp xcore.xmodulator.bp xcore.vcm 100g
-rhold_bn xcore.xmodulator.bn xcore.vcm 100g
+* so they are held at VCM through 10 GOhm, as in the noise bench. With the extracted core
+* 100 GOhm left the chain with no operating point at slow.
+rhold_modp xcore.modp xcore.vcm 10g
+rhold_modn xcore.modn xcore.vcm 10g
+rhold_bp xcore.xmodulator.bp xcore.vcm 10g
+rhold_bn xcore.xmodulator.bn xcore.vcm 10g
 
 xcore vdd vss inp ref outp outn en rst chop gainq channel_core
 cloadp outp 0 2p
