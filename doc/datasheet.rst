@@ -97,8 +97,8 @@ stay schematic with estimated wire loads.
      - the four switches mirrored about the INP/INN axis with their clock straps alike, each
        input capacitor a 2 by 2 array of 25.5 um units
    * - biquad
-     - 48 908
-     - 2 083
+     - 50 397
+     - 2 083 (before gm3's degeneration pair was redrawn)
      - input pairs of gm1 to gm4 common-centroid with dummies, the degeneration pairs of gm2
        and gm4 likewise, capacitors as arrays of one 5.68 um unit
 
@@ -108,7 +108,8 @@ stay schematic with estimated wire loads.
 .. image:: layout_biquad.png
    :width: 45 %
 
-The pictures are drawn from the built GDS by ``make pictures``.
+Areas come from the lvs check of the clean-clone CI run of commit b5bc9f8, wiring from the
+blocks' own extraction runs. The pictures are drawn from the built GDS by ``make pictures``.
 
 Figures
 -------

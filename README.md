@@ -17,41 +17,45 @@ amplifier is needed.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, kit models, estimated wire
-loads), from one run of `.ci/run` on a clean clone of commit 3681d11. The corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V, 85 C, low
-passives). No layout has been drawn yet, so nothing here comes from an extracted layout, and no
-model figure exists yet. The GAIN-high channel figures at fast were rejected by that run's
-waveform reader (repeated time points, see the design failures) and were read again from the
-same waveforms with the mended reader.
+The modulator and the biquad are drawn in Magic, and their extracted netlists (with wiring
+capacitance) replace the schematics in every channel bench. The other blocks are schematic with
+estimated wire loads. The figures below come from one run of `.ci/run` on a clean clone of
+commit b5bc9f8, so every row that holds the modulator or the biquad stands on their extracted
+layouts. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fast
+(ff, 1.32 V, 85 C, low passives). No model figure exists yet.
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Gain at READY (dB) | channel | 61.9 | 60.4 | 59.5 | 55 to 65 |
-| DC gain, GAIN low (dB) | channel | 62.0 | 60.2 | 59.8 | 55 to 65 |
-| Residual input offset (uV) | channel | -0.4 | 1.2 | -1.3 | ±20 |
-| Residual input offset, GAIN high (uV) | channel | -0.4 | 1.2 | -1.3 | ±20 |
-| Wake-up to 1 % of the raw output (us) | channel | 238 | 313 | 169 | 1000 |
-| Chop residue, peak to peak (% of output) | channel | 0.09 | 0.06 | 0.37 | 1 |
+| Gain at READY (dB) | channel | 61.6 | 60.1 | 59.5 | 55 to 65 |
+| DC gain, GAIN low (dB) | channel | 61.7 | 59.9 | 59.7 | 55 to 65 |
+| Residual input offset (uV) | channel | -0.4 | 0.8 | -1.4 | ±20 |
+| Residual input offset, GAIN high (uV) | channel | -0.4 | 0.8 | -1.4 | ±20 |
+| Wake-up to 1 % of the raw output (us) | channel | 243 | 313 | 161 | 1000 |
+| Chop residue, peak to peak (% of output) | channel | 0.09 | 0.06 | 0.31 | 1 |
 | Active power (uW) | supply | 40.6 | | | 60 |
-| Power-down current (uA) | supply | 0.006 | 0.0005 | 0.130 | 1 |
-| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | 28.6 | 34.9 | 32.4 | 40 |
-| Modulator offset into the source (uV) | modulator | -0.55 | 0.19 | -1.37 | ±5 |
-| Biquad Q | biquad | 0.51 | 0.51 | 0.52 | 3 |
-| MFB Q | mfb | 0.54 | 0.54 | 0.53 | 2 |
-| Low-pass -3 dB frequency (kHz) | lowpass | 5.68 | 4.09 | 7.85 | 3.6 |
-| MFB op-amp phase margin, GAIN low / high (deg) | stability | 113 / 113 | 116 / 117 | 114 / 113 | 45 |
-| MFB common-mode phase margin, GAIN low / high (deg) | stability | 76 / 69 | 83 / 75 | 72 / 66 | 45 |
-| Sallen-Key buffer phase margin (deg) | stability | 80 | 80 | 83 | 45 |
-| Biquad common-mode phase margin (deg) | stability | 63 | 66 | 60 | 45 |
-| Bias start-up from PD (us) | startup | 3.1 | 3.6 | 2.3 | 50 |
-| Reference current (uA) | startup | 0.49 | 0.36 | 0.70 | 0.1 |
+| Power-down current (uA) | supply | | 0.0005 | 0.131 | 1 |
+| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | 29.3 | 35.5 | 32.9 | 40 |
+| Input noise at 1.08 V and 85 C (nV/rtHz), .noise estimate | noise | | 44.2 | 33.2 | 40 |
+| Modulator offset into the source (uV) | modulator | | | -1.91 | ±5 |
+| Biquad f0 (kHz), Q | biquad | 200, 0.49 | 158, 0.48 | 253, 0.51 | Q at most 3 |
+| MFB Q | mfb | 0.54 | | | 2 |
+| Low-pass -3 dB frequency (kHz) | lowpass | 5.84 | 4.15 | 8.88 | 3.6 |
+| Low-pass gain at 1.08 V and 85 C (dB) | lowpass | | -0.25 | -0.26 | -0.5 |
+| MFB op-amp phase margin, GAIN low / high (deg) | stability | 113 / 113 | | | 45 |
+| MFB common-mode phase margin, GAIN low / high (deg) | stability | | | 72 / 66 | 45 |
+| Sallen-Key buffer phase margin (deg) | stability | 80 | | | 45 |
+| Biquad common-mode phase margin (deg) | stability | | | 53 | 45 |
+| Bias start-up from PD (us) | startup | | 3.6 | | 50 |
+| Reference current (uA) | startup | | 0.36 | | 0.1 |
 
-Under 30 fixed-seed mismatch samples at each corner, a second clean-clone run of `.ci/run` (commit
-b95130f, the same circuits) gave a worst modulator offset of -5.9 uV at 3 sigma (fast, limit
-±8) and a worst baseband offset referred to the input of -1.07 uV at GAIN low and -10.7 uV at
-GAIN high (fast, limit ±20). At slow the gyrator inner node sat within 24 mV at 3 sigma (limit
-±100) and the biquad gain within 40.6 to 44.3 dB (limit 39.4 to 45.4).
+An empty cell is a corner where that run printed no figure beside the worst one. The noise at
+1.08 V and 85 C misses its limit at ss and stands in `signoff/pending`. Under 30 fixed-seed
+mismatch samples the modulator offset was -6.3 uV at 3 sigma (fast, limit ±8), and at slow the
+gyrator inner node sat within 23 mV (limit ±100) and the biquad gain within 40.6 to 44.2 dB
+(limit 39.4 to 45.4). In that run the baseband mismatch rows found no operating point for the
+held chain at slow; the bench now holds its floating nodes through 10 GOhm, and the run of
+`.ci/run` on that change had not finished when this was written. The crossings of the
+specification's ranges are recorded in the corners document (`doc/corners.rst`).
 
 The noise is an estimate from `.noise` of the chopped path held in each chop phase, folded over
 the odd harmonics and referred to the demodulated gain, because ngspice has no periodic noise
@@ -74,8 +78,7 @@ machine needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog and the IHP SG1
 The project's sign-off is the `signoff` command, which is installed on the machine and is a
 tool that this project needs. `make check` runs the tests and `signoff run` on every
 configuration in `signoff/`, as CI does (`.ci/run`). Only a last line of SIGNOFF PASS is signed
-off. Today the run ends in SIGNOFF OPEN, not PASS, because the model, the logic bench, the flow and the
-layouts are not built.
+off. Today no run ends in PASS, because the model, the logic bench and the flow are not built.
 
 ## Layout of the tree
 
