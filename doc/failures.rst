@@ -106,6 +106,12 @@ No operating point for the held chain under mismatch
    sample at GAIN low gave a negative gain. The held chain now runs on nominal devices at
    the same corner and gain; mismatch moves that gain by about 0.3 dB.
 
+No operating point for the held chain at slow with the extracted core
+   Once the modulator and the biquad ran extracted, the held chain found no operating point
+   at slow in any mismatch sample, at both gains (gmin and source stepping and the transient
+   fallback all failed). Its floating nodes were held to VCM through 100 GOhm. They are now
+   held through 10 GOhm, as in the noise bench, and both chop phases converge there.
+
 MFB stage
 ---------
 
