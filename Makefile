@@ -36,7 +36,7 @@ crossings: all python
 
 netlists: $(NETLISTS)
 
-layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/lvs/%.spice)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/lvs/%.spice) $(LAYOUTS:%=build/merged/%.spice)
 
 # one Magic script a drawn block, run in a folder of its own; it writes CELL.gds there
 build/layout/%.gds: layout/%.tcl
@@ -45,6 +45,17 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
 	test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# Magic writes every finger as a device; the channel benches simulate the fingers merged.
+# Each drawn cell is extracted through its own configuration, which keeps the unmerged netlist.
+build/extracted/%.spice: build/layout/%.gds build/lvs/%.spice
+	signoff extract signoff/$*.toml $*
+
+.SECONDARY: $(LAYOUTS:%=build/extracted/%.spice)
+
+build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.py
+	mkdir -p build/merged
+	$(PYTHON) tools/merge_parallel.py $< $@
 
 # layout pictures for the datasheet, committed; KLayout's Python module draws them
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
