@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Gm-C biquad core with its common-mode control lines brought out} -1800 -1060 0 0 0.6 0.6 {}
-T {The tank (OUTP, OUTN) carries 0.2 pF of capacitor and about 0.12 pF of drawn wiring per side, the inner node (INNP, INNN) 0.15 pF per side and 2.2 pF across.
+T {The tank (OUTP, OUTN) carries 50 fF of capacitor, 50 fF to the common-mode control line and about 0.12 pF of drawn wiring per side, the inner node (INNP, INNN) 0.15 pF per side and 2.2 pF across.
 Every capacitor is an array of one 5.68 um cap_cmim unit, as drawn.
 gm3 and gm4 form the gyrator inductor, gm2 damps the tank and gm1 drives it.} -1800 -990 0 0 0.3 0.3 {}
 T {bias and enable} -1500 -900 0 0 0.3 0.3 {}
@@ -157,7 +157,8 @@ N 100 -100 300 -100 {lab=OUTP}
 N 300 -100 460 -100 {lab=OUTP}
 N 460 -100 640 -100 {lab=OUTP}
 N 640 -100 900 -100 {lab=OUTP}
-N 900 -100 2200 -100 {lab=OUTP}
+N 900 -100 2000 -100 {lab=OUTP}
+N 2000 -100 2200 -100 {lab=OUTP}
 N -200 20 -150 20 {lab=OUTN}
 N -150 20 -150 100 {lab=OUTN}
 N -150 100 0 100 {lab=OUTN}
@@ -166,18 +167,21 @@ N 100 100 300 100 {lab=OUTN}
 N 300 100 460 100 {lab=OUTN}
 N 460 100 670 100 {lab=OUTN}
 N 670 100 930 100 {lab=OUTN}
-N 930 100 2200 100 {lab=OUTN}
+N 930 100 2100 100 {lab=OUTN}
+N 2100 100 2200 100 {lab=OUTN}
 
-C {sg13g2_pr/cap_cmim.sym} 0 -130 2 0 {name=C1 model=cap_cmim w=5.68u l=5.68u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -130 2 0 {name=C1 model=cap_cmim w=5.68u l=5.68u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -160 1 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 130 0 0 {name=C2 model=cap_cmim w=5.68u l=5.68u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 130 0 0 {name=C2 model=cap_cmim w=5.68u l=5.68u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -160 1 0 {name=l37 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 400 2 0 {name=C3 model=cap_cmim w=5.68u l=5.68u m=44 spiceprefix=X}
 C {lab_pin.sym} 0 160 3 0 {name=l38 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 530 0 0 {name=C4 model=cap_cmim w=5.68u l=5.68u m=3 spiceprefix=X}
 C {lab_pin.sym} 100 160 3 0 {name=l39 lab=VSS}
-T {C1, C2: tank, 4 units, 0.2 pF per side,
-0.3 pF with the drawn wiring} -40 -240 0 0 0.2 0.2 {}
+T {C1, C2: tank, one unit, 50 fF per side;
+with C6, C7 and the drawn wiring 0.22 pF.
+Four units put 0.32 pF on the tank, which
+cost 5 nV/rtHz at ss, 1.08 V and 85 C} -40 -240 0 0 0.2 0.2 {}
 T {CP1, CP2: tank wiring as drawn
 (extracted 106 and 130 fF)} 120 180 0 0 0.2 0.2 {}
 
@@ -301,3 +305,17 @@ N 1680 -300 2200 -300 {lab=CMIA}
 C {sg13g2_pr/cap_cpara.sym} 1680 -270 0 0 {name=CP6 model=cparasitic C=26f spiceprefix=X}
 C {lab_pin.sym} 1680 -240 3 0 {name=l75 lab=VSS}
 T {control line as drawn, 26 fF} 1700 -220 0 0 0.2 0.2 {}
+
+T {common-mode lead} 1940 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -200 2 0 {name=C6 model=cap_cmim w=5.68u l=5.68u m=1 spiceprefix=X}
+N 2000 -170 2000 -100 {lab=OUTP}
+C {lab_pin.sym} 2000 -230 1 0 {name=l90 lab=CMOA}
+C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=C7 model=cap_cmim w=5.68u l=5.68u m=1 spiceprefix=X}
+N 2100 170 2100 100 {lab=OUTN}
+C {lab_pin.sym} 2100 230 3 0 {name=l91 lab=CMOA}
+T {C6, C7: one unit each from the tank to the
+common-mode control line. For the difference
+CMOA is a virtual ground, so they add to the
+tank; for the common mode they feed the tank
+past the sense amplifier, a zero that keeps the
+loop at 65 degrees at fast with the small tank} 2140 -400 0 0 0.2 0.2 {}

@@ -273,6 +273,7 @@ Noise at slow_hot
    between 150 and 250 kHz at slow_hot splits the input noise power as follows: the two
    modulator switches that conduct in that phase 27 %, the biquad's fold current sources
    (12u/4u) 25 %, gm1's input pair 22 %, the fold's CMFB devices 8 % and gm1's enable switches
-   5 %. The row ``noise_hot_low`` keeps the case in CI and stands in ``signoff/pending``. No
-   repair has been tried yet. Lowering the fold sources' gm at the same current is the first
-   candidate, because it costs neither power nor charge injection.
+   5 %. The row ``noise_hot_low`` keeps the case in CI. The repair, a smaller tank capacitor
+   with a common-mode lead on the tank, is described with the two attempts before it in the
+   design failures document (section "Noise at 1.08 V and 85 C"). On the extracted core the
+   ``noise`` bench now reads 39.4 nV/rtHz at slow_hot; the figure above is from before it.

@@ -330,3 +330,35 @@ Offset of 5.1 uV on the extracted modulator at tt
    two risers are now stacked on the axis (chopb on Metal3 over phase on Metal2) and the X
    buses run 3 um above the clock buses. Both X nodes now see 0.22 fF to chopb and 0.32 fF to
    phase, and the bench reads -0.55 uV at tt.
+
+Noise at 1.08 V and 85 C
+------------------------
+
+Noise of 44.2 nV/rtHz at ss, 1.08 V and 85 C
+   The extracted core read 44.2 nV/rtHz against 40 at slow_hot. In scratch copies of the
+   schematic with its wire loads (44.8 nV/rtHz), removing the 120 fF of tank wiring per side
+   brought it to 38.7, while removing the fold-node or the inner-node wiring changed it by less
+   than 0.4. The tank had grown to 0.32 pF per side (0.2 pF of capacitor and the drawn wiring),
+   so the biquad sat at 150 kHz and Q 0.52 at slow (158 kHz on the extracted core), below the
+   chop frequency, and the chopped gain at slow_hot was 1.9 dB under the design's. Three
+   attempts were run on the schematic with wire loads, each with the noise, stability, biquad
+   and modulator benches at tt, slow and fast:
+
+   1. Modulator switches at 8u/0.15u (from 4u), with the tank at two units: 36.8 nV/rtHz, but
+      the modulator offset at fast became -6.0 uV against the specification's 5, because the
+      switch charge doubles.
+   2. Tank capacitors C1 and C2 at two units (from four): 39.6 nV/rtHz, but the biquad's
+      common-mode loop lost its margin (43.3 degrees at fast against 45), because the tank is
+      the dominant pole of that loop as well. One unit gave 37.8 nV/rtHz and 36.8 degrees.
+      A capacitor on the control line instead made the loop worse (33.9 degrees with 100 fF),
+      because that node is its second pole.
+   3. Tank capacitors at one unit, and one unit (C6, C7) from each tank node to the
+      common-mode control line. For the difference the control line is a virtual ground, so
+      C6 and C7 only add to the tank (0.22 pF per side in all). For the common mode they feed
+      the tank to the control line past the sense amplifier, a zero that lifts the loop's
+      margin. Schematic: 39.6 nV/rtHz and 65.3 degrees at fast.
+
+   The third is drawn. On the extracted core the noise bench reads 39.4 nV/rtHz at slow_hot
+   (34.6 at fast, the worst of the three corners), the common-mode margin is 65.3 degrees at
+   fast, and the biquad sits at 240, 190 and 300 kHz with Q 0.40 to 0.43 at tt, slow and fast.
+

@@ -330,12 +330,14 @@ end_row
 
 # capacitor channel and arrays, tank capacitors nearest the spines
 set cap_drops {}
-set cap_nets {OUTP VSS OUTN INNN INNP}
+set cap_nets {OUTP VSS CMO OUTN INNN INNP}
 set cap_base $row_y
 set cap_y [expr {$cap_base + [llength $cap_nets] * $track_pitch + 4.0}]
 set x 0.0
-set x [expr {[cap_array $x $cap_y 2 2 OUTP VSS] + 3.0}]
-set x [expr {[cap_array $x $cap_y 2 2 OUTN VSS] + 3.0}]
+set x [expr {[cap_array $x $cap_y 1 1 OUTP VSS] + 3.0}]
+set x [expr {[cap_array $x $cap_y 1 1 OUTP CMO] + 3.0}]
+set x [expr {[cap_array $x $cap_y 1 1 OUTN CMO] + 3.0}]
+set x [expr {[cap_array $x $cap_y 1 1 OUTN VSS] + 3.0}]
 set x [expr {[cap_array $x $cap_y 3 1 INNP VSS] + 3.0}]
 set x [expr {[cap_array $x $cap_y 3 1 INNN VSS] + 3.0}]
 set x [expr {[cap_array $x $cap_y 11 4 INNP INNN] + 3.0}]
