@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 LAYOUTS := modulator biquad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout pictures sequencer python channel crossings test check clean
+.PHONY: all netlists layout pictures sequencer python channel channel-mismatch crossings test check clean
 
 all: netlists layout sequencer
 
@@ -25,9 +25,18 @@ build/python.stamp: requirements.txt | build
 channel: all python
 	signoff sim signoff/sicchop.toml channel --corner tt
 
+# the whole channel at tt under mismatch, outside CI: hours of CPU (about 22 minutes a sample on
+# one core); tools/channel_spread.py prints the offset's mean and spread from the run folder
+MISMATCH_SAMPLES ?= 10
+
+channel-mismatch: all python
+	signoff sim signoff/sicchop.toml channel --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
+	  --out build/channel-mismatch >build/channel-mismatch.log 2>&1; status=$$?; cat build/channel-mismatch.log; \
+	  $(PYTHON) tools/channel_spread.py build/channel-mismatch; exit $$status
+
 # every block's bench and the channel at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_hot,fast_hot_low,fast_cold,tt_high_passives,tt_low_passives,sf,fs
-CROSSING_BENCHES := startup modulator biquad mfb stability lowpass baseband noise supply channel
+CROSSING_BENCHES := startup modulator biquad mfb stability lowpass model noise supply channel
 JOBS ?= 8
 
 crossings: all python

@@ -18,42 +18,11 @@ import numpy as np
 
 from measure.operating_point import run_deck
 from measure.waves import WaveError, read_table
+# the folding code lives with the model, which uses it too
+from model.folding import (demodulated_gain, folded_density, harmonic_weights,  # noqa: F401
+                           interpolate_complex, interpolate_density)
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def harmonic_weights(harmonics):
-    """Odd harmonic numbers k and the demodulator's power weight 8/(pi k)^2 at each."""
-    k = np.arange(1, harmonics + 1, 2)
-    return k, 8.0 / (math.pi * k) ** 2
-
-
-def interpolate_complex(freq, response, at):
-    if np.any(at < freq[0]) or np.any(at > freq[-1]):
-        raise WaveError(f"harmonics reach {at.max():g} Hz, the sweep ends at {freq[-1]:g} Hz")
-    return np.interp(at, freq, response.real) + 1j * np.interp(at, freq, response.imag)
-
-
-def interpolate_density(freq, density, at):
-    if np.any(at < freq[0]) or np.any(at > freq[-1]):
-        raise WaveError(f"harmonics reach {at.max():g} Hz, the sweep ends at {freq[-1]:g} Hz")
-    if np.any(density <= 0):
-        raise WaveError("a noise density is not positive")
-    return np.exp(np.interp(np.log(at), np.log(freq), np.log(density)))
-
-
-def demodulated_gain(freq, response, chop_hz, harmonics=15):
-    """DC gain of modulator, linear path and demodulator: sum over odd k of 8/(pi k)^2 Re H(k fc)."""
-    k, weight = harmonic_weights(harmonics)
-    return float(np.sum(weight * interpolate_complex(freq, response, k * chop_hz).real))
-
-
-def folded_density(freq, density, chop_hz, baseband_hz, harmonics=15):
-    """Output noise power density at baseband after the square-wave demodulator (V^2/Hz)."""
-    k, weight = harmonic_weights(harmonics)
-    below = interpolate_density(freq, density, k * chop_hz - baseband_hz)
-    above = interpolate_density(freq, density, k * chop_hz + baseband_hz)
-    return float(np.sum(0.5 * weight * (below + above)))
 
 
 def input_density(freq, phase_a, phase_b, chop_hz, baseband_hz, baseband_density, harmonics=15):

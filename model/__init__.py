@@ -1,0 +1,1 @@
+"""Python model of the sicchop channel, fed from short block benches at the same corner."""

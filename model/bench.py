@@ -1,0 +1,59 @@
+"""Running the model's two block benches in a folder and reading what they wrote."""
+import os
+from pathlib import Path
+
+from measure.operating_point import run_deck
+from measure.waves import WaveError, read_table
+from model import decks
+from model.chain import Settings, chain_figures
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+"""
+
+
+def gain_pin_from_env():
+    gain_pin = int(float(os.environ.get("SIGNOFF_GAIN_PIN", "0")))
+    if gain_pin not in (0, 1):
+        raise WaveError(f"gain_pin is {gain_pin}, not 0 or 1")
+    return gain_pin
+
+
+def run_benches(folder, header, netlist, pdk, gain_pin, settings, timeout):
+    """Run both benches in folder and return their tables and the held operating point."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    common = dict(header=header, netlist=netlist, pdk=pdk, gain_pin=gain_pin, chop_hz=settings.chop_hz)
+    run_deck(folder, "front", decks.deck_text(
+        decks.FRONT, release_s=f"{settings.release_s:g}", release_end=f"{settings.release_s + 2e-9:g}",
+        step_s=f"{settings.step_s:g}", step_end=f"{settings.step_s + 2e-9:g}",
+        step_v=f"{settings.step_v:g}", stop=f"{settings.front_stop_s:g}", **common), timeout)
+    back_log = run_deck(folder, "back", decks.deck_text(
+        decks.BACK, stop=f"{settings.back_stop_s:g}", baseband_low=settings.baseband_hz * 0.99,
+        baseband_high=settings.baseband_hz * 1.01, **common), timeout)
+    return dict(
+        front_ac=read_table(folder / "front_ac.txt", ["frequency", "mod_re", "mod_im", "bq_re", "bq_im"]),
+        front_noise=read_table(folder / "front_noise.txt", ["frequency", "density"]),
+        front_tran=read_table(folder / "front_tran.txt", ["time", "input_v", "mod_v", "bq_v", "chop_v"]),
+        back_ac=read_table(folder / "back_ac.txt", ["frequency", "mfb_re", "mfb_im", "load_re", "load_im",
+                                                     "dem_re", "dem_im", "out_re", "out_im"]),
+        back_node=read_table(folder / "back_node.txt", ["frequency", "node_re", "node_im"]),
+        back_noise=read_table(folder / "back_noise.txt", ["frequency", "density"]),
+        back_baseband=read_table(folder / "back_baseband.txt", ["frequency", "density"]),
+        back_tran=read_table(folder / "back_tran.txt", ["time", "dem_v", "chop_v"]),
+        held=decks.echoed(back_log, ["held_dem_v", "held_out_v"]),
+    )
+
+
+def model_run(folder, header, netlist, vdd, gain_pin, settings=None, timeout=600.0):
+    settings = settings or Settings()
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    tables = run_benches(folder, header, netlist, pdk, gain_pin, settings, timeout)
+    return chain_figures(vdd=vdd, settings=settings, **tables)
+
+

@@ -1,0 +1,215 @@
+"""The channel's figures from its blocks' measured responses, spikes and offsets.
+
+gain: the modulator's output for a DC input, resolved into odd harmonics A_k of the chop
+  frequency, passes the biquad and the MFB stage, each a band-pass fitted to its AC response
+  (centre, Q, gain), and is demodulated by the square wave:
+      G_chop = sum over odd k of 2 Re[A_k H_bq(k fc) H_mfb(k fc) conj(M_k)]
+  which is 8/pi^2 |H| cos(phi) from the fundamental of an ideal modulator (A_k = M_k); the
+  low-pass passes the demodulated DC with its gain G_lp, so G = G_chop G_lp.
+offset: the modulator's spikes and leakage move the detector node's mean: its plateau plus, at
+  each edge, the spike's charge q through the 200 kOhm source, q R / T (V tau (1 - exp(-T/2tau))
+  / T for an exponential spike of peak V); the demodulator's output, with its spikes, has a mean
+  that the low-pass passes with G_lp, plus the low-pass's own offset; that baseband output is
+  referred to the input through G. The offset is their sum, with its sign.
+noise: the biquad's output noise through the MFB stage plus the MFB stage's own, folded onto
+  100 Hz by the square wave (model.folding), plus the baseband noise at the output.
+bandwidth: the baseband response of the chopped path times the low-pass response, -3 dB.
+"""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from measure.waves import WaveError
+from model import equations as eq
+from model.folding import folded_density, interpolate_complex, interpolate_density
+
+
+# the detector model's source resistance, and the low-pass input resistor R0 that the
+# demodulator's output drives
+DETECTOR_OHM = 200e3
+LOWPASS_INPUT_OHM = 2.4e6
+
+
+@dataclass
+class Settings:
+    chop_hz: float = 200e3
+    harmonics: int = 15
+    release_s: float = 1e-6         # RST falls in the front transient
+    step_v: float = 200e-6          # DC step at the detector in the front transient
+    step_s: float = 20e-6           # its time
+    front_stop_s: float = 35e-6
+    back_stop_s: float = 15e-6
+    periods: int = 2                # whole chop periods averaged in each window
+    fit_low: float = 0.5            # band of the band-pass fits, in units of fc
+    fit_high: float = 2.0
+    baseband_hz: float = 100.0
+
+
+def complex_column(table, stem):
+    return table[f"{stem}_re"] + 1j * table[f"{stem}_im"]
+
+
+def stage_fit(freq, response, settings):
+    f0, q, gain, error = eq.fit_bandpass(freq, response, settings.fit_low * settings.chop_hz,
+                                         settings.fit_high * settings.chop_hz)
+    return {"f0": f0, "q": q, "gain": gain, "fit_error": error}
+
+
+def chopped_input(front_tran, vdd, settings):
+    """A_k per volt of DC input and the clock's M_k: the modulator's output coefficients with the
+    step less those before it (which hold the spikes alone), and the CHOP line's."""
+    time = front_tran["time"]
+    period = 1.0 / settings.chop_hz
+    before = settings.step_s - settings.periods * period
+    after = settings.front_stop_s - settings.periods * period
+    if after < settings.step_s + period * (1 - 1e-6):
+        raise WaveError("the front transient leaves less than a period to settle after the step")
+    _, zero = eq.fourier_coefficients(time, front_tran["mod_v"], settings.chop_hz, before,
+                                      settings.periods, settings.harmonics)
+    _, step = eq.fourier_coefficients(time, front_tran["mod_v"], settings.chop_hz, after,
+                                      settings.periods, settings.harmonics)
+    clock = eq.clock_wave(front_tran["chop_v"], vdd)
+    _, coefficients = eq.fourier_coefficients(time, clock, settings.chop_hz, after,
+                                              settings.periods, settings.harmonics)
+    return (step - zero) / settings.step_v, coefficients
+
+
+def spike_mean(time, wave, start, resistance, settings):
+    """Mean of a chopped node from its plateaus and the charge of the spike at each edge through
+    the node's resistance, and the spikes: charge, peak and 1/e time constant each edge."""
+    plateau, peak, tau, area = eq.edge_spikes(time, wave, settings.chop_hz, start, settings.periods)
+    charge = area / resistance
+    spikes = eq.charge_offset(charge, resistance, settings.chop_hz)
+    return float(np.mean(plateau)) + spikes, spikes, charge, peak, tau
+
+
+def mfb_stage(back_ac, back_node):
+    """Open-circuit response H_oc and output impedance Z_o of the MFB stage, and its load's
+    admittance Y (demodulator and low-pass, held), from the held-phase sweeps:
+        Z_o = 1 / (1/Z_node - Y),   H_oc = H_loaded (1 + Z_o Y)
+    where Z_node is the impedance at the outputs with the load in place."""
+    freq = back_ac["frequency"]
+    if len(freq) != len(back_node["frequency"]) or not np.allclose(freq, back_node["frequency"]):
+        raise WaveError("the MFB sweeps ran at different frequencies")
+    loaded = complex_column(back_ac, "mfb")
+    load = complex_column(back_ac, "load")
+    node = complex_column(back_node, "node")
+    output_impedance = 1.0 / (1.0 / node - load)
+    return freq, loaded * (1.0 + output_impedance * load), output_impedance, load, loaded
+
+
+def chain_figures(front_ac, front_noise, front_tran, back_ac, back_node, back_noise, back_baseband,
+                  back_tran, held, vdd, settings=None):
+    """Every figure of the model from the two benches' tables (see model.decks)."""
+    s = settings or Settings()
+    fc = s.chop_hz
+    k = np.arange(1, s.harmonics + 1, 2)
+    orders = np.concatenate([-k[::-1], k])
+    clock = eq.clock_coefficient(orders)
+
+    # stage responses: biquad and MFB stage fitted, the MFB stage's output impedance and load as
+    # swept, the low-pass as swept
+    freq_a = front_ac["frequency"]
+    biquad = complex_column(front_ac, "bq") / complex_column(front_ac, "mod")
+    freq_b, mfb_open, output_impedance, load, mfb_loaded = mfb_stage(back_ac, back_node)
+    lowpass = complex_column(back_ac, "out") / complex_column(back_ac, "dem")
+    fit_bq, fit_mfb = stage_fit(freq_a, biquad, s), stage_fit(freq_b, mfb_open, s)
+
+    def biquad_at(f):
+        return eq.bandpass(f, fit_bq["f0"], fit_bq["q"], fit_bq["gain"])
+
+    def mfb_at(f):
+        return eq.bandpass(f, fit_mfb["f0"], fit_mfb["q"], fit_mfb["gain"])
+
+    def load_at(f):
+        return eq.two_sided(freq_b, load, f)
+
+    lowpass_dc = lowpass[0]
+    if freq_b[0] > 20.0 or abs(lowpass_dc.imag) > 0.01 * abs(lowpass_dc):
+        raise WaveError("the low-pass sweep does not start at DC")
+    lowpass_gain = float(lowpass_dc.real)
+
+    # the modulator's output per volt of input, two-sided
+    chopped, _ = chopped_input(front_tran, vdd, s)
+    chopped = np.concatenate([np.conj(chopped[::-1]), chopped])
+
+    def demodulated(f, coupled=True):
+        """Demodulator output at f per volt of input at f: the biquad's output harmonics drive
+        the MFB stage, whose outputs the chopped load couples, and the square wave demodulates."""
+        at = orders * fc + f
+        drive = chopped * biquad_at(at)
+        coupling = eq.chopped_load(orders, load_at, fc, f) if coupled else np.zeros((len(at), len(at)))
+        out = eq.loaded_output(drive, mfb_at(at), eq.two_sided(freq_b, output_impedance, at), coupling)
+        return eq.demodulated_mean(out, clock), out
+
+    # gain
+    chop_complex, harmonics_out = demodulated(0.0)
+    chop_gain = chop_complex.real
+    if chop_gain <= 0 or abs(chop_complex.imag) > 1e-2 * abs(chop_complex):
+        raise WaveError(f"demodulated gain {chop_complex:g} is not positive and real")
+    open_gain = demodulated(0.0, coupled=False)[0].real
+    gain = chop_gain * lowpass_gain
+    first = int(np.nonzero(orders == 1)[0][0])
+    ratio = harmonics_out[first] / clock[first]
+    phase_error = float(np.angle(ratio))
+    fundamental = 2.0 * abs(clock[first]) ** 2 * abs(ratio) * eq.phase_error_loss(phase_error)
+    factor = chopped[first] / clock[first]
+
+    # offset: modulator at the detector, baseband at the output
+    period = 1.0 / fc
+    before = s.step_s - s.periods * period
+    modulator_v, modulator_spikes, charge, peak, tau = spike_mean(
+        front_tran["time"], front_tran["input_v"], before, DETECTOR_OHM, s)
+    dem_start = s.back_stop_s - s.periods * period
+    demodulator_v, demodulator_spikes, dem_charge, dem_peak, dem_tau = spike_mean(
+        back_tran["time"], back_tran["dem_v"], dem_start, LOWPASS_INPUT_OHM, s)
+    lowpass_offset = held["held_out_v"] - lowpass_gain * held["held_dem_v"]
+    baseband_v = lowpass_gain * demodulator_v + lowpass_offset
+    baseband_offset = eq.input_referred(baseband_v, gain)
+
+    # noise at 100 Hz: the held MFB stage passes the biquad's noise, as in the noise bench
+    mfb_noise = interpolate_complex(freq_b, mfb_loaded, front_noise["frequency"])
+    own = interpolate_density(back_noise["frequency"], back_noise["density"], front_noise["frequency"])
+    at_mfb = np.abs(mfb_noise) ** 2 * front_noise["density"] + own
+    folded = folded_density(front_noise["frequency"], at_mfb, fc, s.baseband_hz, s.harmonics)
+    baseband_density = float(np.median(back_baseband["density"]))
+    noise = math.sqrt(folded * lowpass_gain ** 2 + baseband_density) / gain
+
+    # bandwidth: the whole chain's response at baseband, the low-pass included
+    grid = np.logspace(math.log10(max(freq_b[0], 10.0)), math.log10(0.25 * fc), 300)
+    whole = np.array([demodulated(f)[0] for f in grid]) * interpolate_complex(freq_b, lowpass, grid)
+    band = eq.bandwidth(grid, whole)
+
+    return {
+        "gain_db": 20 * math.log10(gain),
+        "offset_uv": (modulator_v + baseband_offset) * 1e6,
+        "bandwidth_khz": band / 1e3,
+        "noise_nv": noise * 1e9,
+        "modulator_offset_uv": modulator_v * 1e6,
+        "baseband_offset_uv": baseband_offset * 1e6,
+        "chopped_gain_db": 20 * math.log10(chop_gain),
+        "chopped_load_db": 20 * math.log10(chop_gain / open_gain),
+        "fundamental_db": 20 * math.log10(fundamental),
+        "phase_error_deg": math.degrees(phase_error),
+        "input_factor_db": 20 * math.log10(abs(factor)),
+        "input_phase_deg": math.degrees(float(np.angle(factor))),
+        "biquad_f0_khz": fit_bq["f0"] / 1e3,
+        "biquad_q": fit_bq["q"],
+        "biquad_gain_db": 20 * math.log10(abs(fit_bq["gain"])),
+        "biquad_fit_pct": fit_bq["fit_error"] * 100,
+        "mfb_f0_khz": fit_mfb["f0"] / 1e3,
+        "mfb_q": fit_mfb["q"],
+        "mfb_gain_db": 20 * math.log10(abs(fit_mfb["gain"])),
+        "mfb_fit_pct": fit_mfb["fit_error"] * 100,
+        "mfb_output_kohm": float(abs(eq.two_sided(freq_b, output_impedance, [fc])[0])) / 1e3,
+        "lowpass_gain_db": 20 * math.log10(lowpass_gain),
+        "modulator_spike_uv": modulator_spikes * 1e6,
+        "modulator_charge_fc": float(np.sum(charge)) / s.periods * 1e15,
+        "modulator_peak_uv": float(np.max(np.abs(peak))) * 1e6,
+        "modulator_tau_ns": float(np.mean(tau)) * 1e9,
+        "demodulator_spike_uv": eq.input_referred(lowpass_gain * demodulator_spikes, gain) * 1e6,
+        "demodulator_charge_fc": float(np.sum(dem_charge)) / s.periods * 1e15,
+        "demodulator_tau_ns": float(np.mean(dem_tau)) * 1e9,
+        "lowpass_offset_uv": eq.input_referred(lowpass_offset, gain) * 1e6,
+    }
