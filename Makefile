@@ -11,9 +11,9 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 LAYOUTS := modulator biquad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout pictures sequencer python channel crossings test check clean
+.PHONY: all netlists layout pictures sequencer flow python channel crossings test check clean
 
-all: netlists layout sequencer
+all: netlists layout sequencer flow
 
 python: build/python.stamp
 
@@ -59,18 +59,38 @@ build/lvs/%.spice: build/%.spice
 	mkdir -p build/lvs
 	grep -v -i ' cparasitic ' $< >$@
 
-sequencer: build/rtl/sequencer.vvp
+sequencer: build/rtl/sequencer.vvp build/rtl/sequencer_bench.vvp build/rtl/sequencer_reset.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-build/rtl/directed.vvp: rtl/sequencer.sv tests/rtl/sequencer_directed.sv
+build/rtl/sequencer_bench.vvp: rtl/sequencer.sv tests/rtl/sequencer_model.sv tests/rtl/sequencer_bench.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# unit tests: measurement code and the sequencer's directed cases
-test: build/rtl/directed.vvp python
+build/rtl/sequencer_reset.vvp: rtl/sequencer.sv tests/rtl/sequencer_reset.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# the stock OpenROAD flow of the sequencer, then its routed netlist as kit cells for the supply bench
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/sequencer/base
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+flow: build/rtl/sequencer.spice
+
+$(FLOW_RESULTS)/6_final_cells.v: rtl/sequencer.sv $(wildcard flow/*)
+	rm -rf $(FLOW_WORK)
+	flow/run.sh $(CURDIR)/$(FLOW_WORK) >build/flow.log 2>&1 || { tail -40 build/flow.log; exit 1; }
+
+build/rtl/sequencer.spice: $(FLOW_RESULTS)/6_final_cells.v tools/verilog_spice.py
+	mkdir -p build/rtl
+	$(PYTHON) tools/verilog_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  $(STDCELL)/lef/sg13g2_stdcell.lef $@ --ports VDD VSS CLK PD GAIN EN RST CHOP GAINQ READY
+
+# unit tests: measurement code and a short run of the sequencer's testbenches
+test: build/rtl/sequencer_bench.vvp build/rtl/sequencer_reset.vvp python
 	$(PYTHON) -m pytest -q tests
 
 # everything CI runs
