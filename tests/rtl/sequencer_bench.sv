@@ -18,7 +18,7 @@ module sequencer_bench;
   int checks = 0, failures = 0;
   int chop_edges = 0;
   int stimulus_seed = 1;
-  int wakeups = 60;
+  int wakeups = 100;
 
   sequencer dut (
       .CLK(clk), .PD(pd), .GAIN(gain),
@@ -34,6 +34,11 @@ module sequencer_bench;
   always #(Period / 2) if (clock_on || clk) clk = !clk;
 
   always @(posedge dut_chop) chop_edges++;
+
+  // stimulus coverage, printed at the end
+  int ready_rises = 0, ready_drops_by_gain = 0, short_powerdowns = 0;
+  always @(posedge dut_ready) ready_rises++;
+  always @(negedge dut_ready) if (pd === 1'b0) ready_drops_by_gain++;
 
   // comparison with the model
   task automatic report(input string what, input string detail);
@@ -103,7 +108,7 @@ module sequencer_bench;
     end
   endtask
 
-  int cycles, rst_cycles, ready_cycles;
+  int cycles, gain_odds, rst_cycles, ready_cycles;
   real remaining;
 
   initial begin
@@ -174,6 +179,7 @@ module sequencer_bench;
         0: begin
           #(5.0 + draw(0, 1000) / 1000.0 * (remaining - EdgeMargin - 5.0));
           pd = 1'b0;
+          short_powerdowns++;
         end
         1: repeat (draw(1, 5)) @(posedge clk);
         2: repeat (draw(20, 300)) @(posedge clk);
@@ -195,15 +201,28 @@ module sequencer_bench;
         1: cycles = draw(30, 170);
         default: cycles = draw(170, 500);
       endcase
+      case (draw(0, 2))
+        0: gain_odds = 0;
+        1: gain_odds = 300;
+        default: gain_odds = 20;
+      endcase
       repeat (cycles) begin
-        if (draw(0, 60) == 0) gain_event();
+        if (gain_odds > 0 && draw(1, gain_odds) == 1) gain_event();
         else @(posedge clk);
+      end
+
+      // a GAIN change late in the run, often with READY high, and power-down soon after
+      if (draw(0, 1)) begin
+        gain_event();
+        repeat (draw(0, 3)) @(posedge clk);
       end
       wait_phase(0.0, remaining);
       pd = 1'b1;
     end
 
     #(Period);
+    $display("coverage: %0d READY rises, %0d READY drops on GAIN, %0d power-downs within a half period",
+             ready_rises, ready_drops_by_gain, short_powerdowns);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
