@@ -330,3 +330,12 @@ Offset of 5.1 uV on the extracted modulator at tt
    two risers are now stacked on the axis (chopb on Metal3 over phase on Metal2) and the X
    buses run 3 um above the clock buses. Both X nodes now see 0.22 fF to chopb and 0.32 fF to
    phase, and the bench reads -0.55 uV at tt.
+
+Sequencer flow
+--------------
+
+Power grid did not fit a 55 um core
+   The first floorplan had a core of 54.7 by 55.4 um, which the synthesised cells fill to
+   about 36 %, and the stock grid stopped with PDN-0185 because its TopMetal2 straps (75.6 um
+   pitch, 13.6 um offset) need more room. The core is now 72 by 68 um inside a 107.5 um die,
+   and the rest of it is fill.

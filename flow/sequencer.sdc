@@ -3,7 +3,8 @@ current_design sequencer
 
 set clock_period 5000.0
 create_clock -name chop_clock -period $clock_period [get_ports CLK]
-set_clock_uncertainty 1.0 [get_clocks chop_clock]
+set_clock_uncertainty -setup 1.0 [get_clocks chop_clock]
+set_clock_uncertainty -hold 0.05 [get_clocks chop_clock]
 
 # kit buffers drive the inputs and the channel's inverters load the outputs
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
