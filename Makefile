@@ -80,7 +80,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 flow: build/rtl/sequencer.spice
 
-$(FLOW_RESULTS)/6_final_cells.v: rtl/sequencer.sv $(wildcard flow/*)
+$(FLOW_RESULTS)/6_final_cells.v: rtl/sequencer.sv $(wildcard flow/*) | build
 	rm -rf $(FLOW_WORK)
 	flow/run.sh $(CURDIR)/$(FLOW_WORK) >build/flow.log 2>&1 || { tail -40 build/flow.log; exit 1; }
 

@@ -1,5 +1,11 @@
 * sicchop supply current: power-down, then active
 .include $ROOT/spice/channel.spice
+.include $ROOT/build/rtl/sequencer.spice
+
+* Inside the kit's flip-flops a clocked stack node floats between edges, and with no conductance
+* there the transient stops with 'timestep too small'. Every node gets 1 TOhm to ground, which
+* adds about 1 nA to the measured currents.
+.option rshunt=1e12
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vground vss 0 0
@@ -23,14 +29,23 @@ xchannel channel_vdd vss inp ref outp outn clk pd gain ready channel
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* The channel's own sequencer runs in d_cosim and draws nothing, so the routed sequencer of kit
+* cells runs beside it on the same pins and its current is added to the channel's.
+vsequencer vdd sequencer_vdd 0
+xsequencer sequencer_vdd vss clk pd gain sequencer_en sequencer_rst sequencer_chop sequencer_gainq
++ sequencer_ready sequencer
+
 .control
-save i(vchannel) v(vdd)
+save i(vchannel) i(vsequencer) v(vdd)
 tran 20n 250u 0 50n
-meas tran m_idle avg i(vchannel) from=60u to=100u
-meas tran m_active avg i(vchannel) from=200u to=250u
+let i_macro = i(vchannel) + i(vsequencer)
+meas tran m_idle avg i_macro from=60u to=100u
+meas tran m_active avg i_macro from=200u to=250u
+meas tran m_sequencer_idle avg i(vsequencer) from=60u to=100u
 meas tran m_vdd avg v(vdd) from=200u to=250u
 let pd_ua = m_idle * 1e6
 let power_uw = m_active * m_vdd * 1e6
-print pd_ua power_uw
+let sequencer_pd_na = m_sequencer_idle * 1e9
+print pd_ua power_uw sequencer_pd_na
 .endc
 .end

@@ -53,7 +53,7 @@ First review
        CLK stopped it never starts.
      - fatal
      - EN is the inverse of PD with no clock.
-     - ``bias_startup`` measured from PD; the sequencer's directed case with CLK stopped.
+     - ``bias_startup`` measured from PD; the logic bench's directed case with CLK stopped.
    * - 6
      - VDD ramps with PD low and nothing resets the sequencer, so READY may come up high.
      - serious
@@ -65,7 +65,7 @@ First review
      - serious
      - Followers isolate the biquad, floating R3 = 2.22 R1, GAIN synchronised, and each
        change restarts the READY count.
-     - ``mfb`` bench at GAIN high; the sequencer's directed GAIN-change case. The
+     - ``mfb`` bench at GAIN high; the logic bench's GAIN-change cases. The
        ``offset_gain_high`` row runs the ``channel`` bench with GAIN high.
    * - 8
      - gm1 at 150 uS with heavy degeneration needs 21 uA for the pair alone.
@@ -93,14 +93,14 @@ First review
      - d_cosim draws no supply current, so the sequencer's leakage is missing from
        ``pd_ua``.
      - minor
-     - Stated as a term until the sequencer runs as kit cells in the supply bench.
-     - Not covered yet (listed pending).
+     - The supply bench runs the routed sequencer as kit cells beside the channel and adds
+       its current.
+     - ``powerdown_current`` and ``active_power`` rows.
    * - 13
      - The clock-gating latch has no reset, so CHOP is unknown for the first CLK-high phase.
      - minor
      - PD clears the latch.
-     - The sequencer's directed case (CHOP low in power-down from an unknown start). The
-       reset test of the logic bench is not built yet.
+     - The ``logic_reset`` row, whose reset test powers up with CLK stopped high.
 
 Second review
 -------------
@@ -135,7 +135,7 @@ Second review
      - serious
      - READY is forced low while GAIN differs from GAINQ, and the count restarts on the edge
        that updates GAINQ.
-     - The sequencer's directed case reads READY 1 ns after a GAIN change.
+     - The logic bench compares READY with its model 1 ns after every GAIN edge.
 
 Review of the first channel
 ---------------------------
