@@ -5,11 +5,10 @@ module sequencer_reset;
 
   localparam real Period = 5000.0;
   localparam int Starts = 4;
-  localparam int Cycles = 400;
 
   // Each start powers up from unknown state in its own way:
   //   0  PD high from power-up, CLK running
-  //   1  PD high from power-up, CLK stopped high
+  //   1  PD high from power-up, CLK stopped high and started later
   //   2  PD unknown for 1 us, then high, CLK stopped low and started later
   //   3  PD low at power-up, CLK running, then one PD pulse shorter than a half period
   logic [Starts-1:0] clk, pd, gain;
@@ -73,7 +72,7 @@ module sequencer_reset;
     // through READY, a GAIN change and back to power-down
     #(200 * Period);
     gain = '1;
-    #((Cycles - 230) * Period);
+    #(170 * Period);
     pd = '1;
     #(Period);
 
