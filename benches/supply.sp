@@ -4,7 +4,7 @@
 
 * Inside the kit's flip-flops a clocked stack node floats between edges, and with no conductance
 * there the transient stops with 'timestep too small'. Every node gets 1 TOhm to ground, which
-* adds about 1 nA to the measured currents.
+* adds less than 1 nA to the measured currents at tt.
 .option rshunt=1e12
 
 vsupply vdd 0 pwl(0 0 10u {vdd})

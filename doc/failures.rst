@@ -339,3 +339,12 @@ Power grid did not fit a 55 um core
    about 36 %, and the stock grid stopped with PDN-0185 because its TopMetal2 straps (75.6 um
    pitch, 13.6 um offset) need more room. The core is now 72 by 68 um inside a 107.5 um die,
    and the rest of it is fill.
+
+Supply bench stopped inside a flip-flop
+   With the routed sequencer's kit cells in the supply bench, the transient stopped with
+   'timestep too small' on a CLK edge between 17 and 88 us after PD fell, mostly at the node
+   between the two clocked NMOS of a flip-flop's stack, which floats between edges. A shunt of
+   0.1 fF on every node (cshunt) only moved the stop to a later edge, and the trap method ran
+   the cells alone to the end but stopped with the channel beside them. Giving every node
+   1 TOhm to ground in that deck (rshunt) let it run to the end at tt and slow, and the
+   channel's own power-down current at tt moved from 6.06 to 6.2 nA.

@@ -1,8 +1,7 @@
-"""Sequencer logic bench: the self-checking testbench and the reset test in Icarus.
+"""Sequencer logic bench: the self-checking testbench and the reset test, run once in Icarus.
 
-Both are compiled with iverilog -g2012 in the run folder and run once. The figures are the
-counts that each testbench prints on its last lines, and anything that keeps a count from
-being read (a compile error, a crash, a time-out, a missing or garbled line) fails the bench.
+Anything that keeps a count from being read (a compile error, a crash, a time-out, a missing or
+garbled line) fails the bench.
 """
 import argparse
 import os
