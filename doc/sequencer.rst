@@ -124,6 +124,19 @@ count compare one short, so READY rises on edge 161. On a patched copy the same 
 38 failures. Without the PD clear on the clock-gate latch, the reset test counts 2100 unknown
 CHOP samples in the copy whose CLK is stopped high.
 
+READY glitch on a GAIN change
+-----------------------------
+
+On the CLK edge where GAINQ takes a new GAIN value, the count clears and GAINQ changes together.
+If the count had reached 160 before the change, READY (counted and GAIN equal to GAINQ) sees the
+equality rise through one gate while the count compare falls through several, so READY can pulse
+high for a fraction of a nanosecond. We ran the routed netlist (``6_final.v``) with the kit's
+Verilog cell models through the same testbench in Icarus, without delays. It gave 0 failures in
+157395 checks and 0 unknown bits in the reset test, and 8 zero-width READY pulses on such edges,
+where the RTL gives none. The testbench compares 1 ns after each edge and does not count them.
+This run is not part of CI, and the hazard is not repaired yet. Clearing READY one edge before
+GAINQ changes would need a third GAIN stage, which moves GAINQ one cycle later.
+
 Implementation
 --------------
 
