@@ -134,8 +134,14 @@ high for a fraction of a nanosecond. We ran the routed netlist (``6_final.v``) w
 Verilog cell models through the same testbench in Icarus, without delays. It gave 0 failures in
 157395 checks and 0 unknown bits in the reset test, and 8 zero-width READY pulses on such edges,
 where the RTL gives none. The testbench compares 1 ns after each edge and does not count them.
-This run is not part of CI, and the hazard is not repaired yet. Clearing READY one edge before
-GAINQ changes would need a third GAIN stage, which moves GAINQ one cycle later.
+This run is not part of CI, and the hazard is not repaired yet.
+
+Reading the compare shows a second case of the same kind. On the edge where the count goes from
+127 to 128 every bit changes, and a skew between the count flops can show 160 for a moment while
+READY is still held. No run has shown this one. Both cases go away if the compare is
+registered (a flop that rises on the edge where the count reaches 160) and cleared one edge
+before GAINQ changes. That needs a third GAIN stage, which moves GAINQ one cycle later and
+leaves READY at edge 162.
 
 Implementation
 --------------
