@@ -137,8 +137,8 @@ where the RTL gives none. The testbench compares 1 ns after each edge and does n
 This run is not part of CI, and the hazard is not repaired yet.
 
 Reading the compare shows a second case of the same kind. On the edge where the count goes from
-127 to 128 every bit changes, and a skew between the count flops can show 160 for a moment while
-READY is still held. No run has shown this one. Both cases go away if the compare is
+127 to 128 every bit changes, and a skew between the count flops can show 160 for a moment,
+32 cycles before READY is due. No run has shown this one. Both cases go away if the compare is
 registered (a flop that rises on the edge where the count reaches 160) and cleared one edge
 before GAINQ changes. That needs a third GAIN stage, which moves GAINQ one cycle later and
 leaves READY at edge 162.
