@@ -2,8 +2,8 @@
 // EN follows PD with no clock, so the bias starts as soon as PD falls. Everything else runs from
 // CLK behind a two-flop reset synchroniser: RST holds the filters for the first 16 chop cycles,
 // CHOP is CLK through a clock gate whose latch PD clears, and READY rises once the cycle count
-// reaches 160. GAIN is synchronised to GAINQ; a change of GAIN drops READY at once and restarts
-// the count when GAINQ takes the new value.
+// reaches 160. GAIN passes three flops to GAINQ; a change of GAIN drops READY at once and clears
+// the count one edge before GAINQ takes the new value, so the count restarts with GAINQ.
 `timescale 1ns / 1ps
 
 module sequencer #(
@@ -23,7 +23,7 @@ module sequencer #(
   localparam int Width = $clog2(READY_CYCLES + 1);
 
   logic sync_meta, run;
-  logic gain_meta;
+  logic gain_meta, gain_sync;
   logic [Width-1:0] count;
   logic counted;
   logic chop_enable;
@@ -45,21 +45,30 @@ module sequencer #(
   always_ff @(posedge CLK or posedge PD) begin
     if (PD) begin
       gain_meta <= 1'b0;
+      gain_sync <= 1'b0;
       GAINQ <= 1'b0;
     end else begin
       gain_meta <= GAIN;
-      GAINQ <= gain_meta;
+      gain_sync <= gain_meta;
+      GAINQ <= gain_sync;
     end
   end
 
-  // cycle count, restarted by each GAINQ change
+  // Counted is a flop, and it clears with the count on the edge before GAINQ moves and stays
+  // clear on the GAINQ edge. A combinational compare, or a clear on the GAINQ edge itself, lets
+  // READY glitch high in the routed netlist.
   always_ff @(posedge CLK or posedge PD) begin
-    if (PD) count <= '0;
-    else if (!run || gain_meta != GAINQ) count <= '0;
-    else if (!counted) count <= count + 1'b1;
+    if (PD) begin
+      count <= '0;
+      counted <= 1'b0;
+    end else if (!run || gain_meta != gain_sync || gain_sync != GAINQ) begin
+      count <= '0;
+      counted <= 1'b0;
+    end else if (!counted) begin
+      count <= count + 1'b1;
+      counted <= (count == Width'(READY_CYCLES - 1));
+    end
   end
-
-  assign counted = (count == Width'(READY_CYCLES));
 
   // filter reset, once per wake-up
   always_ff @(posedge CLK or posedge PD) begin

@@ -40,6 +40,30 @@ module sequencer_bench;
   always @(posedge dut_ready) ready_rises++;
   always @(negedge dut_ready) if (pd === 1'b0) ready_drops_by_gain++;
 
+  // READY high pulses shorter than a period that the model does not have. A delay-free gate
+  // netlist shows a glitch as a pulse of zero width, which the compares 1 ns after each edge
+  // never see, so we count them on the edges themselves.
+  int ready_pulses = 0;
+  realtime ready_rise_time;
+  bit ready_pulse_open = 1'b0, model_ready_seen;
+
+  always @(posedge dut_ready) begin
+    ready_rise_time = $realtime;
+    ready_pulse_open = 1'b1;
+    model_ready_seen = model_ready === 1'b1;
+  end
+
+  always @(posedge model_ready) if (ready_pulse_open) model_ready_seen = 1'b1;
+
+  always @(negedge dut_ready) begin
+    if (ready_pulse_open && $realtime - ready_rise_time < Period && !model_ready_seen) begin
+      ready_pulses++;
+      if (ready_pulses <= 20) $display("PULSE READY high for %0.3f ns at %t",
+                                       $realtime - ready_rise_time, ready_rise_time);
+    end
+    ready_pulse_open = 1'b0;
+  end
+
   // comparison with the model
   task automatic report(input string what, input string detail);
     failures++;
@@ -157,9 +181,10 @@ module sequencer_bench;
     while (dut_ready !== 1'b1 && ready_cycles < 400) begin
       @(posedge clk) #1;
       ready_cycles++;
-      if (ready_cycles == 2) expect_pin("GAINQ after the synchroniser", dut_gainq, 1'b1);
+      if (ready_cycles == 2) expect_pin("GAINQ held for two edges", dut_gainq, 1'b0);
+      if (ready_cycles == 3) expect_pin("GAINQ after the synchroniser", dut_gainq, 1'b1);
     end
-    expect_count("READY cycles after the GAIN change", ready_cycles, 162);
+    expect_count("READY cycles after the GAIN change", ready_cycles, 163);
     expect_pin("a GAIN change leaves RST low", dut_rst, 1'b0);
 
     // power-down clears everything at once
@@ -224,6 +249,7 @@ module sequencer_bench;
     $display("coverage: %0d READY rises, %0d READY drops on GAIN, %0d power-downs within a half period",
              ready_rises, ready_drops_by_gain, short_powerdowns);
     $display("checks = %0d", checks);
+    $display("ready_pulses = %0d", ready_pulses);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -17,7 +17,7 @@ module sequencer_model #(
 
   int   edges;
   int   settled;
-  logic gain_sampled;
+  logic gain_sampled, gain_middle;
   logic gate_open;
   bit   running, gain_moving;
   int   counted;
@@ -33,12 +33,13 @@ module sequencer_model #(
       edges = 0;
       settled = 0;
       gain_sampled = 1'b0;
+      gain_middle = 1'b0;
       gainq = 1'b0;
       rst = 1'b1;
       gate_open = 1'b0;
     end else begin
       running = edges >= 2;
-      gain_moving = gain_sampled != gainq;
+      gain_moving = gain_sampled != gain_middle || gain_middle != gainq;
       counted = settled;
 
       // the gate passes this high phase if the synchroniser was out before the edge
@@ -49,7 +50,8 @@ module sequencer_model #(
 
       if (running && counted == ResetCycles - 1) rst = 1'b0;
 
-      gainq = gain_sampled;
+      gainq = gain_middle;
+      gain_middle = gain_sampled;
       gain_sampled = gain;
       if (edges < 2) edges = edges + 1;
     end
