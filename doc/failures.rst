@@ -379,3 +379,16 @@ Supply bench stopped inside a flip-flop
    the cells alone to the end but stopped with the channel beside them. Giving every node
    1 TOhm to ground in that deck (rshunt) let it run to the end at tt and slow, and the
    channel's own power-down current at tt moved from 6.06 to 6.2 nA.
+
+Sequencer logic
+---------------
+
+READY glitched in the routed netlist
+   The first RTL compared the count with 160 combinationally and cleared the count on the
+   same edge where GAINQ took a new GAIN value. In a delay-free Icarus run of the routed
+   netlist with the kit's cell models, READY pulsed high for zero time on 8 such edges,
+   because the equality of GAIN and GAINQ rose through one gate while the compare fell
+   through several. The compare is now a flop (``counted``), and a third GAIN flop lets the
+   count and ``counted`` clear one edge before GAINQ moves. READY after a GAIN change comes
+   one cycle later (edge 163). The ``logic`` bench runs the netlist on every sign-off and
+   counts such pulses (``gate_ready_pulses``), now 0.

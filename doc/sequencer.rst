@@ -6,8 +6,8 @@ PD with no clock in its path, so the bias starts as soon as PD falls even if CLK
 yet. Everything else runs from CLK behind a two-flop synchroniser that PD resets
 asynchronously. Once the synchroniser has let go, a counter holds RST high for 16 chop cycles
 and raises READY after 160. CHOP is CLK passed through a clock gate whose latch PD clears, so
-it never produces a short first pulse. GAIN is synchronised to GAINQ, and a change of GAIN
-drops READY at once and restarts the count when GAINQ takes the new value.
+it never produces a short first pulse. GAIN passes three flops to GAINQ. A change of GAIN
+drops READY at once, and the count restarts on the edge where GAINQ takes the new value.
 
 Ports
 -----
@@ -38,7 +38,7 @@ Ports
      - Gated chop clock for the modulator and the demodulator, low in power-down.
    * - GAINQ
      - output
-     - GAIN after two CLK flops, low in power-down.
+     - GAIN after three CLK flops, low in power-down.
    * - READY
      - output
      - High once the output is valid after wake-up or after a GAIN change.
@@ -76,7 +76,8 @@ after PD.
 
 A GAIN change behaves the same way from the change itself. READY falls within the same
 simulation step (it compares GAIN with GAINQ directly), GAINQ takes the new value on the
-second rising edge, and READY returns on the 162nd rising edge after the change. RST is not
+third rising edge, and READY returns on the 163rd rising edge after the change, 160 cycles
+after GAINQ. RST is not
 raised again, so the filters keep their state. When PD rises every output goes to its
 power-down value at once, without waiting for CLK.
 
@@ -87,12 +88,13 @@ The self-checking testbench (``tests/rtl/sequencer_bench.sv``) runs the RTL besi
 (``tests/rtl/sequencer_model.sv``) which counts edges since PD fell and cycles since the last
 GAINQ change. Every output of the two is compared 1 ns after each CLK edge, each PD edge and
 each GAIN edge. The testbench first runs the directed cases (EN with CLK stopped, the 18 and 162
-edge counts, a GAIN change in the middle of a cycle, PD clearing everything at once), then 100
-wake-ups from a fixed seed. These mix power-downs shorter than half a cycle, of a few cycles, of
-up to 300 cycles and with CLK stopped, runs of 1 to 500 cycles, and GAIN changes and short GAIN
-glitches at random phases. In that run READY rose 23 times and a GAIN change dropped it 14
-times. PD and GAIN never move within 20 ns of a CLK edge, because the RTL and the model would
-race there in the simulator. A metastable synchroniser is not modelled.
+edge counts from PD, the 163 from a GAIN change, a GAIN change in the middle of a cycle, PD
+clearing everything at once), then 100 wake-ups from a fixed seed. These mix power-downs shorter
+than half a cycle, of a few cycles, of up to 300 cycles and with CLK stopped, runs of 1 to 500
+cycles, and GAIN changes and short GAIN glitches at random phases. In that run READY rose 22
+times and a GAIN change dropped it 14 times. PD and GAIN never move within 20 ns of a CLK edge,
+because the RTL and the model would race there in the simulator. A metastable synchroniser is
+not modelled.
 
 The reset test (``tests/rtl/sequencer_reset.sv``) powers up four copies from unknown state: PD
 high with CLK running, PD high with CLK stopped high, PD unknown for 1 us with CLK stopped low
@@ -100,10 +102,18 @@ high with CLK running, PD high with CLK stopped high, PD unknown for 1 us with C
 From 1 ns after PD first rises it samples every output every 50 ns and 1 ns after every input
 edge, through a wake-up, a GAIN change and a final power-down, and counts every X or Z bit.
 
-Both run in Icarus as the ``logic`` bench (``python3 -m measure.logic``), which compiles them
-with ``iverilog -g2012`` in its run folder.
+The same testbench also runs on the routed netlist (``6_final.v`` from ``make flow``) with the
+kit's Verilog cell models and no delays. Icarus does not accept the timing paths of those
+models, so the bench writes a copy without their specify blocks and ties each flop's
+``delayed_`` pins to the pins themselves. The compares 1 ns after each edge miss a glitch that
+lasts zero time, so the testbench also counts every READY pulse shorter than a chop period in
+which the model's READY never went high (``ready_pulses``). The bench fails if the netlist or
+the cell models are missing.
 
-.. list-table:: ``signoff sim signoff/sicchop.toml logic`` at commit 3b64fb1
+All three run in Icarus as the ``logic`` bench (``python3 -m measure.logic``), which compiles
+them with ``iverilog -g2012`` in its run folder. A run takes 3.3 s of CPU.
+
+.. list-table:: ``signoff sim signoff/sicchop.toml logic`` at commit 29083b4
    :header-rows: 1
 
    * - Figure
@@ -113,35 +123,44 @@ with ``iverilog -g2012`` in its run folder.
      - 0
      - 0
    * - checks
-     - 157395
+     - 157406
      - at least 100
    * - reset_unknowns
      - 0
      - 0
+   * - gate_failures
+     - 0
+     - 0
+   * - gate_ready_pulses
+     - 0
+     - 0
 
 The planted fault ``ready_count_short`` (``tests/faults/ready_count_short.patch``) makes the
-count compare one short, so READY rises on edge 161. On a patched copy the same bench printed
-38 failures. Without the PD clear on the clock-gate latch, the reset test counts 2100 unknown
-CHOP samples in the copy whose CLK is stopped high.
+count compare one short, so READY rises on edge 161. On a patched copy the RTL run of the same
+bench printed 38 failures. Without the PD clear on the clock-gate latch, the reset test counts
+2100 unknown CHOP samples in the copy whose CLK is stopped high.
 
-READY glitch on a GAIN change
------------------------------
+READY hazards and their repair
+------------------------------
 
-On the CLK edge where GAINQ takes a new GAIN value, the count clears and GAINQ changes together.
-If the count had reached 160 before the change, READY (counted and GAIN equal to GAINQ) sees the
-equality rise through one gate while the count compare falls through several, so READY can pulse
-high for a fraction of a nanosecond. We ran the routed netlist (``6_final.v``) with the kit's
-Verilog cell models through the same testbench in Icarus, without delays. It gave 0 failures in
-157395 checks and 0 unknown bits in the reset test, and 8 zero-width READY pulses on such edges,
-where the RTL gives none. The testbench compares 1 ns after each edge and does not count them.
-This run is not part of CI, and the hazard is not repaired yet.
+A glitch on READY tells the reader that the output is valid while it is not. The first RTL had
+two hazards. It compared the count with 160 combinationally, and on the 127 to 128 step every
+count bit changes, so a skew between the count flops could show 160 for a moment. It also
+cleared the count on the same edge where GAINQ took a new GAIN value. When the count had reached
+160 before a GAIN change, READY saw the equality of GAIN and GAINQ rise through one gate while
+the compare fell through several. In the delay-free netlist run described above, the routed
+netlist of that RTL gave 8 READY pulses of zero width on such edges.
 
-Reading the compare shows a second case of the same kind. On the edge where the count goes from
-127 to 128 every bit changes, and a skew between the count flops can show 160 for a moment,
-32 cycles before READY is due. No run has shown this one. Both cases go away if the compare is
-registered (a flop that rises on the edge where the count reaches 160) and cleared one edge
-before GAINQ changes. That needs a third GAIN stage, which moves GAINQ one cycle later and
-leaves READY at edge 162.
+We now register the compare. ``counted`` is a flop that rises on the edge where the count
+reaches 160, so READY rises on the same edge as before after a wake-up. A third GAIN flop
+(``gain_sync``) lets the count and ``counted`` clear one edge before GAINQ moves and stay clear
+on the GAINQ edge, so GAINQ never changes while ``counted`` is high. READY after a GAIN change
+therefore comes one cycle later (edge 163), still 160 cycles after GAINQ. It still falls with
+GAIN itself, ahead of the synchroniser.
+
+On a scratch copy of the first RTL with its own routed netlist and reference model, the
+current ``logic`` bench printed ``gate_ready_pulses = 8`` and 2 failures in the RTL and in the netlist run (the
+directed GAINQ and READY edge counts of the new timing). The repaired RTL gives 0 in both.
 
 Implementation
 --------------
@@ -161,7 +180,7 @@ every placed cell for the supply bench.
 
 The ``flow`` bench (``python3 -m measure.flow``) reads the router's DRC and antenna counts, the
 final slew, capacitance and fanout violators and both corner reports. The figures below come
-from ``make flow`` at commit 823ed06 (85 s on one thread) and ``signoff sim
+from ``make flow`` at commit 29083b4 (about 60 s of CPU) and ``signoff sim
 signoff/sicchop.toml flow``.
 
 .. list-table:: Routed sequencer
@@ -172,17 +191,17 @@ signoff/sicchop.toml flow``.
    * - Die, core (um)
      - 107.5 x 107.5, 72.0 x 68.0 (18 rows)
    * - Standard-cell area (um2)
-     - 1270
+     - 1479
    * - Cells (without fill)
-     - 74, of which 14 registers, 10 clock buffers and inverters and 2 hold delay cells
+     - 86, of which 16 registers, 12 clock buffers and inverters and 3 hold delay cells
    * - Fill cells
-     - 1017
+     - 958
    * - Routing DRC, antenna, slew, capacitance and fanout violations
      - 0
    * - Worst setup slack, slow / fast (ns)
      - 1498.1 / 1498.6
    * - Worst hold slack, slow / fast (ns)
-     - 0.383 / 0.132
+     - 0.366 / 0.126
 
 The worst hold path at both corners is the RST flop's enable loop back onto itself. The flow's
 ``make lvs`` fails as installed and was not run, and no KLayout DRC deck was run on the routed
