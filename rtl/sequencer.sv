@@ -2,8 +2,8 @@
 // EN follows PD with no clock, so the bias starts as soon as PD falls. Everything else runs from
 // CLK behind a two-flop reset synchroniser: RST holds the filters for the first 16 chop cycles,
 // CHOP is CLK through a clock gate whose latch PD clears, and READY rises once the cycle count
-// reaches 160. GAIN passes three flops to GAINQ; a change of GAIN drops READY at once and clears
-// the count one edge before GAINQ takes the new value, so the count restarts with GAINQ.
+// reaches 160. GAIN passes three flops to GAINQ, and a change of GAIN drops READY at once and
+// clears the count one edge before GAINQ takes the new value.
 `timescale 1ns / 1ps
 
 module sequencer #(

@@ -1,5 +1,4 @@
-// Sequencer with a READY hazard, for the logic bench's tests: it clears the count on the edge
-// where GAINQ moves, so READY pulses for zero time on that edge in a delay-free run.
+// Sequencer that clears its count on the GAINQ edge, a READY hazard for the logic bench's tests
 `timescale 1ns / 1ps
 
 module sequencer #(
