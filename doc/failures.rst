@@ -94,6 +94,9 @@ Buffer out of its range at 1.08 V and 85 C
 Demodulator
 -----------
 
+The baseband bench below has since been replaced by the model's back bench (the model document,
+section "Inputs"), which runs with a 20 ns maximum step and keeps the 30 fF CHOP load.
+
 Time step too small in the baseband bench
    With a maximum step of 1 us, 5 of 60 mismatch samples at tt (and some at slow and fast)
    stopped with a time step too small on a node of the kit buffers that drive CHOP and GAIN,

@@ -211,14 +211,14 @@ Supply current
 --------------
 
 In every other bench the channel's sequencer is the RTL in d_cosim, which draws no current. The
-supply bench (``benches/supply.sp``) therefore also places the routed netlist as kit cells
+supply bench (``measure/supply.py``) therefore runs two decks at each corner on the same pin
+waveforms: the channel with its d_cosim sequencer, and the routed netlist as kit cells
 (``build/rtl/sequencer.spice``, which ``make flow`` writes with ``tools/verilog_spice.py``,
-fill cells included) on the same CLK, PD and GAIN pins, with a supply of its own, and adds its
-current to the channel's. Its outputs drive nothing. CLK keeps running through power-down, as
-the bench drives it, so the sequencer's share of ``pd_ua`` holds its clock tree as well as its
-leakage.
+fill cells included) with a supply of its own, its outputs loaded by the inverters they drive in
+the cells. The bench adds the two currents. CLK keeps running through power-down, as the bench
+drives it, so the sequencer's share of ``pd_ua`` holds its clock tree as well as its leakage.
 
-.. list-table:: ``signoff sim signoff/sicchop.toml supply`` at commit 3b64fb1
+.. list-table:: ``signoff sim signoff/sicchop.toml supply`` at commit f1c7da1 (86 cells)
    :header-rows: 1
 
    * - Corner
@@ -226,21 +226,24 @@ leakage.
      - pd_ua (uA)
      - power_uw (uW)
    * - tt
-     - 113
-     - 0.119
+     - 136
+     - 0.142
      - 40.8
    * - slow
-     - 89
-     - 0.090
+     - 107
+     - 0.108
      - 24.5
    * - fast
-     - 723
-     - 0.854
-     - 68.0
+     - 856
+     - 0.986
+     - 68.1
 
 The limits are 1 uA for ``pd_ua`` at every corner and 60 uW for ``power_uw`` at tt, so the power
-at fast is printed but not judged. In a run of the cells alone in power-down, holding CLK low
-cut their current from 113 to 13 nA at tt but only from 724 to 638 nA at fast
-(ff, 1.32 V, 85 C), so at fast the cells' leakage makes up most of the sequencer's share. The
-768 transistors of the cells make the supply bench about six times slower, 14 to 15 minutes of
-one core at each corner against 2.5 minutes at tt without them.
+at fast is printed but not judged. Note that at fast (ff, 1.32 V, 85 C) ``pd_ua`` has only 1.4 %
+left, and the cells give 87 % of it. In a run of the 74-cell netlist alone in power-down,
+holding CLK low cut their current from 113 to 13 nA at tt but only from 724 to 638 nA at fast,
+so at fast the cells' leakage, not the clock, makes up most of their share. Fewer clock buffers
+and hold cells are the first place to look for margin. In one deck with the channel, the cells
+made the bench 14 to 15 minutes of one core at each corner, because every edge inside them
+stepped the whole channel too. Apart, the channel takes about 2.5 minutes and the cells, on a
+shorter power-down and run, about 1.5.
