@@ -12,6 +12,8 @@ LAYOUTS := modulator biquad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists layout pictures sequencer python channel crossings test check clean
+.PHONY: datasheet-runs datasheet-transfer datasheet-noise datasheet-channel datasheet-range
+.PHONY: datasheet-source datasheet-common-mode plots
 
 all: netlists layout sequencer
 
@@ -33,6 +35,39 @@ JOBS ?= 8
 crossings: all python
 	signoff sim crossings/sicchop.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out build/crossings >build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# runs behind the datasheet's curves and figures, outside CI; each writes build/sheet-NAME
+DATASHEET := datasheet/sicchop.toml
+SHEET_JOBS ?= 2
+SHEET_CORNERS ?= tt
+
+datasheet-runs: datasheet-transfer datasheet-noise datasheet-channel datasheet-range datasheet-source datasheet-common-mode
+
+datasheet-transfer: all python
+	signoff sim $(DATASHEET) transfer --corner tt,slow,fast --samples 0 -j $(SHEET_JOBS) --out build/sheet-transfer
+
+datasheet-noise: all python
+	signoff sim $(DATASHEET) noise_density --corner tt --samples 0 -j 1 --out build/sheet-noise
+
+# the channel bench also runs GAIN high at tt, for its offset row there
+datasheet-channel: all python
+	signoff sim signoff/sicchop.toml channel --corner tt -j 1 --out build/sheet-channel
+
+datasheet-range: all python
+	signoff sim $(DATASHEET) core_step --corner tt --samples 0 -j $(SHEET_JOBS) \
+	  --at input_uv=50,200,500,1000,2000,5000 --out build/sheet-range
+
+datasheet-source: all python
+	signoff sim $(DATASHEET) core_step --corner $(SHEET_CORNERS) --samples 0 -j $(SHEET_JOBS) \
+	  --at source_ohm=50000,200000,1000000 --out build/sheet-source
+
+datasheet-common-mode: all python
+	signoff sim $(DATASHEET) core_step --corner $(SHEET_CORNERS) --samples 0 -j $(SHEET_JOBS) \
+	  --at input_cm=0.3,0.6,0.9 --out build/sheet-common-mode
+
+# curves for the datasheet, committed; they read the runs above
+plots: python
+	$(PYTHON) tools/datasheet_plots.py
 
 netlists: $(NETLISTS)
 
