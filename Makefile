@@ -39,7 +39,7 @@ crossings: all python
 # runs behind the datasheet's curves and figures, outside CI; each writes build/sheet-NAME
 DATASHEET := datasheet/sicchop.toml
 SHEET_JOBS ?= 2
-SHEET_CORNERS ?= tt
+SHEET_CORNERS ?= tt,slow,fast
 
 datasheet-runs: datasheet-transfer datasheet-noise datasheet-channel datasheet-range datasheet-source datasheet-common-mode
 
@@ -61,9 +61,10 @@ datasheet-source: all python
 	signoff sim $(DATASHEET) core_step --corner $(SHEET_CORNERS) --samples 0 -j $(SHEET_JOBS) \
 	  --at source_ohm=50000,200000,1000000 --out build/sheet-source
 
+# the 0.6 V point is the source sweep's 200 kOhm run
 datasheet-common-mode: all python
 	signoff sim $(DATASHEET) core_step --corner $(SHEET_CORNERS) --samples 0 -j $(SHEET_JOBS) \
-	  --at input_cm=0.3,0.6,0.9 --out build/sheet-common-mode
+	  --at input_cm=0.3,0.9 --out build/sheet-common-mode
 
 # curves for the datasheet, committed; they read the runs above
 plots: python

@@ -66,7 +66,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--chop-khz", type=float, default=200.0)
     parser.add_argument("--low-hz", type=float, default=1.0)
-    parser.add_argument("--high-hz", type=float, default=3e3)
+    parser.add_argument("--high-hz", type=float, default=3.2e3)
     parser.add_argument("--points", type=int, default=10, help="points a decade")
     parser.add_argument("--harmonics", type=int, default=15)
     parser.add_argument("--timeout", type=float, default=1800.0)

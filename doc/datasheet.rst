@@ -2,8 +2,9 @@ sicchop datasheet
 =================
 
 sicchop is one readout channel for a FET THz detector. It gives about 60 dB of DC gain on
-microvolt signals (40 dB with GAIN high), wakes from power-down in under 0.4 ms, and draws
-40 uW at 1.2 V. The channel is a hard macro on IHP SG13G2 built from sg13_lv devices only.
+microvolt signals (40 dB with GAIN high), wakes from power-down in well under 1 ms, and draws
+about 40 uW at 1.2 V. The channel is a hard macro on IHP SG13G2 built from sg13_lv devices
+only, for 1.08 to 1.32 V and -20 to 85 C.
 
 Functions
 ---------
@@ -11,9 +12,10 @@ Functions
 The modulator chops the detector voltage at the 200 kHz CLK rate into 4 pF input
 capacitors. A Gm-C biquad at 200 kHz (about 42 dB, Q 0.5) and a multiple-feedback stage behind
 source followers (about 23 dB, Q 0.6) amplify it. The demodulator, on the same clock, returns
-it to DC, and a Sallen-Key low-pass (5.5 kHz at typical) removes the chopping residue. A
-beta-multiplier bias feeds every block, and a sequencer releases the bias, resets the
-filters and raises READY.
+it to DC, and a Sallen-Key low-pass (5.8 kHz at typical) removes the chopping residue. The
+amplifier's own offset and 1/f noise land at the chop frequency and are filtered away. A
+beta-multiplier bias feeds every block, and a sequencer releases the bias, resets the filters
+and raises READY.
 
 Pins
 ----
@@ -47,15 +49,17 @@ Pins
      - high once the output is valid after wake-up or a GAIN change
 
 The output is positive for INP above INN. Note that the design does not check a stopped CLK
-while PD is low; CHOP then freezes and READY stays high.
+while PD is low, so CHOP then freezes and READY stays high.
 
 Wake-up timing
 --------------
 
-EN follows PD with no clock, so the bias starts as soon as PD falls. RST holds the filters for
-18 CLK cycles after PD falls (two cycles of reset synchroniser, then 16). READY rises 162
-cycles after PD falls (810 us at 200 kHz). A change of GAIN drops READY at once and restarts
-the count of 160 cycles when the synchronised GAINQ takes the new value.
+EN is the inverse of PD with no clock, so the bias starts as soon as PD falls. Everything else
+runs from CLK behind a two-cycle reset synchroniser. RST holds the filters for 16 cycles and
+READY rises when the count reaches 160, so RST falls 18 CLK cycles and READY rises 162 cycles
+after PD falls (90 us and 810 us at 200 kHz). CHOP starts with the synchroniser's output and runs
+through a clock gate. A change of GAIN drops READY at once and restarts the count of 160 cycles
+when the synchronised GAINQ takes the new value.
 
 .. list-table::
    :header-rows: 1
@@ -63,18 +67,267 @@ the count of 160 cycles when the synchronised GAINQ takes the new value.
    * - Event, from PD falling
      - Time
      - Source
-   * - Bias within 2 % (startup bench)
-     - 2.3 to 3.6 us
-     - schematic, all corners
-   * - RST released
-     - 90 us
+   * - EN high
+     - at once
      - sequencer directed test
-   * - Output within 1 % (channel bench)
-     - 207 to 375 us
-     - schematic, all corners
-   * - READY
-     - 810 us
+   * - Bias within 2 %
+     - 3.6 us at slow
+     - startup bench, schematic, CI run
+   * - RST low
+     - 18 cycles (90 us)
+     - sequencer directed test
+   * - Output within 1 % of its plateau
+     - 243 / 313 / 161 us at tt / slow / fast
+     - channel bench, extracted core, CI run
+   * - READY high
+     - 162 cycles (810 us)
      - sequencer directed test and channel bench (805 us at tt)
+
+The plot below is the channel bench at tt (run ``sheet-channel``). PD is released at 20 us, the
+input is +50 uV until 1.1 ms and -50 uV after it, and the output is differential.
+
+.. image:: curve_wakeup.png
+   :width: 70 %
+
+Results
+-------
+
+Every figure below comes from transistors with the extracted core: the modulator and the
+biquad are simulated from their extracted layouts (with wiring capacitance) and the other four
+blocks from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow
+(ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V, 85 C, low passives). A figure marked
+CI comes from the run of the whole CI on a clean clone of commit b5bc9f8, as given in the README.
+A figure marked with a run name comes from that run of ``make datasheet-runs`` (see the last
+section). The model is written separately and its runs are not yet in this document, so the
+model's rows stand empty here and are pending in sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source and run
+   * - DC gain, GAIN low (dB)
+     - 61.7
+     - 59.9
+     - 59.7
+     - 55 to 65
+     - channel bench, CI; 61.66 at tt in ``sheet-channel``
+   * - Gain read at READY (dB)
+     - 61.6
+     - 60.1
+     - 59.5
+     - 55 to 65
+     - channel bench, CI
+   * - DC gain, GAIN high (dB)
+     - SHEET_GAIN_HIGH
+     -
+     -
+     -
+     - channel bench, ``sheet-channel``
+   * - Residual input offset (uV)
+     - -0.4
+     - 0.8
+     - -1.4
+     - ±20 (stretch ±5)
+     - channel bench, CI; -0.44 at tt in ``sheet-channel``
+   * - Residual input offset, GAIN high (uV)
+     - -0.4
+     - 0.8
+     - -1.4
+     - ±20
+     - channel bench, CI
+   * - Residual input offset under mismatch (uV)
+     -
+     -
+     -
+     - ±20 (stretch ±5)
+     - model, not yet in this document
+   * - Input noise at 100 Hz (nV/rtHz), .noise estimate
+     - 29.3
+     - 35.5
+     - 32.9
+     - 40 (stretch 25)
+     - noise bench, CI; 29.3 at tt in ``sheet-noise``
+   * - Active power at 1.2 V (uW)
+     - 40.6
+     -
+     -
+     - 60
+     - supply bench, CI
+   * - Power-down current (uA)
+     -
+     - 0.0005
+     - 0.131
+     - 1
+     - supply bench, CI
+   * - Wake-up to 1 % of the output (us)
+     - 243
+     - 313
+     - 161
+     - 1000
+     - channel bench, CI; 242.9 at tt in ``sheet-channel``
+   * - Output -3 dB bandwidth (kHz)
+     -
+     -
+     -
+     - at least 3
+     - model, not yet in this document
+   * - Model DC gain less transistor DC gain (dB)
+     -
+     -
+     -
+     - ±0.5
+     - model, not yet in this document
+   * - Chop residue on the output, peak to peak (% of output)
+     - 0.09
+     - 0.06
+     - 0.31
+     - 1
+     - channel bench, CI; 0.086 at tt in ``sheet-channel``
+   * - Low-pass -3 dB frequency (kHz)
+     - 5.84
+     - 4.15
+     - 8.88
+     - at least 3.6
+     - lowpass bench, schematic, CI; 5.83 / 4.15 / 8.87 in ``sheet-transfer``
+
+An empty cell is a corner where the run printed no figure beside the worst one. The noise is an
+estimate from ``.noise`` of the chopped path held in each chop phase, folded over the odd
+harmonics of the chop clock and referred to the demodulated gain, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The power-down current leaves
+out the sequencer, which runs in d_cosim and draws no supply current (about 50 nA at fast is
+expected from its leakage). The chop residue is the peak-to-peak output over the 30 chop
+periods before the input step, as a share of the plateau, with 50 uV in.
+
+The blocks' own rows, from the same CI run, are below. The biquad figures come from its
+extracted layout, and the stability of the biquad's common-mode loops from its schematic,
+because the loop is broken inside the core. The other blocks are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Biquad f0 (kHz), Q
+     - 200, 0.49
+     - 158, 0.48
+     - 253, 0.51
+     - Q at most 3
+   * - MFB Q
+     - 0.54
+     -
+     -
+     - at most 2
+   * - MFB op-amp phase margin, GAIN low / high (deg)
+     - 113 / 113
+     -
+     -
+     - at least 45
+   * - MFB common-mode phase margin, GAIN low / high (deg)
+     -
+     -
+     - 72 / 66
+     - at least 45
+   * - Sallen-Key buffer phase margin (deg)
+     - 80
+     -
+     -
+     - at least 45
+   * - Biquad common-mode phase margin (deg)
+     -
+     -
+     - 53
+     - at least 45
+   * - Bias start-up from PD (us)
+     -
+     - 3.6
+     -
+     - at most 50
+   * - Modulator offset into the 200 kOhm source (uV)
+     -
+     -
+     - -1.91
+     - ±5
+
+Curves
+------
+
+Gain against frequency
+~~~~~~~~~~~~~~~~~~~~~~
+
+The channel's baseband response is the demodulated gain of the chopped path times the low-pass
+response. We take the chopped path's gain from the whole chain held in each chop phase (AC, the
+same deck that the baseband bench uses) and demodulate it over 15 odd harmonics. The low-pass
+response is an AC run of the Sallen-Key stage behind a stand-in for the demodulator, as in its
+own bench. The chopped path is taken as flat over baseband, because the biquad's band is far
+wider than the low-pass, so the -3 dB point is the low-pass corner.
+
+.. image:: curve_gain.png
+   :width: 70 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held chopped gain (dB)
+     - Low-pass DC gain (dB)
+     - Gain at 10 Hz (dB)
+     - -3 dB frequency (kHz)
+   * - tt
+     - 59.70
+     - -0.15
+     - 59.55
+     - 5.83
+   * - slow
+     - 56.37
+     - -0.14
+     - 56.23
+     - 4.15
+   * - fast
+     - 58.83
+     - -0.22
+     - 58.61
+     - 8.87
+
+Note that the held estimate reads below the transient DC gain of the channel bench (61.7, 59.9
+and 59.7 dB), by 2.0 dB at tt, 3.5 dB at slow and 0.9 dB at fast. In the held chain the 200 kOhm
+source with the input capacitance forms a pole near the chop frequency, which the chopped input
+does not see. With the source set to 1 Ohm the held gain is 60.7, 59.3 and 58.6 dB, so about
+1 dB remains between the two methods. Read the level from the DC gain row and the shape from
+this curve. The notch near 40 kHz at slow is the Sallen-Key feed-through zero, well above the
+band.
+
+Noise density
+~~~~~~~~~~~~~
+
+The input-referred noise density at tt comes from the noise bench's own deck and folding, run
+with its baseband sweep widened to 1 Hz to 3.2 kHz. The baseband output noise of the
+demodulator and low-pass is divided by the low-pass roll-off. The density is flat at 29.3
+nV/rtHz from 20 Hz up, and the low-pass buffers' 1/f noise, which is not chopped, raises it to
+30.1 nV/rtHz at 1 Hz. It is a ``.noise`` estimate without the source resistance.
+
+.. image:: curve_noise.png
+   :width: 70 %
+
+Input range
+-----------
+
+SHEET_RANGE_TEXT
+
+.. image:: curve_range.png
+   :width: 70 %
+
+Detector source and common mode
+-------------------------------
+
+SHEET_SOURCE_TEXT
 
 Layout
 ------
@@ -111,9 +364,13 @@ stay schematic with estimated wire loads.
 Areas come from the lvs check of the clean-clone CI run of commit b5bc9f8, wiring from the
 blocks' own extraction runs. The pictures are drawn from the built GDS by ``make pictures``.
 
-Figures
--------
+How the figures were made
+-------------------------
 
-The figures, with the bench and corner that gave each, are in the results table of the
-README. They come from the schematic. The noise is an estimate from ``.noise`` and says so;
-the power-down current leaves out the sequencer, which runs in d_cosim.
+The runs below are make targets outside CI. Each writes its folder under ``build/`` through
+``signoff sim``, on the same corner headers and extracted core as CI. The datasheet
+configuration (``datasheet/sicchop.toml``) includes the project's configuration and adds the
+benches ``transfer``, ``noise_density`` and ``core_step``. ``make plots`` then draws the curves
+into ``doc/`` (``tools/datasheet_plots.py``) and prints the figures quoted here.
+
+SHEET_RUNS_TABLE

@@ -75,6 +75,7 @@ def plot_transfer(out, path):
     axes.set_xlabel("baseband frequency (Hz)")
     axes.set_ylabel("gain (dB)")
     axes.set_xlim(10, 50e3)
+    axes.set_ylim(-10, 70)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
     finish(figure, path)
@@ -101,9 +102,12 @@ def plot_wakeup(out, path):
 def plot_noise(out, path):
     table = read_table(run_folder(out, "noise_density", "tt") / "noise_density.txt", ["frequency", "density_nv"])
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.loglog(table["frequency"], table["density_nv"])
+    axes.semilogx(table["frequency"], table["density_nv"], label="tt, .noise estimate")
+    axes.axhline(40, linestyle="--", color="gray", label="limit, 100 Hz")
+    axes.set_ylim(0, 50)
     axes.set_xlabel("baseband frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
+    axes.legend(fontsize=8, loc="lower left")
     axes.grid(True, which="both", alpha=0.3)
     finish(figure, path)
     for at in (1.0, 10.0, 100.0, 1e3, table["frequency"][-1]):
