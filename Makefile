@@ -53,9 +53,12 @@ datasheet-noise: all python
 datasheet-channel: all python
 	signoff sim signoff/sicchop.toml channel --corner tt -j 1 --out build/sheet-channel
 
+# the output is limited by 1 mV in, so the second sweep fills in below 500 uV
 datasheet-range: all python
 	signoff sim $(DATASHEET) core_step --corner tt --samples 0 -j $(SHEET_JOBS) \
-	  --at input_uv=50,200,500,1000,2000,5000 --out build/sheet-range
+	  --at input_uv=50,200,500,1000 --out build/sheet-range
+	signoff sim $(DATASHEET) core_step --corner tt --samples 0 -j $(SHEET_JOBS) \
+	  --at input_uv=300,400 --out build/sheet-range-fine
 
 datasheet-source: all python
 	signoff sim $(DATASHEET) core_step --corner $(SHEET_CORNERS) --samples 0 -j $(SHEET_JOBS) \

@@ -1,5 +1,4 @@
 """Figures for the datasheet: plateaus of the core step, corners and ranges of the curves."""
-import csv
 import math
 import re
 from pathlib import Path
@@ -100,31 +99,3 @@ def linear_range(levels, gains_db, tolerance_db=0.5):
             return held, level
         held = level
     return held, None
-
-
-def read_values(path):
-    """Rows of a signoff values.csv as dicts; a missing or empty file fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no values table")
-    with path.open(newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise WaveError(f"{path}: no rows")
-    return rows
-
-
-def read_figures(path):
-    """The 'name = number' lines of a run's log as a dict; a log with none fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no log")
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", path.read_text(errors="replace"), re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise WaveError(f"{path}: {name} is not a number: {value!r}") from None
-    if not found:
-        raise WaveError(f"{path}: no figures")
-    return found

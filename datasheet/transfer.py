@@ -1,10 +1,11 @@
 """Channel gain against baseband frequency: demodulated gain of the chopped path times the low-pass.
 
 The chopped path is taken from the held chain of the baseband bench, in both chop phases, and
-its demodulated DC gain is read as the noise bench reads it. The low-pass response is an AC run
-of the Sallen-Key stage behind the same stand-in for the demodulator as its own bench uses. The
-chopped path is treated as flat over baseband, because the biquad's band (Q about 0.5 at
-200 kHz) is far wider than the low-pass.
+its demodulated DC gain is read as the noise bench reads it. The held chain runs a second time
+with a 1 Ohm detector, as the noise bench takes its response, and that gain is printed beside
+it. The low-pass response is an AC run of the Sallen-Key stage behind the same stand-in for the
+demodulator as its own bench uses. The chopped path is treated as flat over baseband, because
+the biquad's band (Q about 0.5 at 200 kHz) is far wider than the low-pass.
 """
 import argparse
 import math
@@ -22,6 +23,7 @@ from measure.operating_point import run_deck
 from measure.waves import WaveError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
+SOURCE = "rdetector source inp 200k"
 
 LOWPASS = """* sicchop low-pass response for the datasheet
 .include {header}
@@ -66,14 +68,24 @@ def lowpass_response(folder, header, netlist, timeout):
     return table["frequency"], table["response_re"] + 1j * table["response_im"]
 
 
-def held_gain(folder, header, netlist, gain_pin, chop_hz, timeout):
+def held_deck(source):
+    """The baseband bench's held deck, with the detector resistance replaced where source is given."""
+    if source is None:
+        return HELD
+    if HELD.count(SOURCE) != 1:
+        raise WaveError("the held deck no longer holds exactly one 200 kOhm detector resistance")
+    return HELD.replace(SOURCE, f"rdetector source inp {source}")
+
+
+def held_gain(folder, header, netlist, gain_pin, chop_hz, timeout, source=None):
     """Demodulated DC gain of the chopped path from the held chain in both chop phases."""
     held_header = Path(folder) / "nominal_header.spice"
     held_header.write_text(nominal(Path(header).read_text()))
+    prefix = "held" if source is None else f"held_{source}"
     phases = {}
     for phase, chop in (("a", "{vdd}"), ("b", "0")):
-        stem = f"held_{phase}"
-        run_deck(folder, stem, HELD.format(
+        stem = f"{prefix}_{phase}"
+        run_deck(folder, stem, held_deck(source).format(
             phase=phase, chop=chop, stem=stem, header=held_header, netlist=netlist, gain_pin=gain_pin,
             core=ROOT / "spice" / "channel_core.spice"), timeout)
         phases[phase] = read_table(Path(folder) / f"{stem}.txt", ["frequency", "response_re", "response_im"])
@@ -106,6 +118,7 @@ def main(argv=None):
         if gain_pin not in (0, 1):
             raise WaveError(f"gain_pin is {gain_pin}, not 0 or 1")
         gain = held_gain(folder, header, netlist, gain_pin, args.chop_khz * 1e3, args.timeout)
+        low_source_gain = held_gain(folder, header, netlist, gain_pin, args.chop_khz * 1e3, args.timeout, source="1")
         lowpass_freq, lowpass = lowpass_response(folder, header, netlist, args.timeout)
         freq = np.logspace(math.log10(args.low_hz), math.log10(args.high_hz), 161)
         curve = channel_curve(gain, lowpass_freq, lowpass, freq)
@@ -119,6 +132,7 @@ def main(argv=None):
         for f, g in zip(freq, curve):
             out.write(f"{f:.6e} {g:.6f}\n")
     print(f"chopped_gain_db = {20 * math.log10(gain):.6g}")
+    print(f"chopped_gain_1ohm_db = {20 * math.log10(low_source_gain):.6g}")
     print(f"lowpass_gain_db = {20 * math.log10(abs(np.interp(args.low_hz, lowpass_freq, np.abs(lowpass)))):.6g}")
     print(f"gain_db = {curve[0]:.6g}")
     print(f"f3db_khz = {corner / 1e3:.6g}")

@@ -297,21 +297,22 @@ wider than the low-pass, so the -3 dB point is the low-pass corner.
      - 8.87
 
 Note that the held estimate reads below the transient DC gain of the channel bench (61.7, 59.9
-and 59.7 dB), by 2.0 dB at tt, 3.5 dB at slow and 0.9 dB at fast. In the held chain the 200 kOhm
-source with the input capacitance forms a pole near the chop frequency, which the chopped input
-does not see. With the source set to 1 Ohm the held gain is 60.7, 59.3 and 58.6 dB, so about
-1 dB remains between the two methods. Read the level from the DC gain row and the shape from
-this curve. The notch near 40 kHz at slow is the Sallen-Key feed-through zero, well above the
-band.
+and 59.7 dB), by 2.0 dB at tt, 3.5 dB at slow and 0.9 dB at fast. With a 1 Ohm detector in the
+held chain, as the noise bench takes its response, the held gain is 60.7, 59.3 and 58.6 dB, so
+the two methods still differ by 1.0, 0.6 and 1.1 dB. The cause of the rest was not traced. Read
+the level from the DC gain row and the shape from this curve. The notch near 40 kHz at slow comes
+from the low-pass run itself and lies far above the band.
 
 Noise density
 ~~~~~~~~~~~~~
 
 The input-referred noise density at tt comes from the noise bench's own deck and folding, run
-with its baseband sweep widened to 1 Hz to 3.2 kHz. The baseband output noise of the
-demodulator and low-pass is divided by the low-pass roll-off. The density is flat at 29.3
-nV/rtHz from 20 Hz up, and the low-pass buffers' 1/f noise, which is not chopped, raises it to
-30.1 nV/rtHz at 1 Hz. It is a ``.noise`` estimate without the source resistance.
+with its baseband sweep widened to 1 Hz to 3.2 kHz (run ``sheet-noise``). The output noise of
+the baseband path (demodulator and low-pass) is divided by the low-pass roll-off, so it is
+referred to the signal gain at each frequency. The density is flat at 29.3 nV/rtHz from 20 Hz
+up, the same as the noise bench's figure at 100 Hz. Below that the baseband path's own noise,
+which is not chopped, raises it to 30.1 nV/rtHz at 1 Hz. Like every noise figure here, it is a
+``.noise`` estimate without the source resistance.
 
 .. image:: curve_noise.png
    :width: 70 %
@@ -373,4 +374,38 @@ configuration (``datasheet/sicchop.toml``) includes the project's configuration 
 benches ``transfer``, ``noise_density`` and ``core_step``. ``make plots`` then draws the curves
 into ``doc/`` (``tools/datasheet_plots.py``) and prints the figures quoted here.
 
-SHEET_RUNS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - What it runs
+     - CPU time of one run
+   * - ``sheet-channel``
+     - ``make datasheet-channel``
+     - channel bench at tt, GAIN low, then GAIN high
+     - SHEET_CHANNEL_CPU
+   * - ``sheet-transfer``
+     - ``make datasheet-transfer``
+     - held chain in both chop phases (detector at 200 kOhm and at 1 Ohm) and the low-pass AC,
+       at tt, slow and fast
+     - 18 s a corner
+   * - ``sheet-noise``
+     - ``make datasheet-noise``
+     - noise deck in both chop phases and the low-pass AC, at tt
+     - 26 s
+   * - ``sheet-range``, ``sheet-range-fine``
+     - ``make datasheet-range``
+     - channel core step at tt, 50 uV to 1 mV in
+     - 6.4 to 8 min
+   * - ``sheet-source``
+     - ``make datasheet-source``
+     - channel core step at 50 uV, 50 kOhm to 1 MOhm source, tt, slow and fast
+     - SHEET_SOURCE_CPU
+   * - ``sheet-common-mode``
+     - ``make datasheet-common-mode``
+     - channel core step at 50 uV, 0.3 and 0.9 V common mode, tt, slow and fast
+     - SHEET_CM_CPU
+
+Every run uses one ngspice thread, and the times are those of runs made while other jobs shared
+the machine. The figures are printed again by ``make plots``.

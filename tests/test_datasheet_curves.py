@@ -84,3 +84,16 @@ def test_noise_with_no_rolloff_fails():
     phase_a, phase_b = phases()
     with pytest.raises(WaveError, match="magnitude"):
         noise_density.referred_curve(FREQ, phase_a, phase_b, CHOP, np.array([100.0]), np.zeros(1), np.zeros(1))
+
+
+def test_held_deck_keeps_the_bench_source_unless_asked():
+    assert transfer.held_deck(None) == transfer.HELD
+    deck = transfer.held_deck("1")
+    assert "rdetector source inp 1\n" in deck
+    assert transfer.SOURCE not in deck
+
+
+def test_held_deck_needs_its_source_line(monkeypatch):
+    monkeypatch.setattr(transfer, "HELD", transfer.HELD.replace(transfer.SOURCE, "rdetector source inp 100k"))
+    with pytest.raises(WaveError, match="detector resistance"):
+        transfer.held_deck("1")

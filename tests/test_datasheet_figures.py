@@ -147,27 +147,13 @@ def test_bad_levels_fail(levels, gains):
         figures.linear_range(levels, gains)
 
 
-def test_missing_or_empty_values_fail(tmp_path):
-    with pytest.raises(WaveError, match="no values"):
-        figures.read_values(tmp_path / "values.csv")
-    (tmp_path / "values.csv").write_text("bench,corner,figure,value\n")
-    with pytest.raises(WaveError, match="no rows"):
-        figures.read_values(tmp_path / "values.csv")
-
-
-def test_figures_are_read_from_a_log(tmp_path):
-    log = tmp_path / "post.log"
-    log.write_text("Doing analysis\ngain_db = 61.7\noffset_uv = -0.42\n")
-    assert figures.read_figures(log) == {"gain_db": 61.7, "offset_uv": -0.42}
-
-
-def test_garbled_or_empty_logs_fail(tmp_path):
-    log = tmp_path / "post.log"
-    with pytest.raises(WaveError, match="no log"):
-        figures.read_figures(log)
-    log.write_text("core_step: no such waveform file\n")
-    with pytest.raises(WaveError, match="no figures"):
-        figures.read_figures(log)
-    log.write_text("gain_db = fast\n")
-    with pytest.raises(WaveError, match="not a number"):
-        figures.read_figures(log)
+def test_core_step_folder_needs_its_step_times(tmp_path):
+    from datasheet import core_step
+    (tmp_path / "run.sp").write_text("* run at tt, 1.2 V, 27 C\n.param input_uv=50 source_ohm=200k\n")
+    time, out = step_wave()
+    (tmp_path / "core_step.txt").write_text(
+        "time v(outp) v(outn)\n" + "".join(f"{t:.9e} {0.6 + v / 2:.9e} {0.6 - v / 2:.9e}\n" for t, v in zip(time[::10], out[::10])))
+    with pytest.raises(WaveError, match="step_us, stop_us"):
+        core_step.folder_figures(tmp_path)
+    (tmp_path / "run.sp").write_text("* run at tt, 1.2 V, 27 C\n.param input_uv=50\n.param step_us=380 stop_us=740\n")
+    assert core_step.folder_figures(tmp_path)["gain_db"] == pytest.approx(60.0, abs=0.02)

@@ -21,12 +21,18 @@ def write_table(path, columns, rows):
 
 
 def step_run(out, name, corner, params, gain_db, offset_uv):
+    """A core_step run folder: its deck's parameters and a settled +input, -input waveform."""
     folder = out / "spec" / "core_step" / name
     folder.mkdir(parents=True)
-    lines = [f"* run at {corner}, 1.2 V, 27 C", ".param input_uv=50 source_ohm=200k input_cm=0.6"]
+    lines = [f"* run at {corner}, 1.2 V, 27 C", ".param input_uv=50 source_ohm=200k input_cm=0.6",
+             ".param step_us=380 stop_us=740"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    (folder / "post.log").write_text(f"gain_db = {gain_db}\noffset_uv = {offset_uv}\n")
+    signal = float(params.get("input_uv", 50)) * 1e-6
+    gain = 10 ** (gain_db / 20)
+    time = np.linspace(0, 740e-6, 1481)
+    out = np.where(time < 380e-6, gain * (signal + offset_uv * 1e-6), gain * (-signal + offset_uv * 1e-6))
+    write_table(folder / "core_step.txt", ["time", "v(outp)", "v(outn)"], zip(time, 0.6 + out / 2, 0.6 - out / 2))
 
 
 @pytest.fixture
@@ -47,9 +53,10 @@ def build(tmp_path):
     baseband = np.logspace(0, math.log10(3e3), 36)
     write_table(build / "sheet-noise/spec/noise_density/tt/noise_density.txt", ["frequency", "density_nv"],
                 zip(baseband, 29.3 * (1 + 10 / baseband)))
-    # the levels go in as a shuffled listing, and a slow run must not enter the tt range
+    # the levels go in shuffled over two sweeps, and a slow run must not enter the tt range
     for level in (1000, 50, 5000, 200, 2000, 500):
-        step_run(build / "sheet-range", f"tt_input_uv_{level}.0", "tt", {"input_uv": f"{level}.0"}, LEVELS[level], 0.3)
+        sweep = "sheet-range-fine" if level in (2000, 5000) else "sheet-range"
+        step_run(build / sweep, f"tt_input_uv_{level}.0", "tt", {"input_uv": f"{level}.0"}, LEVELS[level], 0.3)
     step_run(build / "sheet-range", "slow_input_uv_1000.0", "slow", {"input_uv": "1000.0"}, 50.0, 0.3)
     for ohm in (50000, 200000, 1000000):
         step_run(build / "sheet-source", f"tt_source_ohm_{ohm}.0", "tt", {"source_ohm": f"{ohm}.0"}, 61.7, -0.4)
@@ -69,6 +76,7 @@ def test_plots_and_figures_from_known_runs(build, tmp_path, capsys):
         found = re.search(rf"^transfer {corner}: gain at 10 Hz 61.70 dB, -3 dB at (\S+) kHz$", printed, re.M)
         assert float(found.group(1)) == pytest.approx(corner_hz / 1e3, rel=0.01)
     assert "range: gain within 0.5 dB up to 1000 uV, not at 2000 uV" in printed
+    assert "range tt_input_uv_50.0: 50 uV in, gain 61.700 dB, offset 0.30 uV" in printed
     assert "noise tt at 100 Hz: 32.2 nV/rtHz" in printed
     assert "source_ohm tt_source_ohm_1000000.0: 1000 kOhm" in printed
     assert "input_cm tt_input_cm_0.9: 0.9 V" in printed
@@ -78,7 +86,8 @@ def test_plots_and_figures_from_known_runs(build, tmp_path, capsys):
     "sheet-transfer/spec/transfer/slow/transfer.txt",
     "sheet-channel/spec/channel/tt/channel.txt",
     "sheet-noise/spec/noise_density/tt/noise_density.txt",
-    "sheet-range/spec/core_step/tt_input_uv_500.0/post.log",
+    "sheet-range/spec/core_step/tt_input_uv_500.0/core_step.txt",
+    "sheet-range-fine/spec/core_step/tt_input_uv_2000.0/run.sp",
 ])
 def test_a_missing_table_fails(build, tmp_path, capsys, missing):
     (build / missing).unlink()

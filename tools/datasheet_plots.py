@@ -14,7 +14,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from datasheet.figures import corner_frequency, deck_params, linear_range, read_figures  # noqa: E402
+from datasheet.core_step import folder_figures  # noqa: E402
+from datasheet.figures import corner_frequency, deck_params, linear_range  # noqa: E402
 from measure.waves import WaveError, read_table  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -31,27 +32,31 @@ def run_folder(out, bench, run):
 
 def run_corner(deck):
     """The corner named on the first line of a run's deck (* run at tt, 1.2 V, 27 C)."""
+    if not Path(deck).is_file():
+        raise WaveError(f"{deck}: no deck")
     match = re.match(r"\* run at ([^,\s]+),", Path(deck).read_text().split("\n", 1)[0])
     if not match:
         raise WaveError(f"{deck}: no corner on its first line")
     return match.group(1)
 
 
-def step_runs(out, parameter, corner="tt"):
+def step_runs(outs, parameter, corner="tt"):
     """(value of parameter, params, figures, run) for each core_step run at corner, by rising value."""
-    folders = sorted((Path(out) / "spec" / "core_step").glob("*"))
+    if isinstance(outs, (str, Path)):
+        outs = [outs]
+    missing = [str(out) for out in outs if not (Path(out) / "spec" / "core_step").is_dir()]
+    if missing:
+        raise WaveError(f"no core_step runs in {', '.join(missing)}")
+    folders = sorted(folder for out in outs for folder in (Path(out) / "spec" / "core_step").glob("*"))
     runs = []
     for folder in folders:
         if not folder.is_dir() or run_corner(folder / "run.sp") != corner:
             continue
         params = deck_params(folder / "run.sp")
-        figures = read_figures(folder / "post.log")
-        missing = [name for name in ("gain_db", "offset_uv") if name not in figures]
-        if missing:
-            raise WaveError(f"{folder}: no {', '.join(missing)}")
+        figures = folder_figures(folder)
         runs.append((params[parameter], params, figures, folder.name))
     if not runs:
-        raise WaveError(f"{out}: no core_step runs at {corner}")
+        raise WaveError(f"{', '.join(str(out) for out in outs)}: no core_step runs at {corner}")
     return sorted(runs, key=lambda run: run[0])
 
 
@@ -115,8 +120,8 @@ def plot_noise(out, path):
         print(f"noise tt at {at:g} Hz: {value:.1f} nV/rtHz")
 
 
-def plot_range(out, path):
-    runs = step_runs(out, "input_uv")
+def plot_range(outs, path):
+    runs = step_runs(outs, "input_uv")
     levels = [run[0] for run in runs]
     gains = [run[2]["gain_db"] for run in runs]
     held, broken = linear_range([level * 1e-6 for level in levels], gains)
@@ -134,7 +139,8 @@ def plot_range(out, path):
 
 
 def print_steps(out, parameter, unit, scale=1.0):
-    corners = sorted({run_corner(deck) for deck in (Path(out) / "spec" / "core_step").glob("*/run.sp")})
+    corners = sorted({run_corner(folder / "run.sp") for folder in (Path(out) / "spec" / "core_step").glob("*")
+                      if folder.is_dir()})
     if not corners:
         raise WaveError(f"{out}: no core_step runs")
     for corner in corners:
@@ -154,7 +160,7 @@ def main(argv=None):
         plot_transfer(build / "sheet-transfer", doc / "curve_gain.png")
         plot_wakeup(build / "sheet-channel", doc / "curve_wakeup.png")
         plot_noise(build / "sheet-noise", doc / "curve_noise.png")
-        plot_range(build / "sheet-range", doc / "curve_range.png")
+        plot_range([build / "sheet-range", build / "sheet-range-fine"], doc / "curve_range.png")
         print_steps(build / "sheet-source", "source_ohm", "kOhm", 1e-3)
         print_steps(build / "sheet-common-mode", "input_cm", "V")
     except (WaveError, KeyError) as error:
