@@ -64,10 +64,13 @@ datasheet-source: all python
 	signoff sim $(DATASHEET) core_step --corner $(SHEET_CORNERS) --samples 0 -j $(SHEET_JOBS) \
 	  --at source_ohm=50000,200000,1000000 --out build/sheet-source
 
-# the 0.6 V point is the source sweep's 200 kOhm run
+# The 0.6 V point is the source sweep's 200 kOhm run. At slow the channel fails at 0.3 V, so a
+# second sweep looks between 0.3 and 0.6 V there.
 datasheet-common-mode: all python
 	signoff sim $(DATASHEET) core_step --corner $(SHEET_CORNERS) --samples 0 -j $(SHEET_JOBS) \
 	  --at input_cm=0.3,0.9 --out build/sheet-common-mode
+	signoff sim $(DATASHEET) core_step --corner slow --samples 0 -j $(SHEET_JOBS) \
+	  --at input_cm=0.4,0.5 --out build/sheet-common-mode-slow
 
 # curves for the datasheet, committed; they read the runs above
 plots: python

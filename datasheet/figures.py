@@ -12,6 +12,10 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
 
 
+class InvertedOutput(WaveError):
+    """The output moved against the input: a result of the run, not a broken input."""
+
+
 def spice_number(text):
     """A SPICE number with its scale suffix (200k, 1meg, 50u); units after the suffix are ignored."""
     match = NUMBER.match(text.strip())
@@ -51,7 +55,7 @@ def step_figures(time, out, input_v, step_s, stop_s, period_s, plateau_periods=1
     low = window_mean(time, out, stop_s - plateau, stop_s)
     gain = (high - low) / (2.0 * input_v)
     if gain <= 0:
-        raise WaveError(f"output polarity inverted: plateaus {high * 1e3:.4g} mV and {low * 1e3:.4g} mV")
+        raise InvertedOutput(f"output polarity inverted: plateaus {high * 1e3:.4g} mV and {low * 1e3:.4g} mV")
     return {"gain_db": db(gain), "offset_uv": 0.5 * (high + low) / gain * 1e6,
             "high_mv": high * 1e3, "low_mv": low * 1e3}
 

@@ -123,7 +123,7 @@ model's rows stand empty here and are pending in sign-off.
      - 55 to 65
      - channel bench, CI
    * - DC gain, GAIN high (dB)
-     - SHEET_GAIN_HIGH
+     - 41.73
      -
      -
      -
@@ -139,7 +139,7 @@ model's rows stand empty here and are pending in sign-off.
      - 0.8
      - -1.4
      - ±20
-     - channel bench, CI
+     - channel bench, CI; -0.44 at tt in ``sheet-channel``
    * - Residual input offset under mismatch (uV)
      -
      -
@@ -320,7 +320,28 @@ which is not chopped, raises it to 30.1 nV/rtHz at 1 Hz. Like every noise figure
 Input range
 -----------
 
-SHEET_RANGE_TEXT
+The range and the detector figures come from a shortened transient of the channel core
+(``datasheet/core_step.sp``). It holds the six cells and their wire loads, with EN, RST and
+CHOP from kit buffers driven by ideal pulses with 2 ns edges, and the channel bench's detector
+model. EN rises at 5 us and RST falls 90 us later, as the sequencer gives them. The input is +V
+until 380 us and -V from then to the end at 740 us, and gain and offset come from the means of
+the two plateaus over their last 10 chop periods. At 50 uV it gives 61.66 dB and -0.54 uV at
+tt, where the channel bench gives 61.66 dB and -0.44 uV (run ``sheet-channel``), so the shorter
+plateaus move the offset by about 0.1 uV.
+
+The gain stays within 0.5 dB of its small-signal value up to SHEET_RANGE_HELD of input at tt,
+which is an output of about SHEET_RANGE_OUT differential. Beyond that the output no longer
+follows the input. At 1 mV in its plateau is 363 mV, below the 461 mV reached at 500 uV, and
+which stage limits first was not traced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (uV)
+     - Gain (dB)
+     - Offset (uV)
+     - Output plateau, +V (mV)
+SHEET_RANGE_ROWS
 
 .. image:: curve_range.png
    :width: 70 %
@@ -384,7 +405,7 @@ into ``doc/`` (``tools/datasheet_plots.py``) and prints the figures quoted here.
    * - ``sheet-channel``
      - ``make datasheet-channel``
      - channel bench at tt, GAIN low, then GAIN high
-     - SHEET_CHANNEL_CPU
+     - 26 min
    * - ``sheet-transfer``
      - ``make datasheet-transfer``
      - held chain in both chop phases (detector at 200 kOhm and at 1 Ohm) and the low-pass AC,

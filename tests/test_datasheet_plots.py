@@ -20,7 +20,7 @@ def write_table(path, columns, rows):
     path.write_text(" ".join(columns) + "\n" + "".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
 
 
-def step_run(out, name, corner, params, gain_db, offset_uv):
+def step_run(out, name, corner, params, gain_db, offset_uv, polarity=1):
     """A core_step run folder: its deck's parameters and a settled +input, -input waveform."""
     folder = out / "spec" / "core_step" / name
     folder.mkdir(parents=True)
@@ -29,7 +29,7 @@ def step_run(out, name, corner, params, gain_db, offset_uv):
     lines += [f".param {key}={value}" for key, value in params.items()]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     signal = float(params.get("input_uv", 50)) * 1e-6
-    gain = 10 ** (gain_db / 20)
+    gain = polarity * 10 ** (gain_db / 20)
     time = np.linspace(0, 740e-6, 1481)
     out = np.where(time < 380e-6, gain * (signal + offset_uv * 1e-6), gain * (-signal + offset_uv * 1e-6))
     write_table(folder / "core_step.txt", ["time", "v(outp)", "v(outn)"], zip(time, 0.6 + out / 2, 0.6 - out / 2))
@@ -62,6 +62,10 @@ def build(tmp_path):
         step_run(build / "sheet-source", f"tt_source_ohm_{ohm}.0", "tt", {"source_ohm": f"{ohm}.0"}, 61.7, -0.4)
     for volts in (0.3, 0.6, 0.9):
         step_run(build / "sheet-common-mode", f"tt_input_cm_{volts}", "tt", {"input_cm": volts}, 61.7, -0.4)
+    # an output that moves against the input is a result and is printed as one
+    step_run(build / "sheet-common-mode", "slow_input_cm_0.3", "slow", {"input_cm": 0.3}, 44.0, 0.0, polarity=-1)
+    for volts in (0.4, 0.5):
+        step_run(build / "sheet-common-mode-slow", f"slow_input_cm_{volts}", "slow", {"input_cm": volts}, 59.9, 1.0)
     return build
 
 
@@ -80,6 +84,14 @@ def test_plots_and_figures_from_known_runs(build, tmp_path, capsys):
     assert "noise tt at 100 Hz: 32.2 nV/rtHz" in printed
     assert "source_ohm tt_source_ohm_1000000.0: 1000 kOhm" in printed
     assert "input_cm tt_input_cm_0.9: 0.9 V" in printed
+    assert "input_cm slow_input_cm_0.3: 0.3 V, output polarity inverted" in printed
+    assert "input_cm slow_input_cm_0.5: 0.5 V, gain 59.900 dB, offset 1.00 uV" in printed
+
+
+def test_an_inverted_run_in_the_range_fails(build, tmp_path, capsys):
+    step_run(build / "sheet-range-fine", "tt_input_uv_300.0", "tt", {"input_uv": "300.0"}, 61.6, 0.0, polarity=-1)
+    assert plots.main(["--build", str(build), "--doc", str(tmp_path)]) == 1
+    assert "polarity inverted" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("missing", [

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from datasheet.core_step import folder_figures  # noqa: E402
-from datasheet.figures import corner_frequency, deck_params, linear_range  # noqa: E402
+from datasheet.figures import InvertedOutput, corner_frequency, deck_params, linear_range  # noqa: E402
 from measure.waves import WaveError, read_table  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -40,8 +40,12 @@ def run_corner(deck):
     return match.group(1)
 
 
-def step_runs(outs, parameter, corner="tt"):
-    """(value of parameter, params, figures, run) for each core_step run at corner, by rising value."""
+def step_runs(outs, parameter, corner="tt", allow_inverted=False):
+    """(value of parameter, params, figures, run) for each core_step run at corner, by rising value.
+
+    With allow_inverted, a run whose output moved against its input gives its error in place of
+    its figures.
+    """
     if isinstance(outs, (str, Path)):
         outs = [outs]
     missing = [str(out) for out in outs if not (Path(out) / "spec" / "core_step").is_dir()]
@@ -53,7 +57,12 @@ def step_runs(outs, parameter, corner="tt"):
         if not folder.is_dir() or run_corner(folder / "run.sp") != corner:
             continue
         params = deck_params(folder / "run.sp")
-        figures = folder_figures(folder)
+        try:
+            figures = folder_figures(folder)
+        except InvertedOutput as error:
+            if not allow_inverted:
+                raise
+            figures = error
         runs.append((params[parameter], params, figures, folder.name))
     if not runs:
         raise WaveError(f"{', '.join(str(out) for out in outs)}: no core_step runs at {corner}")
@@ -144,7 +153,10 @@ def print_steps(out, parameter, unit, scale=1.0):
     if not corners:
         raise WaveError(f"{out}: no core_step runs")
     for corner in corners:
-        for value, params, figures, name in step_runs(out, parameter, corner):
+        for value, params, figures, name in step_runs(out, parameter, corner, allow_inverted=True):
+            if isinstance(figures, InvertedOutput):
+                print(f"{parameter} {name}: {value * scale:g} {unit}, {figures}")
+                continue
             print(f"{parameter} {name}: {value * scale:g} {unit}, gain {figures['gain_db']:.3f} dB, "
                   f"offset {figures['offset_uv']:.2f} uV")
 
@@ -163,6 +175,7 @@ def main(argv=None):
         plot_range([build / "sheet-range", build / "sheet-range-fine"], doc / "curve_range.png")
         print_steps(build / "sheet-source", "source_ohm", "kOhm", 1e-3)
         print_steps(build / "sheet-common-mode", "input_cm", "V")
+        print_steps(build / "sheet-common-mode-slow", "input_cm", "V")
     except (WaveError, KeyError) as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1
