@@ -39,7 +39,6 @@ crossings: all python
 # runs behind the datasheet's curves and figures, outside CI; each writes build/sheet-NAME
 DATASHEET := datasheet/sicchop.toml
 SHEET_JOBS ?= 2
-SHEET_CORNERS ?= tt,slow,fast
 
 datasheet-runs: datasheet-transfer datasheet-noise datasheet-channel datasheet-range datasheet-source datasheet-common-mode
 
@@ -53,24 +52,20 @@ datasheet-noise: all python
 datasheet-channel: all python
 	signoff sim signoff/sicchop.toml channel --corner tt -j 1 --out build/sheet-channel
 
-# the output is limited by 1 mV in, so the second sweep fills in below 500 uV
 datasheet-range: all python
 	signoff sim $(DATASHEET) core_step --corner tt --samples 0 -j $(SHEET_JOBS) \
-	  --at input_uv=50,200,500,1000 --out build/sheet-range
-	signoff sim $(DATASHEET) core_step --corner tt --samples 0 -j $(SHEET_JOBS) \
-	  --at input_uv=300,400 --out build/sheet-range-fine
+	  --at input_uv=50,200,300,400,500 --out build/sheet-range
 
+# the 200 kOhm point at each corner is also the common-mode sweep's 0.6 V point
 datasheet-source: all python
-	signoff sim $(DATASHEET) core_step --corner $(SHEET_CORNERS) --samples 0 -j $(SHEET_JOBS) \
+	signoff sim $(DATASHEET) core_step --corner tt --samples 0 -j $(SHEET_JOBS) \
 	  --at source_ohm=50000,200000,1000000 --out build/sheet-source
+	signoff sim $(DATASHEET) core_step --corner slow,fast --samples 0 -j $(SHEET_JOBS) \
+	  --at source_ohm=200000,1000000 --out build/sheet-source-corners
 
-# The 0.6 V point is the source sweep's 200 kOhm run. At slow the channel fails at 0.3 V, so a
-# second sweep looks between 0.3 and 0.6 V there.
 datasheet-common-mode: all python
-	signoff sim $(DATASHEET) core_step --corner $(SHEET_CORNERS) --samples 0 -j $(SHEET_JOBS) \
+	signoff sim $(DATASHEET) core_step --corner tt,slow,fast --samples 0 -j $(SHEET_JOBS) \
 	  --at input_cm=0.3,0.9 --out build/sheet-common-mode
-	signoff sim $(DATASHEET) core_step --corner slow --samples 0 -j $(SHEET_JOBS) \
-	  --at input_cm=0.4,0.5 --out build/sheet-common-mode-slow
 
 # curves for the datasheet, committed; they read the runs above
 plots: python

@@ -53,19 +53,20 @@ def build(tmp_path):
     baseband = np.logspace(0, math.log10(3e3), 36)
     write_table(build / "sheet-noise/spec/noise_density/tt/noise_density.txt", ["frequency", "density_nv"],
                 zip(baseband, 29.3 * (1 + 10 / baseband)))
-    # the levels go in shuffled over two sweeps, and a slow run must not enter the tt range
+    # the levels go in shuffled, and a slow run must not enter the tt range
     for level in (1000, 50, 5000, 200, 2000, 500):
-        sweep = "sheet-range-fine" if level in (2000, 5000) else "sheet-range"
-        step_run(build / sweep, f"tt_input_uv_{level}.0", "tt", {"input_uv": f"{level}.0"}, LEVELS[level], 0.3)
+        step_run(build / "sheet-range", f"tt_input_uv_{level}.0", "tt", {"input_uv": f"{level}.0"}, LEVELS[level], 0.3)
     step_run(build / "sheet-range", "slow_input_uv_1000.0", "slow", {"input_uv": "1000.0"}, 50.0, 0.3)
     for ohm in (50000, 200000, 1000000):
         step_run(build / "sheet-source", f"tt_source_ohm_{ohm}.0", "tt", {"source_ohm": f"{ohm}.0"}, 61.7, -0.4)
+    for ohm in (200000, 1000000):
+        step_run(build / "sheet-source-corners", f"fast_source_ohm_{ohm}.0", "fast", {"source_ohm": f"{ohm}.0"},
+                 59.7, -8.5)
     for volts in (0.3, 0.6, 0.9):
         step_run(build / "sheet-common-mode", f"tt_input_cm_{volts}", "tt", {"input_cm": volts}, 61.7, -0.4)
     # an output that moves against the input is a result and is printed as one
     step_run(build / "sheet-common-mode", "slow_input_cm_0.3", "slow", {"input_cm": 0.3}, 44.0, 0.0, polarity=-1)
-    for volts in (0.4, 0.5):
-        step_run(build / "sheet-common-mode-slow", f"slow_input_cm_{volts}", "slow", {"input_cm": volts}, 59.9, 1.0)
+    step_run(build / "sheet-common-mode", "slow_input_cm_0.9", "slow", {"input_cm": 0.9}, 59.9, 1.0)
     return build
 
 
@@ -85,11 +86,12 @@ def test_plots_and_figures_from_known_runs(build, tmp_path, capsys):
     assert "source_ohm tt_source_ohm_1000000.0: 1000 kOhm" in printed
     assert "input_cm tt_input_cm_0.9: 0.9 V" in printed
     assert "input_cm slow_input_cm_0.3: 0.3 V, output polarity inverted" in printed
-    assert "input_cm slow_input_cm_0.5: 0.5 V, gain 59.900 dB, offset 1.00 uV" in printed
+    assert "input_cm slow_input_cm_0.9: 0.9 V, gain 59.900 dB, offset 1.00 uV" in printed
+    assert "source_ohm fast_source_ohm_1000000.0: 1000 kOhm, gain 59.700 dB, offset -8.50 uV" in printed
 
 
 def test_an_inverted_run_in_the_range_fails(build, tmp_path, capsys):
-    step_run(build / "sheet-range-fine", "tt_input_uv_300.0", "tt", {"input_uv": "300.0"}, 61.6, 0.0, polarity=-1)
+    step_run(build / "sheet-range", "tt_input_uv_300.0", "tt", {"input_uv": "300.0"}, 61.6, 0.0, polarity=-1)
     assert plots.main(["--build", str(build), "--doc", str(tmp_path)]) == 1
     assert "polarity inverted" in capsys.readouterr().err
 
@@ -99,7 +101,8 @@ def test_an_inverted_run_in_the_range_fails(build, tmp_path, capsys):
     "sheet-channel/spec/channel/tt/channel.txt",
     "sheet-noise/spec/noise_density/tt/noise_density.txt",
     "sheet-range/spec/core_step/tt_input_uv_500.0/core_step.txt",
-    "sheet-range-fine/spec/core_step/tt_input_uv_2000.0/run.sp",
+    "sheet-range/spec/core_step/tt_input_uv_2000.0/run.sp",
+    "sheet-source-corners/spec/core_step/fast_source_ohm_200000.0/core_step.txt",
 ])
 def test_a_missing_table_fails(build, tmp_path, capsys, missing):
     (build / missing).unlink()

@@ -147,13 +147,14 @@ def plot_range(outs, path):
     finish(figure, path)
 
 
-def print_steps(out, parameter, unit, scale=1.0):
-    corners = sorted({run_corner(folder / "run.sp") for folder in (Path(out) / "spec" / "core_step").glob("*")
-                      if folder.is_dir()})
+def print_steps(outs, parameter, unit, scale=1.0):
+    decks = [folder / "run.sp" for out in outs for folder in (Path(out) / "spec" / "core_step").glob("*")
+             if folder.is_dir()]
+    corners = sorted({run_corner(deck) for deck in decks})
     if not corners:
-        raise WaveError(f"{out}: no core_step runs")
+        raise WaveError(f"{', '.join(str(out) for out in outs)}: no core_step runs")
     for corner in corners:
-        for value, params, figures, name in step_runs(out, parameter, corner, allow_inverted=True):
+        for value, params, figures, name in step_runs(outs, parameter, corner, allow_inverted=True):
             if isinstance(figures, InvertedOutput):
                 print(f"{parameter} {name}: {value * scale:g} {unit}, {figures}")
                 continue
@@ -172,10 +173,9 @@ def main(argv=None):
         plot_transfer(build / "sheet-transfer", doc / "curve_gain.png")
         plot_wakeup(build / "sheet-channel", doc / "curve_wakeup.png")
         plot_noise(build / "sheet-noise", doc / "curve_noise.png")
-        plot_range([build / "sheet-range", build / "sheet-range-fine"], doc / "curve_range.png")
-        print_steps(build / "sheet-source", "source_ohm", "kOhm", 1e-3)
-        print_steps(build / "sheet-common-mode", "input_cm", "V")
-        print_steps(build / "sheet-common-mode-slow", "input_cm", "V")
+        plot_range([build / "sheet-range"], doc / "curve_range.png")
+        print_steps([build / "sheet-source", build / "sheet-source-corners"], "source_ohm", "kOhm", 1e-3)
+        print_steps([build / "sheet-common-mode"], "input_cm", "V")
     except (WaveError, KeyError) as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1
