@@ -323,16 +323,15 @@ Input range
 The range and the detector figures come from a shortened transient of the channel core
 (``datasheet/core_step.sp``). It holds the six cells and their wire loads, with EN, RST and
 CHOP from kit buffers driven by ideal pulses with 2 ns edges, and the channel bench's detector
-model. EN rises at 5 us and RST falls 90 us later, as the sequencer gives them. The input is +V
-until 380 us and -V from then to the end at 740 us, and gain and offset come from the means of
-the two plateaus over their last 10 chop periods. At 50 uV it gives 61.66 dB and -0.54 uV at
-tt, where the channel bench gives 61.66 dB and -0.44 uV (run ``sheet-channel``), so the shorter
-plateaus move the offset by about 0.1 uV.
+model. The supply ramps from zero over 10 us, EN rises at 20 us and RST falls 90 us later, as
+the sequencer gives them. The input is +V until 400 us and -V from then to the end at 760 us,
+and gain and offset come from the means of the two plateaus over their last 10 chop periods.
+At 50 uV and tt it gives 61.66 dB and -0.54 uV, where the channel bench gives 61.66 dB and
+-0.44 uV (run ``sheet-channel``), so the shorter plateaus move the offset by about 0.1 uV.
 
-The gain stays within 0.5 dB of its small-signal value up to SHEET_RANGE_HELD of input at tt,
-which is an output of about SHEET_RANGE_OUT differential. Beyond that the output no longer
-follows the input. At 1 mV in its plateau is 363 mV, below the 461 mV reached at 500 uV, and
-which stage limits first was not traced.
+The gain stays within 0.5 dB of its small-signal value up to 300 uV of input at tt (run
+``sheet-range``), an output of about 360 mV differential. At 400 uV it is 1.0 dB down and at 500 uV
+2.4 dB down, where the output plateau has reached only 462 mV.
 
 .. list-table::
    :header-rows: 1
@@ -340,8 +339,27 @@ which stage limits first was not traced.
    * - Input (uV)
      - Gain (dB)
      - Offset (uV)
-     - Output plateau, +V (mV)
-SHEET_RANGE_ROWS
+     - Output plateau at +V (mV)
+   * - 50
+     - 61.66
+     - -0.54
+     - 59.8
+   * - 200
+     - 61.68
+     - -0.51
+     - 242.1
+   * - 300
+     - 61.52
+     - -0.43
+     - 357.0
+   * - 400
+     - 60.67
+     - -0.18
+     - 431.9
+   * - 500
+     - 59.30
+     - -0.05
+     - 461.5
 
 .. image:: curve_range.png
    :width: 70 %
@@ -349,7 +367,32 @@ SHEET_RANGE_ROWS
 Detector source and common mode
 -------------------------------
 
-SHEET_SOURCE_TEXT
+The same bench, at 50 uV in, was run with other detector resistances (runs ``sheet-source``
+and ``sheet-source-corners``) and other input common-mode levels (run ``sheet-common-mode``).
+The common mode is the reference node's voltage, which INN follows and INP sits on. The
+200 kOhm, 0.6 V point is the source sweep's run at each corner.
+
+SOURCE_TEXT
+
+.. list-table:: Detector resistance, 0.6 V common mode
+   :header-rows: 1
+
+   * - Source (kOhm)
+     - tt gain (dB), offset (uV)
+     - slow
+     - fast
+SOURCE_ROWS
+
+CM_TEXT
+
+.. list-table:: Input common mode, 200 kOhm source
+   :header-rows: 1
+
+   * - Common mode (V)
+     - tt gain (dB), offset (uV)
+     - slow
+     - fast
+CM_ROWS
 
 Layout
 ------
@@ -415,18 +458,18 @@ into ``doc/`` (``tools/datasheet_plots.py``) and prints the figures quoted here.
      - ``make datasheet-noise``
      - noise deck in both chop phases and the low-pass AC, at tt
      - 26 s
-   * - ``sheet-range``, ``sheet-range-fine``
+   * - ``sheet-range``
      - ``make datasheet-range``
-     - channel core step at tt, 50 uV to 1 mV in
-     - 6.4 to 8 min
-   * - ``sheet-source``
+     - channel core step at tt, 50 to 500 uV in
+     - RANGE_CPU
+   * - ``sheet-source``, ``sheet-source-corners``
      - ``make datasheet-source``
-     - channel core step at 50 uV, 50 kOhm to 1 MOhm source, tt, slow and fast
-     - SHEET_SOURCE_CPU
+     - channel core step at 50 uV, 50 kOhm to 1 MOhm at tt, 200 kOhm and 1 MOhm at slow and fast
+     - SOURCE_CPU
    * - ``sheet-common-mode``
      - ``make datasheet-common-mode``
      - channel core step at 50 uV, 0.3 and 0.9 V common mode, tt, slow and fast
-     - SHEET_CM_CPU
+     - CM_CPU
 
 Every run uses one ngspice thread, and the times are those of runs made while other jobs shared
 the machine. The figures are printed again by ``make plots``.
