@@ -372,7 +372,11 @@ and ``sheet-source-corners``) and other input common-mode levels (run ``sheet-co
 The common mode is the reference node's voltage, which INN follows and INP sits on. The
 200 kOhm, 0.6 V point is the source sweep's run at each corner.
 
-SOURCE_TEXT
+The offset (at most 20 uV) and gain (55 to 65 dB) rows hold from 50 kOhm to 1 MOhm at every
+corner run. At 1 MOhm the gain falls by 0.9 dB at tt and 1.4 dB at slow, as the modulator's
+switched input resistance of about 7 MOhm divides the source voltage. The offset grows with the
+source to -8.7 uV at fast, which misses the 5 uV stretch figure. The 50 kOhm point was run at
+tt only.
 
 .. list-table:: Detector resistance, 0.6 V common mode
    :header-rows: 1
@@ -381,9 +385,23 @@ SOURCE_TEXT
      - tt gain (dB), offset (uV)
      - slow
      - fast
-SOURCE_ROWS
+   * - 50
+     - 61.65, 0.02
+     - not run
+     - not run
+   * - 200
+     - 61.66, -0.54
+     - 59.93, 0.36
+     - 59.72, -1.44
+   * - 1000
+     - 60.80, -3.29
+     - 58.56, 0.94
+     - 59.16, -8.69
 
-CM_TEXT
+At tt and fast both rows hold from 0.3 to 0.9 V, with the largest offset (-17.0 uV) at 0.9 V
+and fast. At slow the channel works at 0.6 and 0.9 V, but at 0.3 V its output is inverted
+(about 44 dB with the wrong sign), which is recorded with the design failures. The levels
+between 0.3 and 0.6 V were not run at slow.
 
 .. list-table:: Input common mode, 200 kOhm source
    :header-rows: 1
@@ -392,7 +410,18 @@ CM_TEXT
      - tt gain (dB), offset (uV)
      - slow
      - fast
-CM_ROWS
+   * - 0.3
+     - 61.85, 0.67
+     - inverted
+     - 59.76, 4.61
+   * - 0.6
+     - 61.66, -0.54
+     - 59.93, 0.36
+     - 59.72, -1.44
+   * - 0.9
+     - 61.65, -4.58
+     - 59.93, -1.25
+     - 59.72, -16.98
 
 Layout
 ------
@@ -461,15 +490,15 @@ into ``doc/`` (``tools/datasheet_plots.py``) and prints the figures quoted here.
    * - ``sheet-range``
      - ``make datasheet-range``
      - channel core step at tt, 50 to 500 uV in
-     - RANGE_CPU
+     - 4.7 to 6.5 min
    * - ``sheet-source``, ``sheet-source-corners``
      - ``make datasheet-source``
      - channel core step at 50 uV, 50 kOhm to 1 MOhm at tt, 200 kOhm and 1 MOhm at slow and fast
-     - SOURCE_CPU
+     - 4.7 to 6 min
    * - ``sheet-common-mode``
      - ``make datasheet-common-mode``
      - channel core step at 50 uV, 0.3 and 0.9 V common mode, tt, slow and fast
-     - CM_CPU
+     - 5 to 6 min
 
 Every run uses one ngspice thread, and the times are those of runs made while other jobs shared
 the machine. The figures are printed again by ``make plots``.

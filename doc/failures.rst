@@ -330,3 +330,14 @@ Offset of 5.1 uV on the extracted modulator at tt
    two risers are now stacked on the axis (chopb on Metal3 over phase on Metal2) and the X
    buses run 3 um above the clock buses. Both X nodes now see 0.22 fF to chopb and 0.32 fF to
    phase, and the bench reads -0.55 uV at tt.
+
+Channel
+-------
+
+Output inverted at 0.3 V input common mode, slow
+   In the datasheet's core step run at slow (ss, 1.08 V, -20 C) with the detector's reference
+   at 0.3 V, +50 uV in settled the output at -10.9 mV and -50 uV at +6.2 mV, so the channel
+   gave about 44 dB with the wrong sign. At tt and fast the same input works (61.85 and
+   59.76 dB), and at slow 0.6 and 0.9 V work. The cause has not been traced and nothing
+   was changed. The specification places the detector at 0.6 V. At slow the datasheet gives 0.6 to
+   0.9 V as the tested range, and 0.4 and 0.5 V were not run.
