@@ -395,3 +395,14 @@ READY glitched in the routed netlist
    count and ``counted`` clear one edge before GAINQ moves. READY after a GAIN change comes
    one cycle later (edge 163). The ``logic`` bench runs the netlist on every sign-off and
    counts such pulses (``gate_ready_pulses``), now 0.
+
+Channel
+-------
+
+Output inverted at 0.3 V input common mode, slow
+   In the datasheet's core step run at slow (ss, 1.08 V, -20 C) with the detector's reference
+   at 0.3 V, +50 uV in settled the output at -10.9 mV and -50 uV at +6.2 mV, so the channel
+   gave about 44 dB with the wrong sign. At tt and fast the same input works (61.85 and
+   59.76 dB), and at slow 0.6 and 0.9 V work. The cause has not been traced and nothing
+   was changed. The specification places the detector at 0.6 V. At slow the datasheet gives 0.6 to
+   0.9 V as the tested range, and 0.4 and 0.5 V were not run.

@@ -51,9 +51,15 @@ def run_benches(folder, header, netlist, pdk, gain_pin, settings, timeout):
 
 
 def model_run(folder, header, netlist, vdd, gain_pin, settings=None, timeout=600.0):
+    """The model's figures; its baseband response goes to response.txt in folder."""
     settings = settings or Settings()
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     tables = run_benches(folder, header, netlist, pdk, gain_pin, settings, timeout)
-    return chain_figures(vdd=vdd, settings=settings, **tables)
+    (freq, gain_db), figures = chain_figures(vdd=vdd, settings=settings, **tables)
+    with (Path(folder) / "response.txt").open("w") as out:
+        out.write("frequency gain_db\n")
+        for f, g in zip(freq, gain_db):
+            out.write(f"{f:.6e} {g:.6f}\n")
+    return figures
 
 

@@ -181,7 +181,10 @@ def chain_figures(front_ac, front_noise, front_tran, back_ac, back_node, back_no
     whole = np.array([demodulated(f)[0] for f in grid]) * interpolate_complex(freq_b, lowpass, grid)
     band = eq.bandwidth(grid, whole)
 
-    return {
+    # the swept response stays out of the figures; model.bench writes it beside them
+    response = (grid, 20 * np.log10(np.abs(whole)))
+
+    return response, {
         "gain_db": 20 * math.log10(gain),
         "offset_uv": (modulator_v + baseband_offset) * 1e6,
         "bandwidth_khz": band / 1e3,

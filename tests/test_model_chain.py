@@ -66,7 +66,7 @@ def ideal_gain(biquad, mfb, lowpass_gain):
 
 
 def test_gain_of_an_ideal_chain_is_the_harmonic_sum():
-    figures = chain_figures(**tables())
+    _, figures = chain_figures(**tables())
     expected = ideal_gain((150e3, 0.5, -130.0), (170e3, 0.6, -14.0), 0.98)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(expected), abs=0.01)
     assert figures["input_factor_db"] == pytest.approx(0.0, abs=0.01)
@@ -77,7 +77,7 @@ def test_gain_of_an_ideal_chain_is_the_harmonic_sum():
 
 def test_phase_error_costs_its_cosine():
     """Centres away from the chop frequency shift the fundamental: 8/pi^2 |H| cos(phi)."""
-    figures = chain_figures(**tables(biquad=(120e3, 1.5, -130.0)))
+    _, figures = chain_figures(**tables(biquad=(120e3, 1.5, -130.0)))
     h = eq.bandpass(FC, 120e3, 1.5, -130.0) * eq.bandpass(FC, 170e3, 0.6, -14.0)
     assert figures["phase_error_deg"] == pytest.approx(math.degrees(np.angle(h)), abs=0.1)
     assert 10 ** (figures["fundamental_db"] / 20) == pytest.approx(
@@ -85,17 +85,17 @@ def test_phase_error_costs_its_cosine():
 
 
 def test_bandwidth_follows_the_lowpass():
-    figures = chain_figures(**tables(lowpass_hz=4e3))
+    _, figures = chain_figures(**tables(lowpass_hz=4e3))
     assert figures["bandwidth_khz"] == pytest.approx(4.0, rel=0.05)
-    assert chain_figures(**tables(lowpass_hz=2e3))["bandwidth_khz"] == pytest.approx(2.0, rel=0.05)
+    assert chain_figures(**tables(lowpass_hz=2e3))[1]["bandwidth_khz"] == pytest.approx(2.0, rel=0.05)
 
 
 def test_modulator_offset_from_spike_charge_time_constant_and_period():
     # 1 mV and 0.5 mV spikes of 100 ns each period: (1e-3 + 0.5e-3) * 100e-9 / 5e-6 = 30 uV
-    figures = chain_figures(**tables(modulator=(1e-3, 0.5e-3, 100e-9)))
+    _, figures = chain_figures(**tables(modulator=(1e-3, 0.5e-3, 100e-9)))
     assert figures["modulator_offset_uv"] == pytest.approx(30.0, rel=0.02)
     assert figures["modulator_tau_ns"] == pytest.approx(100.0, rel=0.02)
-    flipped = chain_figures(**tables(modulator=(-1e-3, -0.5e-3, 100e-9), modulator_plateau=-2e-6))
+    _, flipped = chain_figures(**tables(modulator=(-1e-3, -0.5e-3, 100e-9), modulator_plateau=-2e-6))
     assert flipped["modulator_offset_uv"] == pytest.approx(-32.0, rel=0.02)
     assert flipped["offset_uv"] == pytest.approx(flipped["modulator_offset_uv"] + flipped["baseband_offset_uv"])
 
@@ -103,17 +103,17 @@ def test_modulator_offset_from_spike_charge_time_constant_and_period():
 def test_baseband_offset_is_referred_through_the_whole_gain():
     gain = ideal_gain((150e3, 0.5, -130.0), (170e3, 0.6, -14.0), 0.98)
     # low-pass offset 1 mV at the output, and a demodulator mean of 2 mV from spikes
-    figures = chain_figures(**tables(held_out=1e-3, held_dem=0.0, dem=(2e-3 * T / 2 / 10e-9, 2e-3 * T / 2 / 10e-9, 10e-9),
+    _, figures = chain_figures(**tables(held_out=1e-3, held_dem=0.0, dem=(2e-3 * T / 2 / 10e-9, 2e-3 * T / 2 / 10e-9, 10e-9),
                                      modulator=(0.0, 0.0, 100e-9)))
     expected = (1e-3 + 0.98 * 2e-3) / gain
     assert figures["baseband_offset_uv"] == pytest.approx(expected * 1e6, rel=0.02)
     assert figures["offset_uv"] == pytest.approx(expected * 1e6, rel=0.02)
-    low = chain_figures(**tables(held_out=-1e-3, modulator=(0.0, 0.0, 100e-9)))
+    _, low = chain_figures(**tables(held_out=-1e-3, modulator=(0.0, 0.0, 100e-9)))
     assert low["baseband_offset_uv"] == pytest.approx(-1e-3 / gain * 1e6, rel=0.02)
 
 
 def test_a_load_on_the_mfb_stage_that_draws_nothing_at_dc_changes_nothing_for_an_ideal_source():
-    figures = chain_figures(**tables(load_siemens=1e-6))
+    _, figures = chain_figures(**tables(load_siemens=1e-6))
     assert figures["chopped_load_db"] == pytest.approx(0.0, abs=1e-3)
 
 
