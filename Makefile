@@ -12,7 +12,7 @@ LAYOUTS := modulator biquad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists layout pictures sequencer flow python channel channel-mismatch crossings test check clean
-.PHONY: datasheet-runs datasheet-transfer datasheet-noise datasheet-channel datasheet-range
+.PHONY: datasheet-runs datasheet-transfer datasheet-noise datasheet-range
 .PHONY: datasheet-source datasheet-common-mode plots
 
 all: netlists layout sequencer flow
@@ -49,17 +49,14 @@ crossings: all python
 DATASHEET := datasheet/sicchop.toml
 SHEET_JOBS ?= 2
 
-datasheet-runs: datasheet-transfer datasheet-noise datasheet-channel datasheet-range datasheet-source datasheet-common-mode
+# the wake-up curve reads the nominal tt run of channel-mismatch
+datasheet-runs: datasheet-transfer datasheet-noise channel-mismatch datasheet-range datasheet-source datasheet-common-mode
 
 datasheet-transfer: all python
 	signoff sim $(DATASHEET) transfer --corner tt,slow,fast --samples 0 -j $(SHEET_JOBS) --out build/sheet-transfer
 
 datasheet-noise: all python
 	signoff sim $(DATASHEET) noise_density --corner tt --samples 0 -j 1 --out build/sheet-noise
-
-# the channel bench also runs GAIN high at tt, for its offset row there
-datasheet-channel: all python
-	signoff sim signoff/sicchop.toml channel --corner tt -j 1 --out build/sheet-channel
 
 datasheet-range: all python
 	signoff sim $(DATASHEET) core_step --corner tt --samples 0 -j $(SHEET_JOBS) \

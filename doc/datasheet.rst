@@ -3,14 +3,14 @@ sicchop datasheet
 
 sicchop is one readout channel for a FET THz detector. It gives about 60 dB of DC gain on
 microvolt signals (40 dB with GAIN high), wakes from power-down in well under 1 ms, and draws
-about 40 uW at 1.2 V. The channel is a hard macro on IHP SG13G2 built from sg13_lv devices
+about 41 uW at 1.2 V. The channel is a hard macro on IHP SG13G2 built from sg13_lv devices
 only, for 1.08 to 1.32 V and -20 to 85 C.
 
 Functions
 ---------
 
 The modulator chops the detector voltage at the 200 kHz CLK rate into 4 pF input
-capacitors. A Gm-C biquad at 200 kHz (about 42 dB, Q 0.5) and a multiple-feedback stage behind
+capacitors. A Gm-C biquad near 200 kHz (about 42 dB, Q 0.4) and a multiple-feedback stage behind
 source followers (about 23 dB, Q 0.6) amplify it. The demodulator, on the same clock, returns
 it to DC, and a Sallen-Key low-pass (5.8 kHz at typical) removes the chopping residue. The
 amplifier's own offset and 1/f noise land at the chop frequency and are filtered away. A
@@ -56,10 +56,11 @@ Wake-up timing
 
 EN is the inverse of PD with no clock, so the bias starts as soon as PD falls. Everything else
 runs from CLK behind a two-cycle reset synchroniser. RST holds the filters for 16 cycles and
-READY rises when the count reaches 160, so RST falls 18 CLK cycles and READY rises 162 cycles
-after PD falls (90 us and 810 us at 200 kHz). CHOP starts with the synchroniser's output and runs
-through a clock gate. A change of GAIN drops READY at once and restarts the count of 160 cycles
-when the synchronised GAINQ takes the new value.
+READY rises on the edge after the count reaches 160, so RST falls 18 CLK cycles and READY rises
+162 cycles after PD falls (90 us and 810 us at 200 kHz). CHOP starts with the synchroniser's
+output and runs through a clock gate. A change of GAIN drops READY at once. GAINQ takes the new
+value on the third CLK edge after it, the count restarts one edge before that, and READY rises
+again 163 cycles after the change (the sequencer document gives the detail).
 
 .. list-table::
    :header-rows: 1
@@ -69,22 +70,23 @@ when the synchronised GAINQ takes the new value.
      - Source
    * - EN high
      - at once
-     - sequencer directed test
+     - logic bench (RTL and routed netlist), CI
    * - Bias within 2 %
-     - 3.6 us at slow
-     - startup bench, schematic, CI run
+     - 3.1 / 3.6 / 2.3 us at tt / slow / fast
+     - startup bench, schematic, CI
    * - RST low
      - 18 cycles (90 us)
-     - sequencer directed test
+     - logic bench, CI
    * - Output within 1 % of its plateau
      - 243 / 313 / 161 us at tt / slow / fast
-     - channel bench, extracted core, CI run
+     - channel bench, extracted core, CI
    * - READY high
      - 162 cycles (810 us)
-     - sequencer directed test and channel bench (805 us at tt)
+     - logic bench, CI, and channel bench (805 us at tt)
 
-The plot below is the channel bench at tt (run ``sheet-channel``). PD is released at 20 us, the
-input is +50 uV until 1.1 ms and -50 uV after it, and the output is differential.
+The plot below is the channel bench at tt, the nominal run of ``make channel-mismatch`` (run
+``channel-mismatch``). PD is released at 20 us, the input is +50 uV until 1.1 ms and -50 uV
+after it, and the output is differential.
 
 .. image:: curve_wakeup.png
    :width: 70 %
@@ -92,14 +94,13 @@ input is +50 uV until 1.1 ms and -50 uV after it, and the output is differential
 Results
 -------
 
-Every figure below comes from transistors with the extracted core: the modulator and the
-biquad are simulated from their extracted layouts (with wiring capacitance) and the other four
-blocks from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow
-(ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V, 85 C, low passives). A figure marked
-CI comes from the run of the whole CI on a clean clone of commit b5bc9f8, as given in the README.
-A figure marked with a run name comes from that run of ``make datasheet-runs`` (see the last
-section). The model is written separately and its runs are not yet in this document, so the
-model's rows stand empty here and are pending in sign-off.
+The figures below come from transistors with the extracted core, unless the source says model or
+schematic: the modulator and the biquad are simulated from their extracted layouts (with wiring
+capacitance) and the other four blocks from their schematics with estimated wire loads. The
+corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V,
+85 C, low passives). CI is the run of the whole CI on a clean clone of commit f1c7da1, as given
+in the README. A figure marked with a run name comes from that run of a make target outside CI
+(see the last section).
 
 .. list-table::
    :header-rows: 1
@@ -112,100 +113,115 @@ model's rows stand empty here and are pending in sign-off.
      - Source and run
    * - DC gain, GAIN low (dB)
      - 61.7
-     - 59.9
-     - 59.7
-     - 55 to 65
-     - channel bench, CI; 61.66 at tt in ``sheet-channel``
-   * - Gain read at READY (dB)
-     - 61.6
-     - 60.1
-     - 59.5
+     - 61.2
+     - 59.0
      - 55 to 65
      - channel bench, CI
-   * - DC gain, GAIN high (dB)
-     - 41.73
-     -
-     -
-     -
-     - channel bench, ``sheet-channel``
+   * - Gain read at READY (dB)
+     - 61.6
+     - 61.3
+     - 58.8
+     - 55 to 65
+     - channel bench, CI
    * - Residual input offset (uV)
-     - -0.4
-     - 0.8
-     - -1.4
+     - -0.49
+     - 0.60
+     - -1.35
      - ±20 (stretch ±5)
-     - channel bench, CI; -0.44 at tt in ``sheet-channel``
+     - channel bench, CI
    * - Residual input offset, GAIN high (uV)
-     - -0.4
-     - 0.8
-     - -1.4
+     - -0.49
+     - 0.60
+     - -1.36
      - ±20
-     - channel bench, CI; -0.44 at tt in ``sheet-channel``
-   * - Residual input offset under mismatch (uV)
-     -
+     - channel bench, CI
+   * - Residual input offset under mismatch, 3 sigma of 30 samples (uV)
+     - -4.58
      -
      -
      - ±20 (stretch ±5)
-     - model, not yet in this document
+     - model bench, model on extracted block benches, CI
+   * - Residual input offset under mismatch, GAIN high (uV)
+     - -8.94
+     -
+     -
+     - ±20
+     - model bench, CI
    * - Input noise at 100 Hz (nV/rtHz), .noise estimate
-     - 29.3
-     - 35.5
-     - 32.9
+     - 29.2
+     - 32.1
+     - 34.6
      - 40 (stretch 25)
-     - noise bench, CI; 29.3 at tt in ``sheet-noise``
+     - noise bench, CI
+   * - Input noise at 1.08 V and 85 C (nV/rtHz)
+     -
+     - 39.4
+     - 34.7
+     - 40
+     - noise bench, CI
    * - Active power at 1.2 V (uW)
-     - 40.6
+     - 40.8
      -
      -
      - 60
-     - supply bench, CI
+     - supply bench, sequencer as kit cells, CI
    * - Power-down current (uA)
-     -
-     - 0.0005
-     - 0.131
+     - 0.142
+     - 0.108
+     - 0.986
      - 1
-     - supply bench, CI
+     - supply bench, sequencer as kit cells, CI
    * - Wake-up to 1 % of the output (us)
      - 243
      - 313
      - 161
      - 1000
-     - channel bench, CI; 242.9 at tt in ``sheet-channel``
+     - channel bench, CI
    * - Output -3 dB bandwidth (kHz)
-     -
-     -
-     -
+     - 5.39
+     - 3.87
+     - 8.04
      - at least 3
-     - model, not yet in this document
+     - model bench, CI
    * - Model DC gain less transistor DC gain (dB)
-     -
-     -
-     -
+     - +0.07
+     - -0.03
+     - +0.08
      - ±0.5
-     - model, not yet in this document
+     - agreement bench (model against a transient of the channel core), CI
    * - Chop residue on the output, peak to peak (% of output)
      - 0.09
-     - 0.06
-     - 0.31
+     - 0.05
+     - 0.35
      - 1
-     - channel bench, CI; 0.086 at tt in ``sheet-channel``
+     - channel bench, CI
    * - Low-pass -3 dB frequency (kHz)
      - 5.84
      - 4.15
      - 8.88
      - at least 3.6
-     - lowpass bench, schematic, CI; 5.83 / 4.15 / 8.87 in ``sheet-transfer``
+     - lowpass bench, schematic, CI
 
-An empty cell is a corner where the run printed no figure beside the worst one. The noise is an
-estimate from ``.noise`` of the chopped path held in each chop phase, folded over the odd
-harmonics of the chop clock and referred to the demodulated gain, because ngspice has no
-periodic noise analysis and its devices are silent in transient. The power-down current leaves
-out the sequencer, which runs in d_cosim and draws no supply current (about 50 nA at fast is
-expected from its leakage). The chop residue is the peak-to-peak output over the 30 chop
-periods before the input step, as a share of the plateau, with 50 uV in.
+An empty cell is a corner where that row does not run. The two offset rows under mismatch name
+no corners, so signoff runs their 30 samples at tt only. The noise is an estimate from ``.noise`` of the
+chopped path held in each chop phase, folded over the odd harmonics of the chop clock, because
+ngspice has no periodic noise analysis and its devices are silent in transient. It is referred
+to the demodulated gain of that held chain, which the model finds up to 3.6 dB below the chopped
+gain at slow, so the noise figures are high rather than low. The power-down current includes the
+sequencer as routed kit cells (136, 107 and 856 nA of it at tt, slow and fast), so at fast it has
+only 1.4 % left. The chop residue is the peak-to-peak output over the 30 chop periods before the
+input step, as a share of the plateau, with 50 uV in.
 
-The blocks' own rows, from the same CI run, are below. The biquad figures come from its
-extracted layout, and the stability of the biquad's common-mode loops from its schematic,
-because the loop is broken inside the core. The other blocks are schematic.
+The model's figures at the three corners, from the same CI run (model bench, nominal devices),
+are 61.72, 61.20 and 59.05 dB of DC gain, against 61.66, 61.23 and 58.97 dB from the agreement
+bench's transient, and 25.6, 29.2 and 29.7 nV/rtHz of noise. The model document explains how it
+forms them.
+
+The blocks' own rows, from the same CI run, are below. The biquad and modulator figures come
+from their extracted layouts, the stability of the biquad's common-mode loops from its schematic
+with the drawn wiring loads, because the loop is broken inside the core, and the modulator and
+baseband mismatch figures from the model's block benches (worst corner given). The other
+blocks are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -216,45 +232,70 @@ because the loop is broken inside the core. The other blocks are schematic.
      - fast
      - Limit
    * - Biquad f0 (kHz), Q
-     - 200, 0.49
-     - 158, 0.48
-     - 253, 0.51
+     - 240, 0.41
+     - 190, 0.40
+     - 300, 0.43
      - Q at most 3
+   * - Biquad gain (dB)
+     - 41.6
+     - 42.3
+     - 40.7
+     - 39.4 to 45.4 under mismatch
+   * - Biquad inner node and gain under mismatch, 3 sigma of 30
+     -
+     - -30 mV, 40.4 to 44.7 dB
+     -
+     - ±100 mV, 39.4 to 45.4 dB
    * - MFB Q
      - 0.54
-     -
-     -
+     - 0.54
+     - 0.53
      - at most 2
    * - MFB op-amp phase margin, GAIN low / high (deg)
      - 113 / 113
-     -
-     -
+     - 116 / 117
+     - 114 / 113
      - at least 45
    * - MFB common-mode phase margin, GAIN low / high (deg)
-     -
-     -
+     - 76 / 69
+     - 83 / 75
      - 72 / 66
      - at least 45
    * - Sallen-Key buffer phase margin (deg)
      - 80
-     -
-     -
+     - 80
+     - 82
      - at least 45
    * - Biquad common-mode phase margin (deg)
-     -
-     -
-     - 53
+     - 67
+     - 70
+     - 65
      - at least 45
    * - Bias start-up from PD (us)
-     -
+     - 3.1
      - 3.6
-     -
+     - 2.3
      - at most 50
    * - Modulator offset into the 200 kOhm source (uV)
-     -
-     -
+     - -0.70
+     - -0.01
      - -1.91
      - ±5
+   * - Modulator offset under mismatch, 3 sigma of 30 (uV)
+     -
+     -
+     - -7.18
+     - ±8
+   * - Baseband offset under mismatch, GAIN low / high, 3 sigma of 30 (uV)
+     -
+     -
+     - -1.00 / -9.98
+     - ±20
+   * - Low-pass gain at 1.08 V and 85 C (dB)
+     -
+     - -0.25
+     - -0.26
+     - at least -0.5
 
 Curves
 ------
@@ -262,12 +303,13 @@ Curves
 Gain against frequency
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The channel's baseband response is the demodulated gain of the chopped path times the low-pass
-response. We take the chopped path's gain from the whole chain held in each chop phase (AC, the
-same deck that the baseband bench uses) and demodulate it over 15 odd harmonics. The low-pass
-response is an AC run of the Sallen-Key stage behind a stand-in for the demodulator, as in its
-own bench. The chopped path is taken as flat over baseband, because the biquad's band is far
-wider than the low-pass, so the -3 dB point is the low-pass corner.
+The channel's baseband response comes from the model (run ``sheet-transfer``, the datasheet's
+``transfer`` bench at tt, slow and fast). The model solves the chopped path at the odd harmonics
+of the chop clock moved by the baseband frequency, demodulates it and multiplies by the swept
+low-pass response, all from its block benches on the extracted core. Its DC gain agrees with a
+transient of the channel core within 0.1 dB at every corner (agreement bench, CI), whereas the
+chain held in one chop phase reads up to 3.5 dB low, so we take the curve from the model. The
+-3 dB point is set by the low-pass.
 
 .. image:: curve_gain.png
    :width: 70 %
@@ -276,32 +318,17 @@ wider than the low-pass, so the -3 dB point is the low-pass corner.
    :header-rows: 1
 
    * - Corner
-     - Held chopped gain (dB)
-     - Low-pass DC gain (dB)
      - Gain at 10 Hz (dB)
      - -3 dB frequency (kHz)
    * - tt
-     - 59.70
-     - -0.15
-     - 59.55
-     - 5.83
+     - 61.72
+     - 5.38
    * - slow
-     - 56.37
-     - -0.14
-     - 56.23
-     - 4.15
+     - 61.20
+     - 3.86
    * - fast
-     - 58.83
-     - -0.22
-     - 58.61
-     - 8.87
-
-Note that the held estimate reads below the transient DC gain of the channel bench (61.7, 59.9
-and 59.7 dB), by 2.0 dB at tt, 3.5 dB at slow and 0.9 dB at fast. With a 1 Ohm detector in the
-held chain, as the noise bench takes its response, the held gain is 60.7, 59.3 and 58.6 dB, so
-the two methods still differ by 1.0, 0.6 and 1.1 dB. The cause of the rest was not traced. Read
-the level from the DC gain row and the shape from this curve. The notch near 40 kHz at slow comes
-from the low-pass run itself and lies far above the band.
+     - 59.05
+     - 8.02
 
 Noise density
 ~~~~~~~~~~~~~
@@ -309,10 +336,11 @@ Noise density
 The input-referred noise density at tt comes from the noise bench's own deck and folding, run
 with its baseband sweep widened to 1 Hz to 3.2 kHz (run ``sheet-noise``). The output noise of
 the baseband path (demodulator and low-pass) is divided by the low-pass roll-off, so it is
-referred to the signal gain at each frequency. The density is flat at 29.3 nV/rtHz from 20 Hz
+referred to the signal gain at each frequency. The density is flat at 29.2 nV/rtHz from 20 Hz
 up, the same as the noise bench's figure at 100 Hz. Below that the baseband path's own noise,
-which is not chopped, raises it to 30.1 nV/rtHz at 1 Hz. Like every noise figure here, it is a
-``.noise`` estimate without the source resistance.
+which is not chopped, raises it to 30.0 nV/rtHz at 1 Hz. Like every noise figure here, it is a
+``.noise`` estimate without the source resistance, referred to the held chain's gain (60.7 dB
+at tt, 1.0 dB below the model's chopped gain), so it reads high rather than low.
 
 .. image:: curve_noise.png
    :width: 70 %
@@ -427,9 +455,9 @@ Layout
 ------
 
 The modulator and the biquad are drawn in Magic, each by one script of kit device generators
-and hand-placed wires (``make layout``). Their extracted netlists, with wiring capacitance,
-take the place of the schematics in every bench of the channel configuration. The other blocks
-stay schematic with estimated wire loads.
+and hand-placed wires (``make layout``). Their extracted netlists, with wiring capacitance and
+each device's parallel fingers merged, take the place of the schematics in every bench of the
+channel configuration. The other blocks stay schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -444,10 +472,10 @@ stay schematic with estimated wire loads.
      - the four switches mirrored about the INP/INN axis with their clock straps alike, each
        input capacitor a 2 by 2 array of 25.5 um units
    * - biquad
-     - 50 397
-     - 2 083 (before gm3's degeneration pair was redrawn)
-     - input pairs of gm1 to gm4 common-centroid with dummies, the degeneration pairs of gm2
-       and gm4 likewise, capacitors as arrays of one 5.68 um unit
+     - 50 641
+     - 2 100
+     - input pairs of gm1 to gm4 common-centroid with dummies, the degeneration pairs of gm2,
+       gm3 and gm4 likewise, capacitors as arrays of one 5.68 um unit
 
 .. image:: layout_modulator.png
    :width: 45 %
@@ -455,8 +483,8 @@ stay schematic with estimated wire loads.
 .. image:: layout_biquad.png
    :width: 45 %
 
-Areas come from the lvs check of the clean-clone CI run of commit b5bc9f8, wiring from the
-blocks' own extraction runs. The pictures are drawn from the built GDS by ``make pictures``.
+Areas and wiring come from the blocks' own configurations in the CI run of commit f1c7da1. The
+pictures are drawn from the built GDS by ``make pictures``.
 
 How the figures were made
 -------------------------

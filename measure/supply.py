@@ -12,19 +12,13 @@ import re
 import sys
 from pathlib import Path
 
+from measure.noise import SPICEINIT
 from measure.operating_point import run_deck
 from measure.waves import WaveError
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-"""
 
 PINS = """vsupply vdd 0 pwl(0 0 10u {{vdd}})
 vground vss 0 0

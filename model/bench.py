@@ -2,18 +2,12 @@
 import os
 from pathlib import Path
 
+from measure.noise import SPICEINIT
 from measure.operating_point import run_deck
 from measure.waves import WaveError, read_table
 from model import decks
 from model.chain import Settings, chain_figures
 
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-"""
 
 
 def gain_pin_from_env():

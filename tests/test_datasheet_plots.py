@@ -47,7 +47,7 @@ def build(tmp_path):
     pd = np.where(time < 20e-6, 1.2, 0.0)
     ready = np.where(time > 830e-6, 1.2, 0.0)
     out = np.where(time < 100e-6, 0.0, 0.06 * (1 - np.exp(-(time - 100e-6) / 40e-6)))
-    write_table(build / "sheet-channel/spec/channel/tt/channel.txt",
+    write_table(build / "channel-mismatch/spec/channel/tt/channel.txt",
                 ["time", "v(outp)", "v(outn)", "v(ready)", "v(pd)", "v(vdd)"],
                 zip(time, 0.6 + out / 2, 0.6 - out / 2, ready, pd, np.full_like(time, 1.2)))
     baseband = np.logspace(0, math.log10(3e3), 36)
@@ -98,7 +98,7 @@ def test_an_inverted_run_in_the_range_fails(build, tmp_path, capsys):
 
 @pytest.mark.parametrize("missing", [
     "sheet-transfer/spec/transfer/slow/transfer.txt",
-    "sheet-channel/spec/channel/tt/channel.txt",
+    "channel-mismatch/spec/channel/tt/channel.txt",
     "sheet-noise/spec/noise_density/tt/noise_density.txt",
     "sheet-range/spec/core_step/tt_input_uv_500.0/core_step.txt",
     "sheet-range/spec/core_step/tt_input_uv_2000.0/run.sp",

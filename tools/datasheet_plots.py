@@ -173,7 +173,7 @@ def main(argv=None):
 
     try:
         plot_transfer(build / "sheet-transfer", doc / "curve_gain.png")
-        plot_wakeup(build / "sheet-channel", doc / "curve_wakeup.png")
+        plot_wakeup(build / "channel-mismatch", doc / "curve_wakeup.png")
         plot_noise(build / "sheet-noise", doc / "curve_noise.png")
         plot_range([build / "sheet-range"], doc / "curve_range.png")
         print_steps([build / "sheet-source", build / "sheet-source-corners"], "source_ohm", "kOhm", 1e-3)

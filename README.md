@@ -18,50 +18,60 @@ amplifier is needed.
 ## Results
 
 The modulator and the biquad are drawn in Magic, and their extracted netlists (with wiring
-capacitance) replace the schematics in every channel bench. The other blocks are schematic with
-estimated wire loads. The figures below come from one run of `.ci/run` on a clean clone of
-commit b5bc9f8, so every row that holds the modulator or the biquad stands on their extracted
-layouts. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fast
-(ff, 1.32 V, 85 C, low passives). No model figure exists yet.
+capacitance, each device's parallel fingers merged) replace the schematics in every channel
+bench. The other blocks are schematic with estimated wire loads. The figures below come from one
+run of `.ci/run` on a clean clone of commit f1c7da1, which ended in SIGNOFF PASS for the channel
+configuration and took 22.5 minutes on 8 cores. The later commits change documents, the
+datasheet's own benches and the model's output of its response, not the circuits or the rows.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V,
+85 C, low passives).
 
-| Figure | Bench | tt | slow | fast | Limit |
-|---|---|---|---|---|---|
-| Gain at READY (dB) | channel | 61.6 | 60.1 | 59.5 | 55 to 65 |
-| DC gain, GAIN low (dB) | channel | 61.7 | 59.9 | 59.7 | 55 to 65 |
-| Residual input offset (uV) | channel | -0.4 | 0.8 | -1.4 | ±20 |
-| Residual input offset, GAIN high (uV) | channel | -0.4 | 0.8 | -1.4 | ±20 |
-| Wake-up to 1 % of the raw output (us) | channel | 243 | 313 | 161 | 1000 |
-| Chop residue, peak to peak (% of output) | channel | 0.09 | 0.06 | 0.31 | 1 |
-| Active power (uW) | supply | 40.6 | | | 60 |
-| Power-down current (uA) | supply | | 0.0005 | 0.131 | 1 |
-| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | 29.3 | 35.5 | 32.9 | 40 |
-| Input noise at 1.08 V and 85 C (nV/rtHz), .noise estimate | noise | | 44.2 | 33.2 | 40 |
-| Modulator offset into the source (uV) | modulator | | | -1.91 | ±5 |
-| Biquad f0 (kHz), Q | biquad | 200, 0.49 | 158, 0.48 | 253, 0.51 | Q at most 3 |
-| MFB Q | mfb | 0.54 | | | 2 |
-| Low-pass -3 dB frequency (kHz) | lowpass | 5.84 | 4.15 | 8.88 | 3.6 |
-| Low-pass gain at 1.08 V and 85 C (dB) | lowpass | | -0.25 | -0.26 | -0.5 |
-| MFB op-amp phase margin, GAIN low / high (deg) | stability | 113 / 113 | | | 45 |
-| MFB common-mode phase margin, GAIN low / high (deg) | stability | | | 72 / 66 | 45 |
-| Sallen-Key buffer phase margin (deg) | stability | 80 | | | 45 |
-| Biquad common-mode phase margin (deg) | stability | | | 53 | 45 |
-| Bias start-up from PD (us) | startup | | 3.6 | | 50 |
-| Reference current (uA) | startup | | 0.36 | | 0.1 |
+| Figure | Bench | Source | tt | slow | fast | Limit |
+|---|---|---|---|---|---|---|
+| Gain at READY (dB) | channel | extracted core | 61.6 | 61.3 | 58.8 | 55 to 65 |
+| DC gain, GAIN low (dB) | channel | extracted core | 61.7 | 61.2 | 59.0 | 55 to 65 |
+| Residual input offset (uV) | channel | extracted core | -0.49 | 0.60 | -1.35 | ±20 (stretch ±5) |
+| Residual input offset, GAIN high (uV) | channel | extracted core | -0.49 | 0.60 | -1.36 | ±20 |
+| Offset under mismatch, 3 sigma of 30 (uV) | model | model on extracted block benches | -4.58 | | | ±20 (stretch ±5) |
+| Offset under mismatch, GAIN high, 3 sigma of 30 (uV) | model | model on extracted block benches | -8.94 | | | ±20 |
+| Output -3 dB bandwidth (kHz) | model | model | 5.39 | 3.87 | 8.04 | at least 3 |
+| Model less transistor DC gain (dB) | agreement | model and extracted core | +0.07 | -0.03 | +0.08 | ±0.5 |
+| Wake-up to 1 % of the raw output (us) | channel | extracted core | 243 | 313 | 161 | 1000 |
+| Chop residue, peak to peak (% of output) | channel | extracted core | 0.09 | 0.05 | 0.35 | 1 |
+| Active power (uW) | supply | extracted core, sequencer as kit cells | 40.8 | | | 60 |
+| Power-down current (uA) | supply | extracted core, sequencer as kit cells | 0.142 | 0.108 | 0.986 | 1 |
+| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | extracted core | 29.2 | 32.1 | 34.6 | 40 (stretch 25) |
+| Input noise at 1.08 V and 85 C (nV/rtHz) | noise | extracted core | | 39.4 | 34.7 | 40 |
+| Modulator offset into the source (uV) | modulator | extracted modulator | -0.70 | -0.01 | -1.91 | ±5 |
+| Modulator offset under mismatch, 3 sigma (uV) | model | extracted modulator | | | -7.18 | ±8 |
+| Baseband offset under mismatch, GAIN low / high, 3 sigma (uV) | model | schematic | | | -1.00 / -9.98 | ±20 |
+| Biquad f0 (kHz), Q | biquad | extracted biquad | 240, 0.41 | 190, 0.40 | 300, 0.43 | Q at most 3 |
+| Biquad inner node and gain under mismatch, 3 sigma | biquad | extracted biquad | | -30 mV, 40.4 to 44.7 dB | | ±100 mV, 39.4 to 45.4 dB |
+| MFB Q | mfb | schematic | 0.54 | 0.54 | 0.53 | 2 |
+| Low-pass -3 dB frequency (kHz) | lowpass | schematic | 5.84 | 4.15 | 8.88 | 3.6 |
+| Low-pass gain at 1.08 V and 85 C (dB) | lowpass | schematic | | -0.25 | -0.26 | -0.5 |
+| MFB op-amp phase margin, GAIN low / high (deg) | stability | schematic | 113 / 113 | 116 / 117 | 114 / 113 | 45 |
+| MFB common-mode phase margin, GAIN low / high (deg) | stability | schematic | 76 / 69 | 83 / 75 | 72 / 66 | 45 |
+| Sallen-Key buffer phase margin (deg) | stability | schematic | 80 | 80 | 82 | 45 |
+| Biquad common-mode phase margin (deg) | stability | schematic with drawn wiring | 67 | 70 | 65 | 45 |
+| Bias start-up from PD (us) | startup | schematic | 3.1 | 3.6 | 2.3 | 50 |
+| Sequencer against its reference model: failures, checks | logic | RTL and routed netlist | 0 of 157406 | | | 0, at least 100 |
+| Sequencer routing violations, hold slack slow / fast (ns) | flow | routed netlist | 0, 0.37 / 0.13 | | | 0, at least 0 |
 
-An empty cell is a corner where that run printed no figure beside the worst one. The noise at
-1.08 V and 85 C misses its limit at ss and stands in `signoff/pending`. Under 30 fixed-seed
-mismatch samples the modulator offset was -6.3 uV at 3 sigma (fast, limit ±8), and at slow the
-gyrator inner node sat within 23 mV (limit ±100) and the biquad gain within 40.6 to 44.2 dB
-(limit 39.4 to 45.4). In that run the baseband mismatch rows found no operating point for the
-held chain at slow; the bench now holds its floating nodes through 10 GOhm, and the run of
-`.ci/run` on that change had not finished when this was written. The crossings of the
-specification's ranges are recorded in the corners document (`doc/corners.rst`).
-
-The noise is an estimate from `.noise` of the chopped path held in each chop phase, folded over
-the odd harmonics and referred to the demodulated gain, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The power-down current leaves out the
-sequencer, which runs in d_cosim and draws no supply current. What is not met or not built yet
-stands in `signoff/pending`, which CI prints.
+An empty cell is a corner where that row does not run. The mismatch rows without corners run
+their samples at tt only, and the modulator and baseband rows at tt, slow and fast, of which the
+worst is given. The noise is an estimate from `.noise` of the chopped path held in each chop
+phase, folded over the odd harmonics, because ngspice has no periodic noise analysis and its
+devices are silent in transient. It is referred to the demodulated gain of that held chain,
+which the model finds up to 3.6 dB below the chopped gain, so the noise figures are high rather
+than low (`signoff/pending` keeps this as `noise_referred_gain`). Note that the power-down current at
+fast has 1.4 % left, and 87 % of it is the sequencer's kit cells (the sequencer document). The
+datasheet (`doc/datasheet.rst`) gives the curves, the input range and the detector source and
+common-mode range, and the corners document (`doc/corners.rst`) the crossings of the
+specification's ranges. The analog configurations of the modulator and the biquad end in
+SIGNOFF OPEN, on rows that signoff can judge only when every cell of their benches is drawn
+(`signoff/pending`, reasons starting with 'tool:'); the same rows run in the channel
+configuration on the extracted blocks.
 
 ## Use
 
@@ -69,16 +79,21 @@ Two commands do the set-up on a fresh machine and run the work:
 
 ```
 make channel    # build everything and simulate the whole channel at typical
-make test       # unit tests: measurement code, schematics, sequencer
+make test       # unit tests: measurement code, model, schematics, sequencer
 ```
 
-Both install the Python packages in `requirements.txt` (numpy, scipy, pytest) first. The
-machine needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Both install the Python packages in `requirements.txt` (numpy, scipy, matplotlib, pytest)
+first. The machine needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Yosys,
+OpenROAD-flow-scripts (`$FLOW_HOME`) and the IHP SG13G2 PDK under `$PDK_ROOT`. `make channel`
+builds the netlists, the layouts and the sequencer's flow (a few minutes), then runs the channel
+bench at tt with GAIN low and high, about 12 to 14 minutes of one core each on the extracted core.
 
 The project's sign-off is the `signoff` command, which is installed on the machine and is a
 tool that this project needs. `make check` runs the tests and `signoff run` on every
 configuration in `signoff/`, as CI does (`.ci/run`). Only a last line of SIGNOFF PASS is signed
-off. Today no run ends in PASS, because the model, the logic bench and the flow are not built.
+off. Outside CI, `make crossings` runs the benches at the crossings of the specification's
+ranges, `make channel-mismatch` runs the channel at tt on 10 mismatch samples, and
+`make datasheet-runs` and `make plots` make the datasheet's figures and curves.
 
 ## Layout of the tree
 
@@ -88,13 +103,19 @@ off. Today no run ends in PASS, because the model, the logic bench and the flow 
 | `spice/` | hand-written top level: `channel_core` (the six cells and wire loads) and `channel` (with the sequencer in d_cosim) |
 | `layout/` | one Magic script for each drawn block (modulator, biquad) |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `benches/` | ngspice testbenches, one for each bench in `signoff/sicchop.toml` |
-| `measure/` | figures taken from the runs: channel plateaus and wake-up, noise folding |
+| `benches/` | ngspice testbenches of the deck benches in `signoff/sicchop.toml` |
+| `measure/` | figures taken from the runs (channel plateaus and wake-up, noise, supply, logic and flow reports) and the command benches |
+| `model/` | the Python model: its two block benches, its equations, and the model and agreement benches |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
+| `datasheet/` | the datasheet's own benches and their configuration, run outside CI |
 | `signoff/` | the sign-off configurations (the channel, and one for each drawn block), the locked limits and the pending list |
 | `tests/` | unit tests, test cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design failures, corners and crossings, layout pictures |
-| `tools/` | the script that draws the layout pictures |
+| `doc/` | datasheet, model, sequencer, design review, design failures, corners and crossings, curves and layout pictures |
+| `tools/` | build and plot scripts: merging of extracted fingers, the routed netlist as kit cells, layout pictures, datasheet curves, the mismatch spread |
 | `crossings/` | the configuration that `make crossings` runs outside CI |
 
 `make netlists` turns each leaf schematic into `build/CELL.spice`, which the benches simulate.
-`make layout` runs the Magic scripts into `build/layout/CELL.gds`, and signoff extracts them.
+`make layout` runs the Magic scripts into `build/layout/CELL.gds`, extracts them through each
+block's configuration and merges the parallel fingers into `build/merged/CELL.spice`, which the
+channel configuration simulates. `make flow` routes the sequencer into `build/flow` and writes
+its netlist of kit cells for the supply bench.
