@@ -354,12 +354,12 @@ CHOP from kit buffers driven by ideal pulses with 2 ns edges, and the channel be
 model. The supply ramps from zero over 10 us, EN rises at 20 us and RST falls 90 us later, as
 the sequencer gives them. The input is +V until 400 us and -V from then to the end at 760 us,
 and gain and offset come from the means of the two plateaus over their last 10 chop periods.
-At 50 uV and tt it gives 61.66 dB and -0.54 uV, where the channel bench gives 61.66 dB and
--0.44 uV (run ``sheet-channel``), so the shorter plateaus move the offset by about 0.1 uV.
+At 50 uV and tt it gives 61.66 dB and -0.55 uV, where the channel bench gives 61.66 dB and
+-0.49 uV (CI), so the shorter plateaus move the offset by less than 0.1 uV.
 
 The gain stays within 0.5 dB of its small-signal value up to 300 uV of input at tt (run
-``sheet-range``), an output of about 360 mV differential. At 400 uV it is 1.0 dB down and at 500 uV
-2.4 dB down, where the output plateau has reached only 462 mV.
+``sheet-range``), an output of about 360 mV differential. At 400 uV it is 0.9 dB down and at
+500 uV 2.0 dB down, where the output plateau has reached only 480 mV.
 
 .. list-table::
    :header-rows: 1
@@ -370,24 +370,24 @@ The gain stays within 0.5 dB of its small-signal value up to 300 uV of input at 
      - Output plateau at +V (mV)
    * - 50
      - 61.66
-     - -0.54
-     - 59.8
+     - -0.55
+     - 59.9
    * - 200
-     - 61.68
-     - -0.51
-     - 242.1
+     - 61.73
+     - -0.55
+     - 243.5
    * - 300
-     - 61.52
-     - -0.43
-     - 357.0
+     - 61.62
+     - -0.48
+     - 361.0
    * - 400
-     - 60.67
-     - -0.18
-     - 431.9
+     - 60.75
+     - -0.31
+     - 435.9
    * - 500
-     - 59.30
-     - -0.05
-     - 461.5
+     - 59.65
+     - -0.17
+     - 480.3
 
 .. image:: curve_range.png
    :width: 70 %
@@ -401,10 +401,10 @@ The common mode is the reference node's voltage, which INN follows and INP sits 
 200 kOhm, 0.6 V point is the source sweep's run at each corner.
 
 The offset (at most 20 uV) and gain (55 to 65 dB) rows hold from 50 kOhm to 1 MOhm at every
-corner run. At 1 MOhm the gain falls by 0.9 dB at tt and 1.4 dB at slow, as the modulator's
-switched input resistance of about 7 MOhm divides the source voltage. The offset grows with the
-source to -8.7 uV at fast, which misses the 5 uV stretch figure. The 50 kOhm point was run at
-tt only.
+corner run. At 1 MOhm the gain falls by 0.8 dB at tt, 1.1 dB at slow and 0.6 dB at fast, as
+the modulator's switched input resistance of several MOhm divides the source voltage. The
+offset grows with the source to -8.6 uV at fast, which misses the 5 uV stretch figure. The
+50 kOhm point was run at tt only.
 
 .. list-table:: Detector resistance, 0.6 V common mode
    :header-rows: 1
@@ -414,22 +414,23 @@ tt only.
      - slow
      - fast
    * - 50
-     - 61.65, 0.02
+     - 61.64, 0.02
      - not run
      - not run
    * - 200
-     - 61.66, -0.54
-     - 59.93, 0.36
-     - 59.72, -1.44
+     - 61.66, -0.55
+     - 61.25, 0.27
+     - 59.00, -1.41
    * - 1000
-     - 60.80, -3.29
-     - 58.56, 0.94
-     - 59.16, -8.69
+     - 60.88, -3.34
+     - 60.13, 0.66
+     - 58.44, -8.64
 
-At tt and fast both rows hold from 0.3 to 0.9 V, with the largest offset (-17.0 uV) at 0.9 V
+At tt and fast both rows hold from 0.3 to 0.9 V, with the largest offset (-16.9 uV) at 0.9 V
 and fast. At slow the channel works at 0.6 and 0.9 V, but at 0.3 V its output is inverted
-(about 44 dB with the wrong sign), which is recorded with the design failures. The levels
-between 0.3 and 0.6 V were not run at slow.
+(plateaus of -11.0 and +4.6 mV for +50 and -50 uV), which is recorded with the design failures
+and not repaired. The levels between 0.3 and 0.6 V were not run at slow, so the common-mode
+range that this datasheet gives is 0.6 to 0.9 V.
 
 .. list-table:: Input common mode, 200 kOhm source
    :header-rows: 1
@@ -439,17 +440,17 @@ between 0.3 and 0.6 V were not run at slow.
      - slow
      - fast
    * - 0.3
-     - 61.85, 0.67
+     - 61.86, 0.66
      - inverted
-     - 59.76, 4.61
+     - 59.03, 4.61
    * - 0.6
-     - 61.66, -0.54
-     - 59.93, 0.36
-     - 59.72, -1.44
+     - 61.66, -0.55
+     - 61.25, 0.27
+     - 59.00, -1.41
    * - 0.9
-     - 61.65, -4.58
-     - 59.93, -1.25
-     - 59.72, -16.98
+     - 61.66, -4.47
+     - 61.24, -1.15
+     - 59.00, -16.87
 
 Layout
 ------
@@ -490,10 +491,11 @@ How the figures were made
 -------------------------
 
 The runs below are make targets outside CI. Each writes its folder under ``build/`` through
-``signoff sim``, on the same corner headers and extracted core as CI. The datasheet
-configuration (``datasheet/sicchop.toml``) includes the project's configuration and adds the
-benches ``transfer``, ``noise_density`` and ``core_step``. ``make plots`` then draws the curves
-into ``doc/`` (``tools/datasheet_plots.py``) and prints the figures quoted here.
+``signoff sim``, on the same corner headers and extracted core as CI, from the sources of commit
+c23568d, whose circuits are those of the CI run. The datasheet configuration
+(``datasheet/sicchop.toml``) includes the project's configuration and adds the benches
+``transfer``, ``noise_density`` and ``core_step``. ``make plots`` then draws the curves into
+``doc/`` (``tools/datasheet_plots.py``) and prints the figures quoted here.
 
 .. list-table::
    :header-rows: 1
@@ -502,15 +504,14 @@ into ``doc/`` (``tools/datasheet_plots.py``) and prints the figures quoted here.
      - Command
      - What it runs
      - CPU time of one run
-   * - ``sheet-channel``
-     - ``make datasheet-channel``
-     - channel bench at tt, GAIN low, then GAIN high
-     - 26 min
+   * - ``channel-mismatch``
+     - ``make channel-mismatch``
+     - channel bench at tt, nominal (GAIN low and high) and 10 mismatch samples
+     - 12 to 20 min, on a loaded machine
    * - ``sheet-transfer``
      - ``make datasheet-transfer``
-     - held chain in both chop phases (detector at 200 kOhm and at 1 Ohm) and the low-pass AC,
-       at tt, slow and fast
-     - 18 s a corner
+     - the model's block benches and its baseband response, at tt, slow and fast
+     - about 30 s a corner
    * - ``sheet-noise``
      - ``make datasheet-noise``
      - noise deck in both chop phases and the low-pass AC, at tt
@@ -518,15 +519,16 @@ into ``doc/`` (``tools/datasheet_plots.py``) and prints the figures quoted here.
    * - ``sheet-range``
      - ``make datasheet-range``
      - channel core step at tt, 50 to 500 uV in
-     - 4.7 to 6.5 min
+     - 5 to 7 min
    * - ``sheet-source``, ``sheet-source-corners``
      - ``make datasheet-source``
      - channel core step at 50 uV, 50 kOhm to 1 MOhm at tt, 200 kOhm and 1 MOhm at slow and fast
-     - 4.7 to 6 min
+     - 5 to 7 min
    * - ``sheet-common-mode``
      - ``make datasheet-common-mode``
-     - channel core step at 50 uV, 0.3 and 0.9 V common mode, tt, slow and fast
-     - 5 to 6 min
+     - channel core step at 50 uV, 0.3 and 0.9 V common mode, tt, slow and fast; it exits with
+       an error, because the slow 0.3 V run reads an inverted output
+     - 5 to 7 min
 
 Every run uses one ngspice thread, and the times are those of runs made while other jobs shared
-the machine. The figures are printed again by ``make plots``.
+the machine.

@@ -405,4 +405,6 @@ Output inverted at 0.3 V input common mode, slow
    gave about 44 dB with the wrong sign. At tt and fast the same input works (61.85 and
    59.76 dB), and at slow 0.6 and 0.9 V work. The cause has not been traced and nothing
    was changed. The specification places the detector at 0.6 V. At slow the datasheet gives 0.6 to
-   0.9 V as the tested range, and 0.4 and 0.5 V were not run.
+   0.9 V as the tested range, and 0.4 and 0.5 V were not run. Run again after the biquad's tank
+   change (run ``sheet-common-mode`` of commit c23568d), the plateaus were -11.0 and +4.6 mV,
+   the same failure.
