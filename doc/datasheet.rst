@@ -217,6 +217,15 @@ are 61.72, 61.20 and 59.05 dB of DC gain, against 61.66, 61.23 and 58.97 dB from
 bench's transient, and 25.6, 29.2 and 29.7 nV/rtHz of noise. The model document explains how it
 forms them.
 
+As a check of the model on what it predicts, the channel bench ran once at tt on 10 fixed-seed
+mismatch samples (run ``channel-mismatch``, ``tools/channel_spread.py``). Its offset had a mean
+of -0.30 uV and a standard deviation of 0.44 uV, and its gain 61.76 dB with 0.46 dB. The
+model's 30 samples at tt in the CI run spread the offset with a mean of -0.78 uV and a standard
+deviation of 1.27 uV (from its 3-sigma bounds of -4.58 and 3.03 uV). So the model predicts about
+three times the spread that the transistors show, which is on the safe side for the offset row,
+but the cause of the difference has not been traced, and with 10 samples the transistors'
+deviation is known only to about a quarter of itself.
+
 The blocks' own rows, from the same CI run, are below. The biquad and modulator figures come
 from their extracted layouts, the stability of the biquad's common-mode loops from its schematic
 with the drawn wiring loads, because the loop is broken inside the core, and the modulator and
@@ -309,7 +318,8 @@ of the chop clock moved by the baseband frequency, demodulates it and multiplies
 low-pass response, all from its block benches on the extracted core. Its DC gain agrees with a
 transient of the channel core within 0.1 dB at every corner (agreement bench, CI), whereas the
 chain held in one chop phase reads up to 3.5 dB low, so we take the curve from the model. The
--3 dB point is set by the low-pass.
+-3 dB point is set by the low-pass. The notch near 40 kHz at slow comes from the low-pass
+response and lies far above the band.
 
 .. image:: curve_gain.png
    :width: 70 %
