@@ -158,6 +158,18 @@ What it leaves out
 Figures
 -------
 
+The two tables below come from runs of commit f8c2a88, before the biquad's tank was cut to one
+unit with a common-mode lead (commit 9816561, design failures document, section "Noise at
+1.08 V and 85 C"). On the present design, the clean-clone CI run of commit 01fadc5 gave a model
+gain of 61.72, 61.20 and 59.05 dB at tt, slow and fast, against 61.66, 61.23 and 58.97 dB from
+the agreement bench's transient (+0.07, -0.03 and +0.08 dB), a bandwidth of 5.39, 3.87 and
+8.04 kHz, and 25.6, 29.2 and 29.7 nV/rtHz of noise. Its mismatch rows, 3 sigma about the mean
+of 30 samples, were -4.58 to 3.03 uV at tt with GAIN low and -8.94 to 6.69 uV with GAIN high,
+-7.18 to 3.22 uV for the modulator at fast, and -1.00 to 0.88 and -9.98 to 8.70 uV for the
+baseband path at fast with GAIN low and high. The 10-sample channel run at tt
+(``make channel-mismatch``) spread its offset with a standard deviation of 0.44 uV, against the
+model's 1.27 uV; the datasheet sets the two side by side.
+
 .. list-table:: Model figures, nominal devices, GAIN low unless said (run of ``signoff sim signoff/sicchop.toml model agreement --samples 0``, and with ``--at gain_pin=1``, on commit f8c2a88)
    :header-rows: 1
 
