@@ -22,7 +22,9 @@ capacitance, each device's parallel fingers merged) replace the schematics in ev
 bench. The other blocks are schematic with estimated wire loads. The figures below come from one
 run of `.ci/run` on a clean clone of commit f1c7da1, which ended in SIGNOFF PASS for the channel
 configuration and took 22.5 minutes on 8 cores. The later commits change documents, the
-datasheet's own benches and the model's output of its response, not the circuits or the rows.
+datasheet's own benches and the model's output of its response, not the circuits or the rows,
+and a run of `.ci/run` on a clean clone of commit 01fadc5 gave the same figures and verdicts in
+19.5 minutes.
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V,
 85 C, low passives).
 
