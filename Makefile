@@ -27,7 +27,7 @@ build/python.stamp: requirements.txt | build
 channel: all python
 	signoff sim signoff/sicchop.toml channel --corner tt
 
-# the whole channel at tt under mismatch, outside CI: hours of CPU (about 22 minutes a sample on
+# the whole channel at tt under mismatch, outside CI: hours of CPU (12 to 20 minutes a sample on
 # one core); tools/channel_spread.py prints the offset's mean and spread from the run folder
 MISMATCH_SAMPLES ?= 10
 

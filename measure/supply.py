@@ -6,19 +6,16 @@ Together in one deck the two took 14 minutes a corner, because every edge inside
 stepped the whole channel as well; apart they take about 4.
 """
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 from measure.noise import SPICEINIT
 from measure.operating_point import run_deck
 from measure.waves import WaveError
+from model.decks import STDCELLS, echoed
 
 ROOT = Path(__file__).resolve().parents[1]
-STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
 
 PINS = """vsupply vdd 0 pwl(0 0 10u {{vdd}})
 vground vss 0 0
@@ -101,25 +98,12 @@ CHANNEL_TIMES = dict(release="100u", release_end="100.002u", idle_from="60u", ac
 SEQUENCER_TIMES = dict(release="40u", release_end="40.002u", idle_from="20u", active_from="60u",
                        stop="100u", step="200n")
 
-VALUE = re.compile(r"^(supply_idle_a|supply_active_a|supply_vdd_v) = (\S+)\s*$", re.M)
+NAMES = ["supply_idle_a", "supply_active_a", "supply_vdd_v"]
 
 
 def supply_values(text):
     """The three figures that one deck echoes, in amperes and volts."""
-    found = {}
-    for name, value in VALUE.findall(text):
-        if name in found:
-            raise WaveError(f"{name} printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise WaveError(f"{name} is not a number: {value!r}") from None
-        if not math.isfinite(number):
-            raise WaveError(f"{name} is not finite")
-        found[name] = number
-    missing = {"supply_idle_a", "supply_active_a", "supply_vdd_v"} - set(found)
-    if missing:
-        raise WaveError(f"missing {', '.join(sorted(missing))}")
+    found = echoed(text, NAMES)
     if found["supply_vdd_v"] <= 0:
         raise WaveError("supply voltage not positive")
     return found

@@ -15,9 +15,9 @@ from pathlib import Path
 from measure.operating_point import run_deck
 from measure.waves import WaveError, db, read_table, window_mean
 from model.bench import SPICEINIT, model_run
+from model.decks import STDCELLS
 
 ROOT = Path(__file__).resolve().parents[1]
-STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 CHANNEL = """* sicchop agreement: channel core, GAIN low, +{input} V then -{input} V at {step}
 .include {header}
