@@ -11,7 +11,8 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 LAYOUTS := modulator biquad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout pictures sequencer flow python channel channel-mismatch crossings test check clean
+.PHONY: all netlists layout pictures sequencer flow python channel channel-mismatch crossings crossings-blocks
+.PHONY: crossings-common-mode test check clean
 .PHONY: datasheet-runs datasheet-transfer datasheet-noise datasheet-range
 .PHONY: datasheet-source datasheet-common-mode plots
 
@@ -41,9 +42,17 @@ CROSSINGS := slow_hot,fast_hot_low,fast_cold,tt_high_passives,tt_low_passives,sf
 CROSSING_BENCHES := startup modulator biquad mfb stability lowpass model noise supply channel
 JOBS ?= 8
 
-crossings: all python
+crossings: crossings-blocks crossings-common-mode
+
+crossings-blocks: all python
 	signoff sim crossings/sicchop.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out build/crossings >build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# the channel with the detector's reference at both ends of its common-mode range
+crossings-common-mode: all python
+	signoff sim crossings/sicchop.toml channel --corner slow,fast --at input_cm=0.3,0.9 --samples 0 -j $(JOBS) \
+	  --out build/crossings-common-mode >build/crossings-common-mode.log 2>&1; status=$$?; \
+	  cat build/crossings-common-mode.log; exit $$status
 
 # runs behind the datasheet's curves and figures, outside CI; each writes build/sheet-NAME
 DATASHEET := datasheet/sicchop.toml
