@@ -140,7 +140,7 @@ def main(argv=None):
         out.write("frequency density_nv\n")
         for f, value in zip(baseband_freq, density):
             out.write(f"{f:.6e} {value * 1e9:.6f}\n")
-    print(f"chopped_gain_db = {20 * math.log10(gain):.6g}")
+    print(f"held_gain_db = {20 * math.log10(gain):.6g}")
     print(f"density_100hz_nv = {np.exp(np.interp(math.log(100), np.log(baseband_freq), np.log(density))) * 1e9:.6g}")
     print(f"density_low_nv = {density[0] * 1e9:.6g}")
     print(f"density_high_nv = {density[-1] * 1e9:.6g}")

@@ -147,7 +147,7 @@ def main(argv=None):
     except (WaveError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    print(f"chopped_gain_db = {20 * math.log10(gain):.6g}")
+    print(f"held_gain_db = {20 * math.log10(gain):.6g}")
     print(f"baseband_nv = {math.sqrt(baseband) / gain * 1e9:.6g}")
     print(f"density_nv = {density * 1e9:.6g}")
     return 0

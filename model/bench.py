@@ -9,7 +9,6 @@ from model import decks
 from model.chain import Settings, chain_figures
 
 
-
 def gain_pin_from_env():
     gain_pin = int(float(os.environ.get("SIGNOFF_GAIN_PIN", "0")))
     if gain_pin not in (0, 1):
@@ -30,6 +29,13 @@ def run_benches(folder, header, netlist, pdk, gain_pin, settings, timeout):
     back_log = run_deck(folder, "back", decks.deck_text(
         decks.BACK, stop=f"{settings.back_stop_s:g}", baseband_low=settings.baseband_hz * 0.99,
         baseband_high=settings.baseband_hz * 1.01, **common), timeout)
+    return read_benches(folder, back_log)
+
+
+def read_benches(folder, back_log):
+    """The tables that both benches wrote in folder, and the held operating point from the back
+    bench's log."""
+    folder = Path(folder)
     return dict(
         front_ac=read_table(folder / "front_ac.txt", ["frequency", "mod_re", "mod_im", "bq_re", "bq_im"]),
         front_noise=read_table(folder / "front_noise.txt", ["frequency", "density"]),

@@ -6,13 +6,14 @@ gain: the modulator's output for a DC input, resolved into odd harmonics A_k of 
       G_chop = sum over odd k of 2 Re[A_k H_bq(k fc) H_mfb(k fc) conj(M_k)]
   which is 8/pi^2 |H| cos(phi) from the fundamental of an ideal modulator (A_k = M_k); the
   low-pass passes the demodulated DC with its gain G_lp, so G = G_chop G_lp.
-offset: the modulator's spikes and leakage move the detector node's mean: its plateau plus, at
-  each edge, the spike's charge q through the 200 kOhm source, q R / T (V tau (1 - exp(-T/2tau))
-  / T for an exponential spike of peak V); the demodulator's output, with its spikes, has a mean
-  that the low-pass passes with G_lp, plus the low-pass's own offset; that baseband output is
-  referred to the input through G. The offset is their sum, with its sign.
-noise: the biquad's output noise through the MFB stage plus the MFB stage's own, folded onto
-  100 Hz by the square wave (model.folding), plus the baseband noise at the output.
+offset: the modulator's leakage sets the detector node's plateau, and the charge q_i that it
+  puts on the node at each edge drains through the 200 kOhm source with the node's time
+  constant tau, which adds R sum q_i (1 - exp(-T/2tau)) / T; the demodulator's output, with its
+  spikes, has a mean that the low-pass passes with G_lp, plus the low-pass's own offset; that
+  baseband output is referred to the input through G. The offset is their sum, with its sign.
+noise: the biquad's output noise and the MFB stage's own, each band around an odd harmonic
+  carried through the MFB stage on its chopped load as the signal is, demodulated and summed
+  in power at 100 Hz, plus the baseband noise at the output, referred to the input through G.
 bandwidth: the baseband response of the chopped path times the low-pass response, -3 dB.
 """
 import math
@@ -20,15 +21,17 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.waves import WaveError
+from measure.waves import WaveError, window_mean
 from model import equations as eq
-from model.folding import folded_density, interpolate_complex, interpolate_density
+from model.folding import interpolate_complex, interpolate_density
 
 
-# the detector model's source resistance, and the low-pass input resistor R0 that the
-# demodulator's output drives
 DETECTOR_OHM = 200e3
-LOWPASS_INPUT_OHM = 2.4e6
+DETECTOR_FARAD = 1e-12
+
+# The detector node holds its own 1 pF and, through the switch that is on, the input capacitor in
+# series with the biquad's gates, so its time constant lies between these multiples of R C.
+NODE_TAU_RANGE = (0.5, 5.0)
 
 
 @dataclass
@@ -44,6 +47,7 @@ class Settings:
     fit_low: float = 0.5            # band of the band-pass fits, in units of fc
     fit_high: float = 2.0
     baseband_hz: float = 100.0
+    spike_skip_s: float = 50e-9     # clock feedthrough and fast charge sharing, left out of the decay fit
 
 
 def complex_column(table, stem):
@@ -75,13 +79,23 @@ def chopped_input(front_tran, vdd, settings):
     return (step - zero) / settings.step_v, coefficients
 
 
-def spike_mean(time, wave, start, resistance, settings):
-    """Mean of a chopped node from its plateaus and the charge of the spike at each edge through
-    the node's resistance, and the spikes: charge, peak and 1/e time constant each edge."""
-    plateau, peak, tau, area = eq.edge_spikes(time, wave, settings.chop_hz, start, settings.periods)
-    charge = area / resistance
-    spikes = eq.charge_offset(charge, resistance, settings.chop_hz)
-    return float(np.mean(plateau)) + spikes, spikes, charge, peak, tau
+def modulator_offset(time, wave, start, settings):
+    """The detector node's offset from the modulator: the plateaus' leakage term and the spike
+    term from each edge's charge, the node's time constant and the chop period, with the node's
+    measured mean beside them as a check."""
+    fc, periods = settings.chop_hz, settings.periods
+    plateau, peak, area = eq.edge_spikes(time, wave, fc, start, periods)
+    rc = DETECTOR_OHM * DETECTOR_FARAD
+    tau, amplitude = eq.spike_decay(time, wave, fc, start, plateau, settings.spike_skip_s,
+                                    NODE_TAU_RANGE[0] * rc, NODE_TAU_RANGE[1] * rc)
+
+    # the node's capacitance is tau / R, so the charge that sets V_i on it is V_i tau / R
+    charge = amplitude * tau / DETECTOR_OHM
+    leakage = float(np.mean(plateau))
+    spikes = eq.charge_offset(charge, DETECTOR_OHM, tau, fc)
+    measured = window_mean(time, wave, start, start + periods / fc)
+    return {"offset": leakage + spikes, "leakage": leakage, "spikes": spikes, "measured": measured,
+            "tau": tau, "charge": charge, "peak": peak}
 
 
 def mfb_stage(back_ac, back_node):
@@ -112,7 +126,7 @@ def chain_figures(front_ac, front_noise, front_tran, back_ac, back_node, back_no
     # swept, the low-pass as swept
     freq_a = front_ac["frequency"]
     biquad = complex_column(front_ac, "bq") / complex_column(front_ac, "mod")
-    freq_b, mfb_open, output_impedance, load, mfb_loaded = mfb_stage(back_ac, back_node)
+    freq_b, mfb_open, output_impedance, load, _ = mfb_stage(back_ac, back_node)
     lowpass = complex_column(back_ac, "out") / complex_column(back_ac, "dem")
     fit_bq, fit_mfb = stage_fit(freq_a, biquad, s), stage_fit(freq_b, mfb_open, s)
 
@@ -134,13 +148,23 @@ def chain_figures(front_ac, front_noise, front_tran, back_ac, back_node, back_no
     chopped, _ = chopped_input(front_tran, vdd, s)
     chopped = np.concatenate([np.conj(chopped[::-1]), chopped])
 
-    def demodulated(f, coupled=True):
+    def coupling_at(f, load_kind):
+        """The MFB stage's load at the harmonics q fc + f: chopped (the low-pass handed back
+        through the demodulator), held in one phase (Y at each harmonic alone), or none."""
+        size = len(orders)
+        if load_kind == "chopped":
+            return eq.chopped_load(orders, load_at, fc, f)
+        if load_kind == "held":
+            return np.diag(load_at(orders * fc + f))
+        return np.zeros((size, size), dtype=complex)
+
+    def demodulated(f, load_kind="chopped"):
         """Demodulator output at f per volt of input at f: the biquad's output harmonics drive
-        the MFB stage, whose outputs the chopped load couples, and the square wave demodulates."""
+        the MFB stage on its load, and the square wave demodulates."""
         at = orders * fc + f
         drive = chopped * biquad_at(at)
-        coupling = eq.chopped_load(orders, load_at, fc, f) if coupled else np.zeros((len(at), len(at)))
-        out = eq.loaded_output(drive, mfb_at(at), eq.two_sided(freq_b, output_impedance, at), coupling)
+        out = eq.loaded_output(drive, mfb_at(at), eq.two_sided(freq_b, output_impedance, at),
+                               coupling_at(f, load_kind))
         return eq.demodulated_mean(out, clock), out
 
     # gain
@@ -148,7 +172,10 @@ def chain_figures(front_ac, front_noise, front_tran, back_ac, back_node, back_no
     chop_gain = chop_complex.real
     if chop_gain <= 0 or abs(chop_complex.imag) > 1e-2 * abs(chop_complex):
         raise WaveError(f"demodulated gain {chop_complex:g} is not positive and real")
-    open_gain = demodulated(0.0, coupled=False)[0].real
+    open_gain = demodulated(0.0, "none")[0].real
+    held_gain = demodulated(0.0, "held")[0].real
+    if held_gain <= 0:
+        raise WaveError(f"demodulated gain on the held load {held_gain:g} is not positive")
     gain = chop_gain * lowpass_gain
     first = int(np.nonzero(orders == 1)[0][0])
     ratio = harmonics_out[first] / clock[first]
@@ -158,23 +185,34 @@ def chain_figures(front_ac, front_noise, front_tran, back_ac, back_node, back_no
 
     # offset: modulator at the detector, baseband at the output
     period = 1.0 / fc
-    before = s.step_s - s.periods * period
-    modulator_v, modulator_spikes, charge, peak, tau = spike_mean(
-        front_tran["time"], front_tran["input_v"], before, DETECTOR_OHM, s)
+    modulator = modulator_offset(front_tran["time"], front_tran["input_v"],
+                                 s.step_s - s.periods * period, s)
     dem_start = s.back_stop_s - s.periods * period
-    demodulator_v, demodulator_spikes, dem_charge, dem_peak, dem_tau = spike_mean(
-        back_tran["time"], back_tran["dem_v"], dem_start, LOWPASS_INPUT_OHM, s)
+    dem_plateau, _, dem_area = eq.edge_spikes(back_tran["time"], back_tran["dem_v"], fc, dem_start, s.periods)
+    demodulator_v = eq.chopped_mean(dem_plateau, dem_area, fc)
+    demodulator_spikes = demodulator_v - float(np.mean(dem_plateau))
     lowpass_offset = held["held_out_v"] - lowpass_gain * held["held_dem_v"]
     baseband_v = lowpass_gain * demodulator_v + lowpass_offset
     baseband_offset = eq.input_referred(baseband_v, gain)
 
-    # noise at 100 Hz: the held MFB stage passes the biquad's noise, as in the noise bench
-    mfb_noise = interpolate_complex(freq_b, mfb_loaded, front_noise["frequency"])
-    own = interpolate_density(back_noise["frequency"], back_noise["density"], front_noise["frequency"])
-    at_mfb = np.abs(mfb_noise) ** 2 * front_noise["density"] + own
-    folded = folded_density(front_noise["frequency"], at_mfb, fc, s.baseband_hz, s.harmonics)
+    # noise at 100 Hz: each band q fc + f of the biquad's output noise and of the MFB stage's own
+    # (its held-load density turned into an open-circuit one) through the load that the signal
+    # sees, so that the noise and the gain it is referred to share one load
+    at = orders * fc + s.baseband_hz
+    output_at = eq.two_sided(freq_b, output_impedance, at)
+    biquad_density = interpolate_density(front_noise["frequency"], front_noise["density"], np.abs(at))
+    stage_density = (interpolate_density(back_noise["frequency"], back_noise["density"], np.abs(at))
+                     * np.abs(1.0 + output_at * load_at(at)) ** 2)
     baseband_density = float(np.median(back_baseband["density"]))
-    noise = math.sqrt(folded * lowpass_gain ** 2 + baseband_density) / gain
+
+    def referred_noise(load_kind, demodulated_gain):
+        weights = eq.demodulation_weights(output_at, coupling_at(s.baseband_hz, load_kind), clock)
+        folded = (eq.demodulated_noise(weights * mfb_at(at), biquad_density)
+                  + eq.demodulated_noise(weights, stage_density))
+        return math.sqrt(folded * lowpass_gain ** 2 + baseband_density) / (demodulated_gain * lowpass_gain)
+
+    noise = referred_noise("chopped", chop_gain)
+    held_noise = referred_noise("held", held_gain)
 
     # bandwidth: the whole chain's response at baseband, the low-pass included
     grid = np.logspace(math.log10(max(freq_b[0], 10.0)), math.log10(0.25 * fc), 300)
@@ -186,13 +224,15 @@ def chain_figures(front_ac, front_noise, front_tran, back_ac, back_node, back_no
 
     return response, {
         "gain_db": 20 * math.log10(gain),
-        "offset_uv": (modulator_v + baseband_offset) * 1e6,
+        "offset_uv": (modulator["offset"] + baseband_offset) * 1e6,
         "bandwidth_khz": band / 1e3,
         "noise_nv": noise * 1e9,
-        "modulator_offset_uv": modulator_v * 1e6,
+        "held_noise_nv": held_noise * 1e9,
+        "modulator_offset_uv": modulator["offset"] * 1e6,
         "baseband_offset_uv": baseband_offset * 1e6,
         "chopped_gain_db": 20 * math.log10(chop_gain),
         "chopped_load_db": 20 * math.log10(chop_gain / open_gain),
+        "held_load_db": 20 * math.log10(held_gain / open_gain),
         "fundamental_db": 20 * math.log10(fundamental),
         "phase_error_deg": math.degrees(phase_error),
         "input_factor_db": 20 * math.log10(abs(factor)),
@@ -207,12 +247,15 @@ def chain_figures(front_ac, front_noise, front_tran, back_ac, back_node, back_no
         "mfb_fit_pct": fit_mfb["fit_error"] * 100,
         "mfb_output_kohm": float(abs(eq.two_sided(freq_b, output_impedance, [fc])[0])) / 1e3,
         "lowpass_gain_db": 20 * math.log10(lowpass_gain),
-        "modulator_spike_uv": modulator_spikes * 1e6,
-        "modulator_charge_fc": float(np.sum(charge)) / s.periods * 1e15,
-        "modulator_peak_uv": float(np.max(np.abs(peak))) * 1e6,
-        "modulator_tau_ns": float(np.mean(tau)) * 1e9,
+        "modulator_leakage_uv": modulator["leakage"] * 1e6,
+        "modulator_spike_uv": modulator["spikes"] * 1e6,
+        "modulator_mean_uv": modulator["measured"] * 1e6,
+        "modulator_check_uv": (modulator["offset"] - modulator["measured"]) * 1e6,
+        "modulator_tau_ns": modulator["tau"] * 1e9,
+        "modulator_node_pf": modulator["tau"] / DETECTOR_OHM * 1e12,
+        "modulator_charge_rise_fc": float(np.mean(modulator["charge"][0::2])) * 1e15,
+        "modulator_charge_fall_fc": float(np.mean(modulator["charge"][1::2])) * 1e15,
+        "modulator_peak_uv": float(np.max(np.abs(modulator["peak"]))) * 1e6,
         "demodulator_spike_uv": eq.input_referred(lowpass_gain * demodulator_spikes, gain) * 1e6,
-        "demodulator_charge_fc": float(np.sum(dem_charge)) / s.periods * 1e15,
-        "demodulator_tau_ns": float(np.mean(dem_tau)) * 1e9,
         "lowpass_offset_uv": eq.input_referred(lowpass_offset, gain) * 1e6,
     }

@@ -123,6 +123,32 @@ def demodulated_mean(harmonics, clock):
     return complex(np.sum(np.conj(np.asarray(clock)) * np.asarray(harmonics)))
 
 
+def demodulation_weights(output_impedance, coupling, clock):
+    """Demodulated output per volt of open-circuit voltage at each harmonic q of the stage:
+
+        w = conj(M)^T (1 + Z_o T)^-1
+
+    so that the demodulated mean of loaded_output is w . (H_oc B).
+    """
+    output_impedance = np.asarray(output_impedance, dtype=complex)
+    system = np.eye(len(output_impedance)) + output_impedance[:, None] * np.asarray(coupling)
+    return np.linalg.solve(system.T, np.conj(np.asarray(clock, dtype=complex)))
+
+
+def demodulated_noise(weights, density):
+    """One-sided noise density at the demodulator's output at f from independent sources, one at
+    each q fc + f with one-sided density S_q at |q fc + f| (both signs of q, each its own band):
+
+        S_out(f) = sum over q of |w_q|^2 S_q
+    """
+    weights, density = np.asarray(weights), np.asarray(density, dtype=float)
+    if weights.shape != density.shape:
+        raise WaveError("one noise density is needed for each harmonic")
+    if np.any(density < 0):
+        raise WaveError("a noise density is negative")
+    return float(np.sum(np.abs(weights) ** 2 * density))
+
+
 def bandpass(freq, f0, q, gain):
     """Second-order band-pass: gain at f0, centre f0, quality factor q."""
     x = np.asarray(freq, dtype=float) / f0
@@ -169,19 +195,17 @@ def bandwidth(freq, response):
 
 
 def edge_spikes(time, wave, chop_hz, start, periods, settled=0.2):
-    """The spike after each chop edge in whole periods from start.
+    """The plateau and the spike of each half period in whole periods from start.
 
     Each half period i starts at an edge; its plateau p_i is the mean of its last share settled,
-    its spike the wave less that plateau: peak V_i (the largest deviation in the first half of
-    the half period, with its sign), area A_i (the deviation's integral over the half period) and
-    time constant tau_i = A_i / V_i (an exponential's own; ringing or an undershoot make it
-    shorter, or negative). The
-    simulator's own time points are kept, so a spike of a few nanoseconds keeps its area.
-    Returns arrays plateau, peak, tau and area.
+    and its spike is the wave less that plateau, with peak V_i (the largest deviation in the first
+    half of the half period, with its sign) and area A_i (the deviation's integral over the half
+    period). The simulator's own time points are kept, so a spike of a few nanoseconds keeps its
+    area. Returns arrays plateau, peak and area.
     """
     half = 0.5 / chop_hz
     whole_periods(time, chop_hz, start, periods)
-    plateau, peak, tau, area = [], [], [], []
+    plateau, peak, area = [], [], []
     for edge in start + half * np.arange(2 * periods):
         # stop just short of the next edge, whose own spike must not leak into this half period
         end = edge + half * (1 - 1e-6)
@@ -200,27 +224,73 @@ def edge_spikes(time, wave, chop_hz, start, periods, settled=0.2):
         deviation = values - level
         early = grid < edge + 0.5 * half
         top = int(np.argmax(np.abs(np.where(early, deviation, 0.0))))
-        v = float(deviation[top])
-        a = float(np.trapezoid(deviation, grid))
         plateau.append(level)
-        peak.append(v)
-        tau.append(a / v if v != 0 else 0.0)
-        area.append(a)
-    return np.array(plateau), np.array(peak), np.array(tau), np.array(area)
+        peak.append(float(deviation[top]))
+        area.append(float(np.trapezoid(deviation, grid)))
+    return np.array(plateau), np.array(peak), np.array(area)
+
+
+def spike_decay(time, wave, chop_hz, start, plateau, skip, shortest, longest):
+    """One time constant tau for every edge and each edge's amplitude V_i, fitted to
+
+        v(t) - p_i = V_i exp(-(t - t_i) / tau)    for t_i + skip <= t < t_i + T/2
+
+    with t_i the edge and p_i its plateau (one a half period from start, as edge_spikes gives
+    them). skip leaves out the clock feedthrough and the fast charge sharing after the edge,
+    and V_i is the slow decay's value extrapolated back to t_i. A tau outside shortest to
+    longest is not the node's own, and fails.
+    """
+    half = 0.5 / chop_hz
+    plateau = np.asarray(plateau, dtype=float)
+    if len(plateau) == 0 or len(plateau) % 2:
+        raise WaveError("plateaus must come two a period")
+    whole_periods(time, chop_hz, start, len(plateau) // 2)
+    pieces = []
+    for edge, level in zip(start + half * np.arange(len(plateau)), plateau):
+        inside = (time >= edge + skip) & (time < edge + half * (1 - 1e-6))
+        if np.count_nonzero(inside) < 5:
+            raise WaveError(f"too few samples to fit the decay after the edge at {edge:g} s")
+        pieces.append((time[inside] - edge, wave[inside] - level))
+    scale = max(float(np.max(np.abs(deviation))) for _, deviation in pieces)
+    if not scale > 0:
+        raise WaveError("the node does not move after any edge, so no decay can be fitted")
+
+    def amplitudes(tau):
+        # for a given tau each V_i is a linear least-squares fit
+        out = []
+        for since, deviation in pieces:
+            shape = np.exp(-since / tau)
+            out.append(shape @ deviation / (shape @ shape))
+        return np.array(out)
+
+    def residual(p):
+        tau = math.exp(p[0])
+        return np.concatenate([(v * np.exp(-since / tau) - deviation) / scale
+                               for v, (since, deviation) in zip(amplitudes(tau), pieces)])
+
+    guess = math.sqrt(shortest * longest)
+    result = least_squares(residual, [math.log(guess)], x_scale=[0.1], diff_step=[1e-4])
+    tau = math.exp(result.x[0])
+    if not result.success or not math.isfinite(tau):
+        raise WaveError(f"spike decay fit failed: {result.message}")
+    if not shortest <= tau <= longest:
+        raise WaveError(f"spike time constant {tau * 1e9:.3g} ns lies outside "
+                        f"{shortest * 1e9:.3g} to {longest * 1e9:.3g} ns, the node's own range")
+    return tau, amplitudes(tau)
 
 
 def spike_offset(peak, tau, chop_hz):
     """Mean that spikes add to a waveform: one exponential spike of peak V_i and time constant
-    tau_i at each of the two edges a period, cut by the next edge at T/2:
+    tau at each of the two edges a period, cut by the next edge at T/2:
 
-        V_spike = (1/T) sum over edges of V_i tau_i (1 - exp(-T / (2 tau_i)))
+        V_spike = (1/T) sum over edges of V_i tau (1 - exp(-T / (2 tau)))
 
-    averaged over the periods given. For a spike from charge q into R || C, V = q/C and tau = RC,
-    so each edge adds q R / T: the mean current q/T through the source resistance.
+    averaged over the periods given.
     """
     period = 1.0 / chop_hz
-    peak, tau = np.asarray(peak, dtype=float), np.asarray(tau, dtype=float)
-    if len(peak) == 0 or len(peak) % 2 or len(peak) != len(tau):
+    peak = np.asarray(peak, dtype=float)
+    tau = np.broadcast_to(np.asarray(tau, dtype=float), peak.shape)
+    if len(peak) == 0 or len(peak) % 2:
         raise WaveError("spikes must come two a period")
     if np.any(tau <= 0):
         raise WaveError("a spike time constant is not positive")
@@ -228,19 +298,37 @@ def spike_offset(peak, tau, chop_hz):
     return float(np.sum(peak * tau * (1.0 - np.exp(-period / (2.0 * tau)))) / (periods * period))
 
 
-def charge_offset(charge, resistance, chop_hz):
-    """Mean that each edge's spike charge q_i adds to a node fed through a resistance R:
+def charge_offset(charge, resistance, tau, chop_hz):
+    """Mean that the charge q_i put on a node at each edge adds there, when the node drains
+    through a resistance R with time constant tau:
 
-        V_charge = R sum over edges of q_i / T
+        V_charge = (R / T) sum over edges of q_i (1 - exp(-T / (2 tau)))
 
-    averaged over the periods given; q_i is the charge that the spike drives through R before the
-    next edge, V tau (1 - exp(-T/2tau)) / R for an exponential spike (spike_offset).
+    averaged over the periods given: the mean current q/T through R, less the share that the next
+    edge cuts off. The same as spike_offset for V_i = q_i R / tau.
     """
     charge = np.asarray(charge, dtype=float)
     if len(charge) == 0 or len(charge) % 2:
         raise WaveError("spike charges must come two a period")
+    if not tau > 0 or not resistance > 0:
+        raise WaveError(f"time constant {tau:g} s or resistance {resistance:g} Ohm is not positive")
+    period = 1.0 / chop_hz
     periods = len(charge) // 2
-    return float(resistance * np.sum(charge) * chop_hz / periods)
+    return float(resistance * np.sum(charge) * (1.0 - math.exp(-period / (2.0 * tau))) / (periods * period))
+
+
+def chopped_mean(plateau, area, chop_hz):
+    """Mean of a chopped node over whole periods from its plateaus p_i and spike areas A_i:
+
+        V_mean = mean(p_i) + (1/T) sum over edges of A_i
+
+    averaged over the periods given.
+    """
+    plateau, area = np.asarray(plateau, dtype=float), np.asarray(area, dtype=float)
+    if len(area) == 0 or len(area) % 2 or len(area) != len(plateau):
+        raise WaveError("plateaus and spikes must come two a period")
+    periods = len(area) // 2
+    return float(np.mean(plateau) + np.sum(area) * chop_hz / periods)
 
 
 def input_referred(output_v, gain):

@@ -21,41 +21,59 @@ def square(time):
     return np.where((time * FC) % 1.0 < 0.5, 1.0, -1.0)
 
 
+def time_since_edge(time):
+    # a sample that falls on an edge belongs to the half period that it starts
+    return (time * 2 * FC + 1e-9) % 1.0 / (2 * FC)
+
+
 def spikes(time, first, second, tau):
     """A spike of first at each rising edge and second at each falling edge, decaying with tau."""
-    since = (time * 2 * FC) % 1.0 / (2 * FC)
-    size = np.where((time * FC) % 1.0 < 0.5, first, second)
+    since = time_since_edge(time)
+    size = np.where((time * FC + 1e-9) % 1.0 < 0.5, first, second)
     return size * np.exp(-since / tau)
 
 
+def load_shape(freq, siemens, open_at_dc):
+    """A load of siemens at every frequency, or, open at DC, only from 100 kHz up (none below 60 kHz)."""
+    if not open_at_dc:
+        return np.full(np.shape(freq), siemens)
+    return siemens * np.clip((np.asarray(freq) - 60e3) / 40e3, 0.0, 1.0)
+
+
 def tables(biquad=(150e3, 0.5, -130.0), mfb=(170e3, 0.6, -14.0), lowpass_gain=0.98, lowpass_hz=4e3,
-           modulator=(1e-3, 1e-3, 100e-9), modulator_plateau=0.0, dem=(0.0, 0.0, 10e-9),
-           dem_plateau=0.0, held_out=0.0, held_dem=0.0, load_siemens=0.0):
-    """Tables as the benches write them, for an ideal modulator and an ideal MFB output."""
+           modulator=(1e-3, 1e-3, 300e-9), modulator_plateau=0.0, lobe=(0.0, 1e-9), dem=(0.0, 0.0, 10e-9),
+           dem_plateau=0.0, held_out=0.0, held_dem=0.0, load_siemens=0.0, open_at_dc=False,
+           output_ohm=1.0, biquad_noise=1e-14, stage_noise=1e-14, baseband_noise=1e-14):
+    """Tables as the benches write them, for an ideal modulator; mfb is the stage's open-circuit
+    response, which its load divides by 1 + Z_o Y in the sweep, and stage_noise its own noise
+    density on that load."""
     time = np.linspace(0, S.front_stop_s, int(S.front_stop_s / T) * 8000 + 1)
     step = np.where(time >= S.step_s, S.step_v, 0.0)
+    since = time_since_edge(time)
     front_tran = {"time": time, "mod_v": step * square(time), "bq_v": np.zeros_like(time),
                   "chop_v": np.where(square(time) > 0, VDD, 0.0),
-                  "input_v": modulator_plateau + spikes(time, *modulator)}
+                  "input_v": modulator_plateau + spikes(time, *modulator) + lobe[0] * np.exp(-since / lobe[1])}
     front_ac = {"frequency": FREQ, "mod_re": np.ones_like(FREQ), "mod_im": np.zeros_like(FREQ)}
     response = eq.bandpass(FREQ, *biquad)
     front_ac["bq_re"], front_ac["bq_im"] = response.real, response.imag
-    noise = {"frequency": FREQ[FREQ >= 1e4], "density": np.full(np.count_nonzero(FREQ >= 1e4), 1e-14)}
-    mfb_response = eq.bandpass(FREQ, *mfb)
+    above = FREQ >= 1e4
+    load = load_shape(FREQ, load_siemens, open_at_dc)
+    mfb_response = eq.bandpass(FREQ, *mfb) / (1.0 + output_ohm * load)
     low = lowpass_gain / (1 + 1j * FREQ / lowpass_hz)
     back_ac = {"frequency": FREQ, "mfb_re": mfb_response.real, "mfb_im": mfb_response.imag,
-               "load_re": np.full_like(FREQ, load_siemens), "load_im": np.zeros_like(FREQ),
+               "load_re": load, "load_im": np.zeros_like(FREQ),
                "dem_re": np.ones_like(FREQ), "dem_im": np.zeros_like(FREQ),
                "out_re": low.real, "out_im": low.imag}
-    # an output impedance of 1 ohm: the MFB stage drives its load as an ideal source
-    node = 1.0 / (1.0 + load_siemens)
-    back_node = {"frequency": FREQ, "node_re": np.full_like(FREQ, node), "node_im": np.zeros_like(FREQ)}
+    node = 1.0 / (1.0 / output_ohm + load)
+    back_node = {"frequency": FREQ, "node_re": node, "node_im": np.zeros_like(FREQ)}
     back_time = np.linspace(0, S.back_stop_s, int(S.back_stop_s / T) * 8000 + 1)
     back_tran = {"time": back_time, "chop_v": np.where(square(back_time) > 0, VDD, 0.0),
                  "dem_v": dem_plateau + spikes(back_time, *dem)}
-    return dict(front_ac=front_ac, front_noise=noise, front_tran=front_tran, back_ac=back_ac,
-                back_node=back_node, back_noise=noise,
-                back_baseband={"frequency": np.array([99.0, 100.0, 101.0]), "density": np.full(3, 1e-14)},
+    return dict(front_ac=front_ac,
+                front_noise={"frequency": FREQ[above], "density": np.full(np.count_nonzero(above), biquad_noise)},
+                front_tran=front_tran, back_ac=back_ac, back_node=back_node,
+                back_noise={"frequency": FREQ[above], "density": np.full(np.count_nonzero(above), stage_noise)},
+                back_baseband={"frequency": np.array([99.0, 100.0, 101.0]), "density": np.full(3, baseband_noise)},
                 back_tran=back_tran, held={"held_out_v": held_out, "held_dem_v": held_dem}, vdd=VDD)
 
 
@@ -91,25 +109,110 @@ def test_bandwidth_follows_the_lowpass():
 
 
 def test_modulator_offset_from_spike_charge_time_constant_and_period():
-    # 1 mV and 0.5 mV spikes of 100 ns each period: (1e-3 + 0.5e-3) * 100e-9 / 5e-6 = 30 uV
-    _, figures = chain_figures(**tables(modulator=(1e-3, 0.5e-3, 100e-9)))
-    assert figures["modulator_offset_uv"] == pytest.approx(30.0, rel=0.02)
-    assert figures["modulator_tau_ns"] == pytest.approx(100.0, rel=0.02)
-    _, flipped = chain_figures(**tables(modulator=(-1e-3, -0.5e-3, 100e-9), modulator_plateau=-2e-6))
-    assert flipped["modulator_offset_uv"] == pytest.approx(-32.0, rel=0.02)
+    # 10 uV and 5 uV decays of 300 ns each period: (10e-6 + 5e-6) * 300e-9 / 5e-6 = 0.9 uV,
+    # from 15 and 7.5 aC on a node of 1.5 pF
+    _, figures = chain_figures(**tables(modulator=(10e-6, 5e-6, 300e-9)))
+    assert figures["modulator_offset_uv"] == pytest.approx(0.9, rel=0.02)
+    assert figures["modulator_spike_uv"] == pytest.approx(0.9, rel=0.02)
+    assert figures["modulator_leakage_uv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["modulator_tau_ns"] == pytest.approx(300.0, rel=0.01)
+    assert figures["modulator_node_pf"] == pytest.approx(1.5, rel=0.01)
+    assert figures["modulator_charge_rise_fc"] == pytest.approx(0.015, rel=0.01)
+    assert figures["modulator_charge_fall_fc"] == pytest.approx(0.0075, rel=0.01)
+    assert figures["modulator_mean_uv"] == pytest.approx(0.9, rel=0.02)
+    assert figures["modulator_check_uv"] == pytest.approx(0.0, abs=0.01)
+
+    # the sign follows the charge, and the plateau's leakage adds as its own term
+    _, flipped = chain_figures(**tables(modulator=(-10e-6, -5e-6, 300e-9), modulator_plateau=-2e-6))
+    assert flipped["modulator_offset_uv"] == pytest.approx(-2.9, rel=0.02)
+    assert flipped["modulator_leakage_uv"] == pytest.approx(-2.0, abs=0.01)
+    assert flipped["modulator_charge_rise_fc"] == pytest.approx(-0.015, rel=0.01)
     assert flipped["offset_uv"] == pytest.approx(flipped["modulator_offset_uv"] + flipped["baseband_offset_uv"])
+
+
+def test_modulator_offset_leaves_out_a_fast_lobe_that_the_measured_mean_keeps():
+    """A 5 ns lobe of 200 uV at every edge adds 2 * 200 uV * 5 ns / 5 us = 0.4 uV to the node's
+    mean, which the charge equation does not see; the check figure prints the difference."""
+    _, figures = chain_figures(**tables(modulator=(4e-6, -3e-6, 300e-9), modulator_plateau=-1e-6,
+                                        lobe=(200e-6, 5e-9)))
+    assert figures["modulator_offset_uv"] == pytest.approx(-1.0 + 1e-6 * 300e-9 / T * 1e6, abs=0.01)
+    assert figures["modulator_mean_uv"] - figures["modulator_offset_uv"] == pytest.approx(0.4, rel=0.03)
+    assert figures["modulator_check_uv"] == pytest.approx(-0.4, rel=0.03)
+
+
+def test_modulator_time_constant_off_the_node_fails():
+    """A decay of 20 ns is not the detector node's RC (about 300 ns): the model stops."""
+    with pytest.raises(WaveError, match="outside"):
+        chain_figures(**tables(modulator=(1e-3, 0.5e-3, 20e-9)))
 
 
 def test_baseband_offset_is_referred_through_the_whole_gain():
     gain = ideal_gain((150e3, 0.5, -130.0), (170e3, 0.6, -14.0), 0.98)
+    silent = (1e-3, -1e-3, 300e-9)
     # low-pass offset 1 mV at the output, and a demodulator mean of 2 mV from spikes
     _, figures = chain_figures(**tables(held_out=1e-3, held_dem=0.0, dem=(2e-3 * T / 2 / 10e-9, 2e-3 * T / 2 / 10e-9, 10e-9),
-                                     modulator=(0.0, 0.0, 100e-9)))
+                                     modulator=silent))
     expected = (1e-3 + 0.98 * 2e-3) / gain
     assert figures["baseband_offset_uv"] == pytest.approx(expected * 1e6, rel=0.02)
     assert figures["offset_uv"] == pytest.approx(expected * 1e6, rel=0.02)
-    _, low = chain_figures(**tables(held_out=-1e-3, modulator=(0.0, 0.0, 100e-9)))
+    _, low = chain_figures(**tables(held_out=-1e-3, modulator=silent))
     assert low["baseband_offset_uv"] == pytest.approx(-1e-3 / gain * 1e6, rel=0.02)
+
+
+def folded_open(mfb, biquad_noise, stage_noise, divider):
+    """Noise at the demodulator's output, one-sided, with the MFB stage unloaded: every odd band
+    with weight 8/(pi k)^2, the stage's open-circuit noise being divider^2 times its loaded one."""
+    k = np.arange(1, 16, 2)
+    weight = 8 / (math.pi * k) ** 2
+    return float(np.sum(weight * (np.abs(eq.bandpass(k * FC, *mfb)) ** 2 * biquad_noise
+                                  + divider ** 2 * stage_noise)))
+
+
+def test_noise_is_referred_to_the_gain_of_its_own_load():
+    """An MFB output impedance of 1 MOhm on 1 uS that draws nothing at DC: held, the load halves
+    every harmonic (6.02 dB); chopped, the low-pass draws no current at DC, and the stage is
+    about unloaded. Noise and gain share one load, so either way the input noise is the unloaded
+    one; the chopped noise over the held gain would read twice that, the held noise over the
+    chopped gain half. The chopped solution keeps 15 harmonics, which costs it about 0.2 dB
+    against the unloaded stage, so the tolerance is 5 %."""
+    biquad, mfb = (200e3, 0.5, -130.0), (200e3, 0.6, -14.0)
+    _, figures = chain_figures(**tables(biquad=biquad, mfb=mfb, load_siemens=1e-6, open_at_dc=True,
+                                        output_ohm=1e6, biquad_noise=1e-14, stage_noise=4e-12,
+                                        baseband_noise=0.0))
+    assert figures["held_load_db"] == pytest.approx(-6.02, abs=0.02)
+    assert figures["chopped_load_db"] == pytest.approx(0.0, abs=0.3)
+
+    gain = ideal_gain(biquad, mfb, 0.98) / 0.98
+    expected = math.sqrt(folded_open(mfb, 1e-14, 4e-12, 2.0)) / gain
+    assert figures["noise_nv"] == pytest.approx(expected * 1e9, rel=0.05)
+    assert figures["held_noise_nv"] == pytest.approx(expected * 1e9, rel=0.05)
+
+
+def test_baseband_noise_is_referred_through_the_chopped_gain():
+    """The low-pass's own noise at the output does not pass the MFB stage, so the held load does
+    not scale it, and referred to the held gain it reads that gain's ratio high."""
+    biquad, mfb = (200e3, 0.5, -130.0), (200e3, 0.6, -14.0)
+    _, figures = chain_figures(**tables(biquad=biquad, mfb=mfb, load_siemens=1e-6, open_at_dc=True,
+                                        output_ohm=1e6, biquad_noise=1e-30, stage_noise=1e-30,
+                                        baseband_noise=1e-10))
+    chopped_gain = 10 ** ((figures["gain_db"] - 20 * math.log10(0.98)) / 20)
+    assert figures["noise_nv"] == pytest.approx(1e-5 / (chopped_gain * 0.98) * 1e9, rel=1e-3)
+    assert figures["held_noise_nv"] / figures["noise_nv"] == pytest.approx(
+        10 ** ((figures["chopped_load_db"] - figures["held_load_db"]) / 20), rel=1e-3)
+
+
+def test_noise_on_a_stage_without_output_impedance_is_the_folded_sum():
+    biquad, mfb = (200e3, 0.5, -130.0), (180e3, 0.6, -14.0)
+    _, figures = chain_figures(**tables(biquad=biquad, mfb=mfb, biquad_noise=2e-14, stage_noise=3e-12,
+                                        baseband_noise=0.0))
+    gain = ideal_gain(biquad, mfb, 0.98)
+    expected = math.sqrt(folded_open(mfb, 2e-14, 3e-12, 1.0)) / (gain / 0.98)
+    assert figures["noise_nv"] == pytest.approx(expected * 1e9, rel=0.01)
+    # a factor of two in the biquad's noise power shows
+    _, doubled = chain_figures(**tables(biquad=biquad, mfb=mfb, biquad_noise=4e-14, stage_noise=3e-12,
+                                        baseband_noise=0.0))
+    assert doubled["noise_nv"] == pytest.approx(
+        math.sqrt(folded_open(mfb, 4e-14, 3e-12, 1.0)) / (gain / 0.98) * 1e9, rel=0.01)
 
 
 def test_a_load_on_the_mfb_stage_that_draws_nothing_at_dc_changes_nothing_for_an_ideal_source():

@@ -87,3 +87,19 @@ def test_command_without_a_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert noise.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_command_prints_the_held_chains_demodulated_gain(monkeypatch, capsys, tmp_path):
+    """Each held phase passes 100 at fc alone (phase B crossed), so the held chain demodulates to
+    800/pi^2, 38.17 dB, whatever the chopped path would give."""
+    def held_phase(folder, phase, chop, baseband_hz, timeout):
+        sign = 1.0 if phase == "a" else -1.0
+        return FREQ, narrowband(sign * 100.0, 0.0), np.full(FREQ.shape, 1e-14), 1e-14
+
+    monkeypatch.setattr(noise, "run_phase", held_phase)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert noise.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["held_gain_db"]) == pytest.approx(20 * math.log10(800 / math.pi ** 2), abs=1e-3)
+    assert "chopped_gain_db" not in printed
