@@ -206,16 +206,20 @@ An empty cell is a corner where that row does not run. The two offset rows under
 no corners, so signoff runs their 30 samples at tt only. The noise is an estimate from ``.noise`` of the
 chopped path held in each chop phase, folded over the odd harmonics of the chop clock, because
 ngspice has no periodic noise analysis and its devices are silent in transient. It is referred
-to the demodulated gain of that held chain, which the model finds up to 3.6 dB below the chopped
-gain at slow, so the noise figures are high rather than low. The power-down current includes the
+to the demodulated gain of that held chain, so noise and gain pass the same held load, and the
+model, which carries both through the chopped load, agrees with it within 2 % at every corner
+(model document, section Noise). The power-down current includes the
 sequencer as routed kit cells (136, 107 and 856 nA of it at tt, slow and fast), so at fast it has
 only 1.4 % left. The chop residue is the peak-to-peak output over the 30 chop periods before the
 input step, as a share of the plateau, with 50 uV in.
 
 The model's figures at the three corners, from the same CI run (model bench, nominal devices),
 are 61.72, 61.20 and 59.05 dB of DC gain, against 61.66, 61.23 and 58.97 dB from the agreement
-bench's transient, and 25.6, 29.2 and 29.7 nV/rtHz of noise. The model document explains how it
-forms them.
+bench's transient. Its noise in that run, 25.6, 29.2 and 29.7 nV/rtHz, was about 1 dB low,
+because the biquad's noise passed the MFB stage on its held load while the gain it was referred
+to came from the chopped load. With both on the chopped load the model gives 28.8, 32.3 and
+34.0 nV/rtHz (model bench, nominal devices, tt, slow and fast, commit 0489e3b). The model
+document explains how it forms them.
 
 As a check of the model on what it predicts, the channel bench ran once at tt on 10 fixed-seed
 mismatch samples (run ``channel-mismatch``, ``tools/channel_spread.py``). Its offset had a mean
@@ -350,7 +354,8 @@ referred to the signal gain at each frequency. The density is flat at 29.2 nV/rt
 up, the same as the noise bench's figure at 100 Hz. Below that the baseband path's own noise,
 which is not chopped, raises it to 30.0 nV/rtHz at 1 Hz. Like every noise figure here, it is a
 ``.noise`` estimate without the source resistance, referred to the held chain's gain (60.7 dB
-at tt, 1.0 dB below the model's chopped gain), so it reads high rather than low.
+at tt, 1.1 dB below the model's chopped gain), whose held load lowers the noise at the MFB stage
+by about as much.
 
 .. image:: curve_noise.png
    :width: 70 %

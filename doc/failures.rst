@@ -239,6 +239,22 @@ Repeated time points in the channel waveform
    closer than that, so a few rows carried the same time. The reader now keeps the last of
    such rows and still fails where time runs backwards.
 
+Model noise about 1 dB low
+   The model passed the biquad's noise through the MFB stage on its held load, but referred it
+   to the gain on the chopped load, which the held load does not lower. It gave 25.6 nV/rtHz at
+   tt against 29.2 from the noise bench (both benches at tt, nominal devices, commit cf7f406).
+   The noise now passes the chopped load as the signal does (model document, section Noise). A known-answer test with a load
+   that halves the held gain fails if the two loads are mixed.
+
+Modulator time constant of a few nanoseconds
+   The model took each edge's time constant as the spike's area over its peak, but the peak is
+   the clock feedthrough lobe (about 1 mV for about 1 ns), while the charge drains through the
+   source over about 300 ns, sometimes with the other sign. It printed 2.65 ns at tt and
+   -2.65 ns at fast (model bench, nominal devices, commit cf7f406), and its offset was in effect
+   the node's measured mean. The slow decay is now
+   fitted with one time constant for the node, which must lie between 100 ns and 1 us, and the
+   offset is formed from its charge (model document, section Offset).
+
 
 Biquad layout
 -------------

@@ -6,9 +6,12 @@ channel: it runs two short block benches at the corner and mismatch sample of th
 extracted modulator and biquad, and forms the channel's gain, offset, noise and bandwidth from
 what they measure. ``signoff/sicchop.toml`` runs it as the command bench ``model``
 (``python3 -m model``) for the rows ``offset_mismatch``, ``offset_mismatch_stretch``,
-``offset_mismatch_gain_high``, ``bandwidth``, ``modulator_offset_mismatch``,
+``offset_mismatch_gain_high``, ``offset_mismatch_corners``, ``offset_mismatch_corners_gain_high``,
+``bandwidth``, ``modulator_offset_mismatch``, ``modulator_offset_check``,
 ``baseband_offset_mismatch`` and ``baseband_offset_mismatch_gain_high``, and the bench
 ``agreement`` (``python3 -m model.agreement``) holds its gain against a transistor transient.
+Every figure below is the model's unless it names another bench, and every run named was made
+on the present modulator (four PMOS switches).
 
 Notation: fc = 200 kHz is the chop frequency and T = 1/fc its period. m(t) is the chop clock,
 +1 while CHOP is high (the modulator and the demodulator both pass straight then) and -1 while
@@ -47,8 +50,7 @@ back: MFB stage, demodulator, low-pass
    * ``.noise`` at the MFB outputs (its own noise) and at the channel output at 100 Hz.
    * A 15 us transient with CHOP running: the demodulator's output over the last two periods.
 
-A run at slow takes about 27 CPU seconds (25 at tt, 22 at fast), against 52 s for the old
-modulator bench and 56 s for the old baseband bench that it replaces in the mismatch rows.
+A run takes about 30 CPU seconds.
 
 Gain
 ----
@@ -88,32 +90,58 @@ sum over odd k of 8/(pi k)^2 Re H(k fc): 8/pi^2 abs(H) cos(phi) from the fundame
 phi is the path's phase error at fc. The channel gain is G = G_chop G_lp, with G_lp the low-pass
 DC gain.
 
-Two effects that a held-phase AC of the whole chain misses are in this form, and each was worth
-about 1 dB at slow: the modulator's output for a DC input (A_k, from the transient) is not the
-held-phase response from the source, because the detector's 1 pF sits on the un-chopped side
-(the held chain that the old baseband and noise benches used gave 56.4 dB at slow before the
-low-pass, against 60.0 dB chopped); and the chopped load on the MFB stage (``chopped_load_db``,
--0.35 dB at slow against the stage unloaded, where the held load would cost about 1.3 dB).
-A short transient of the whole chain showed that the held load loses its effect only as the
-low-pass input settles, over about 100 us.
+Two effects that a held-phase AC of the whole chain misses are in this form. The modulator's
+output for a DC input (A_k, from the transient) is not the held-phase response from the source,
+because the detector's 1 pF sits on the un-chopped side (``input_factor_db``, about -0.7 dB
+against an ideal chopper at every corner). And the chopped load on the MFB stage costs about
+0.1 to 0.3 dB against the stage unloaded (``chopped_load_db``), where the held load would cost
+0.8 to 1.2 dB (``held_load_db``). A short transient of the whole chain showed that the held load
+loses its effect only as the low-pass input settles, over about 100 us.
 
 Offset
 ------
 
-The modulator's spikes and leakage move the detector node's mean. In each half period after an
-edge, the node's plateau p_i is its mean over the last fifth, and its spike is the node less that
-plateau: the charge q_i = A_i / R that the spike drives through the source resistance R =
-200 kOhm before the next edge (A_i its area), with peak V_i and time constant tau_i = A_i / V_i,
-so that for an exponential spike q_i R = V_i tau_i (1 - exp(-T/(2 tau_i))). The modulator's
-offset at the input is
+The modulator's switches put charge on the detector node at every chop edge, and that charge
+drains through the 200 kOhm source. Section 3.2 of the multichannel chopper readout paper gives
+the spike of one switch from its channel charge (its equation 3), and the offset that such
+spikes leave after an AC amplifier band-limited to twice the chop frequency, about
+(2 tau / T)^2 V_spike (its equation 4). On our detector node the spike is not amplified as a
+spike. Its charge q leaves through R as a mean current q/T, which is a DC voltage at the input,
+and the chopper amplifies that like the signal. So we use the second form for this node.
 
-    V_mod = mean(p_i) + R sum over edges of q_i / T
+In each half period i after an edge t_i, the node's plateau p_i is its mean over the last fifth.
+The plateaus carry the switches' leakage through R, which stands as its own term. The node less
+its plateau is fitted, over every edge of the two periods before the front step at once, as one
+decay
 
-which is the old modulator bench's -R times the mean current through the source. The baseband
-path adds the demodulator's mean output, found the same way from the back transient (its
-plateaus, which carry the MFB stage's chopped offset, and its spikes into the 2.4 MOhm input
-resistor of the low-pass), passed by the low-pass, plus the low-pass's own offset from the held
-operating point, referred to the input through the whole gain, with its sign:
+    v(t) - p_i = V_i exp(-(t - t_i) / tau)        for t_i + 50 ns <= t < t_i + T/2
+
+with one time constant tau for the node and an amplitude V_i for each edge. The first 50 ns
+hold the clock feedthrough (a lobe of a few nanoseconds, up to 1 mV high) and the fast charge
+sharing between the node and the input capacitors, which the fit leaves out. tau must lie
+between 0.5 and 5 times R times the detector's 1 pF (100 ns to 1 us), or the model stops: the
+node holds its own 1 pF and, through the switch that is on, the input capacitor in series with
+the biquad's gates. The node's capacitance is then tau / R, and the charge that each edge put on
+it is q_i = V_i tau / R. The modulator's offset at the input is
+
+    V_leak = mean(p_i)
+    V_spike = (R / T) sum over the edges of one period of q_i (1 - exp(-T / (2 tau)))
+    V_mod = V_leak + V_spike
+
+where the last factor is the share of the charge that has drained before the next edge.
+``modulator_leakage_uv``, ``modulator_spike_uv``, ``modulator_tau_ns``, ``modulator_node_pf``
+and ``modulator_charge_rise_fc`` and ``modulator_charge_fall_fc`` (q at the edges where CHOP
+rises and falls) print the terms. As a check, ``modulator_mean_uv`` prints the node's measured
+mean over the same two periods, which is what the old modulator bench read as -R times the mean
+current through the source, and ``modulator_check_uv`` prints the equation less that mean. The
+difference is the area of the clock feedthrough lobes, which the equation leaves out (about
+-0.06 uV at every corner with nominal devices). The row ``modulator_offset_check`` holds it within
+0.5 uV in every mismatch sample at tt, slow and fast.
+
+The baseband path adds the demodulator's mean output, from the back transient over two periods
+(its plateaus, which carry the MFB stage's chopped offset, and the areas of its spikes over T),
+passed by the low-pass, plus the low-pass's own offset from the held operating point, referred
+to the input through the whole gain, with its sign:
 
     V_lp = V_out,held - G_lp V_dem,held
     V_bb = (G_lp mean(v_dem) + V_lp) / G
@@ -124,16 +152,83 @@ and ``lowpass_offset_uv`` print parts of the second. At GAIN high (``gain_pin = 
 run with GAIN high: the modulator does not see it, but G falls by about 20 dB, so the baseband
 term weighs ten times more.
 
-Noise and bandwidth
--------------------
+Noise
+-----
 
-The noise at the MFB outputs is the biquad's output noise through the held MFB stage plus the
-stage's own, folded onto 100 Hz over the odd harmonics with the power weights 8/(pi k)^2
-(``model/folding.py``, which ``measure/noise.py`` imports), times G_lp^2, plus the baseband noise
-at the output, referred to the input through G. It is an estimate, as in the noise bench. The
-noise bench refers its folded noise to the held chain's demodulated gain, which is 3.6 dB below
-the chopped gain at slow (56.4 against 60.0 dB), so its figure (36.3 nV/rtHz at slow) reads
-higher than the model's 32.7.
+The noise at 100 Hz passes the MFB stage on the same load as the signal does, the chopped one.
+The biquad's output noise (front bench, its density S_bq at the biquad outputs) and the MFB
+stage's own noise (back bench, its density S_mfb at the stage's outputs on the held load) come
+in bands at q fc + f for every odd q of either sign, with f = 100 Hz. Bands at different
+frequencies are independent. The stage's own noise is first made an open-circuit source,
+S_mfb |1 + Z_o Y|^2, and each band then enters the harmonic solution of the Gain section at its
+own q. The demodulated output per volt at band q is w_q, with
+
+    w = conj(M)^T (1 + Z_o T)^-1
+
+and the noise at the demodulator's output, one-sided, is
+
+    S_dem = sum over q of |w_q|^2 (|H_oc(q fc + f)|^2 S_bq + |1 + Z_o Y|^2 S_mfb)
+
+For an unloaded stage, |w_q|^2 = 4/(pi q)^2, and this is the folding of ``model/folding.py``
+(8/(pi k)^2 over the two bands around each k fc). The input-referred density is
+
+    e_n = sqrt(G_lp^2 S_dem + S_bb) / (G_chop G_lp)
+
+with S_bb the baseband path's own noise at the output, from the back bench in the held phase. It
+is an estimate from ``.noise``, as in the noise bench.
+
+We refer the noise through the chopped load, not the held one, for two reasons. The model's gain
+is the chopped gain, which the agreement bench confirms within 0.1 dB, so the noise should meet
+the load that the signal meets. And the baseband path's own noise does not pass the MFB stage at
+all, so only the gain of the real, chopped path refers it correctly. ``held_noise_nv`` prints the
+same noise with the stage held on Y at each harmonic, both for the noise and for the gain, which
+is how the noise bench refers it. The two agree within 1 % with nominal devices, because the
+held load lowers the noise at the MFB stage by as much as it lowers the gain. Up to commit
+cf7f406 the model passed the noise through the held load but divided it by the chopped gain, so
+it read about 1 dB low (the design failures document, section "Testbenches").
+
+The noise bench (``measure/noise.py``) holds CHOP in each phase, shorts the source resistance for
+the AC sweep, and refers the folded noise at the MFB outputs to the held chain's demodulated gain,
+which it prints as ``held_gain_db``. Its figure and the model's:
+
+.. list-table:: Input noise at 100 Hz, nominal devices, GAIN low (model bench, runs named in the
+   section Figures; noise bench, ``signoff sim signoff/sicchop.toml noise --samples 0`` at each
+   corner, on the design of commit cf7f406 with the printout renamed as in commit 0489e3b)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Model, noise and gain on the chopped load (``noise_nv``, nV/rtHz)
+     - 28.84
+     - 32.29
+     - 34.00
+   * - Model, noise and gain on the held load (``held_noise_nv``, nV/rtHz)
+     - 28.84
+     - 32.43
+     - 33.75
+   * - Noise bench (``density_nv``, nV/rtHz)
+     - 29.20
+     - 32.13
+     - 34.60
+   * - Model, chopped gain before the low-pass (dB)
+     - 61.87
+     - 61.34
+     - 59.26
+   * - Noise bench, held chain's demodulated gain (``held_gain_db``, dB)
+     - 60.74
+     - 60.51
+     - 57.94
+
+The model lies 1.2 % below the noise bench at tt, 0.5 % above at slow and 1.7 % below at fast.
+The bench's held gain sits 0.8 to 1.3 dB below the model's chopped gain, about what the held
+load costs in the model (``held_load_db`` less ``chopped_load_db``, 1.00, 0.89 and 1.09 dB), so
+the remaining difference comes from the input side, where the bench shorts the source for its
+gain and the model takes A_k from the transient with the source in place.
+
+Bandwidth
+---------
 
 The bandwidth is the first frequency where the whole chain's baseband response falls 3 dB:
 the same harmonic solution with every frequency moved by the baseband frequency f (B_q from
@@ -152,152 +247,149 @@ What it leaves out
 * The mismatch of the held-phase gain used to refer the baseband offset: it is the sample's own,
   from the same benches.
 * Above 15 harmonics the chopped path is ignored (about 1 % of the fundamental's weight).
-* The noise of the detector resistance, as in the noise row, and any noise of the chopped load's
-  translation.
+* The clock feedthrough lobe at each edge of the detector node, in the modulator's offset. The
+  check figure ``modulator_check_uv`` shows what it is worth.
+* The noise of the detector resistance, as in the noise row. The noise of the held load itself
+  (the demodulator's switches and the low-pass input resistor) is carried through the chopped
+  load as if the MFB stage made it.
 
 Figures
 -------
 
-The two tables below come from runs of commit f8c2a88, before the biquad's tank was cut to one
-unit with a common-mode lead (commit 9816561, design failures document, section "Noise at
-1.08 V and 85 C"). On the present design, the clean-clone CI run of commit 01fadc5 gave a model
-gain of 61.72, 61.20 and 59.05 dB at tt, slow and fast, against 61.66, 61.23 and 58.97 dB from
-the agreement bench's transient (+0.07, -0.03 and +0.08 dB), a bandwidth of 5.39, 3.87 and
-8.04 kHz, and 25.6, 29.2 and 29.7 nV/rtHz of noise. Its mismatch rows, 3 sigma about the mean
-of 30 samples, were -4.58 to 3.03 uV at tt with GAIN low and -8.94 to 6.69 uV with GAIN high,
--7.18 to 3.22 uV for the modulator at fast, and -1.00 to 0.88 and -9.98 to 8.70 uV for the
-baseband path at fast with GAIN low and high. The 10-sample channel run at tt
-(``make channel-mismatch``) spread its offset with a standard deviation of 0.44 uV, against the
-model's 1.27 uV; the datasheet sets the two side by side.
+The figures below are model runs on commit 2db6190, on the present modulator, with the
+extracted modulator and biquad: ``signoff sim signoff/sicchop.toml model --corner C --samples 30
+-j 2`` at each corner C (which runs the nominal devices and 30 fixed-seed samples at both GAIN
+settings), and ``--samples 0 --at gain_pin=1`` at tt, slow and fast for the nominal GAIN-high
+gain. The agreement bench was not run again. In the clean-clone CI run of commit 01fadc5 its
+transient gave 61.66, 61.23 and 58.97 dB at tt, slow and fast (+0.07, -0.03 and +0.08 dB against
+the model), and the model's gain has not changed since.
 
-.. list-table:: Model figures, nominal devices, GAIN low unless said (run of ``signoff sim signoff/sicchop.toml model agreement --samples 0``, and with ``--at gain_pin=1``, on commit f8c2a88)
+.. list-table:: Model figures, nominal devices, GAIN low unless said
    :header-rows: 1
 
    * - Figure
      - tt
      - slow
      - fast
-     - From
    * - Channel gain (dB)
-     - 61.70
-     - 59.83
-     - 59.77
-     - model
+     - 61.72
+     - 61.20
+     - 59.05
    * - Channel gain, GAIN high (dB)
-     - 41.78
-     - 40.07
-     - 39.80
-     - model
-   * - Channel gain, transistor transient (dB)
-     - 61.65
-     - 59.91
-     - 59.69
-     - transistors (``agreement``)
-   * - Model less transistors (dB), limit +-0.5
-     - +0.04
-     - -0.08
-     - +0.07
-     - both (``agreement``)
+     - 41.81
+     - 41.43
+     - 39.09
    * - Chopped gain before the low-pass (dB)
-     - 61.85
-     - 59.97
-     - 59.98
-     - model
+     - 61.87
+     - 61.34
+     - 59.26
    * - Phase error at fc (deg)
-     - -6.4
-     - -33.0
-     - +19.5
-     - model
-   * - Modulator output at fc, against an ideal chopper (dB)
-     - -0.71
-     - -0.75
-     - -0.74
-     - model (front transient)
-   * - Chopped load on the MFB stage, against none (dB)
-     - -0.19
-     - -0.35
-     - +0.22
-     - model
+     - +2.2
+     - -22.0
+     - +25.8
+   * - Modulator output at fc against an ideal chopper (dB)
+     - -0.68
+     - -0.66
+     - -0.76
+   * - Chopped load, held load, against none (dB)
+     - -0.11, -1.11
+     - -0.30, -1.19
+     - +0.33, -0.76
    * - Biquad f0 (kHz), Q, gain (dB)
-     - 192.4, 0.51, 41.6
-     - 151.4, 0.50, 42.3
-     - 243.5, 0.52, 40.7
-     - fit to the front bench
+     - 226.8, 0.43, 41.6
+     - 179.9, 0.42, 42.3
+     - 284.5, 0.45, 40.7
    * - MFB stage unloaded f0 (kHz), Q, gain (dB)
-     - 211.6, 0.62, 23.2
+     - 211.5, 0.62, 23.2
      - 171.6, 0.61, 22.8
      - 260.3, 0.63, 23.3
-     - fit to the back bench
    * - MFB output impedance at fc (kOhm)
      - 701
      - 853
      - 567
-     - back bench
    * - Low-pass DC gain (dB)
      - -0.15
      - -0.14
      - -0.22
-     - back bench
    * - Output -3 dB bandwidth (kHz), limit 3
      - 5.39
      - 3.87
      - 8.04
-     - model
-   * - Offset, nominal devices (uV)
-     - -0.71
-     - -0.007
-     - -1.91
-     - model
-   * - Modulator offset (uV); old modulator bench
-     - -0.707; -0.706
-     - -0.0066; -0.0060
-     - -1.914; -1.912
-     - model; transistors (``modulator``)
-   * - Input-referred noise at 100 Hz (nV/rtHz)
-     - 25.7
-     - 32.7
-     - 28.1
-     - model (estimate)
+   * - Input noise at 100 Hz (nV/rtHz); GAIN high
+     - 28.84; 30.90
+     - 32.29; 34.08
+     - 34.00; 37.35
+   * - Offset (uV)
+     - -0.752
+     - -0.063
+     - -1.971
+   * - Modulator: leakage, spike term (uV)
+     - -0.776, +0.024
+     - -0.228, +0.165
+     - -1.817, -0.154
+   * - Modulator: tau (ns), node (pF)
+     - 297, 1.49
+     - 299, 1.49
+     - 298, 1.49
+   * - Modulator: charge at the rising and falling edge (aC)
+     - -5.5, +6.1
+     - -1.4, +5.6
+     - -9.9, +6.0
+   * - Modulator: node's measured mean (uV); equation less mean
+     - -0.698; -0.055
+     - -0.007; -0.056
+     - -1.911; -0.060
 
-.. list-table:: Mismatch rows, 30 fixed-seed samples, 3 sigma about the mean (``signoff sim
-   signoff/sicchop.toml model -j 7``, commit f8c2a88); every figure from the model's benches
+With nominal devices the leakage term is the larger one at every corner.
+
+.. list-table:: Offset under mismatch, 30 fixed-seed samples, 3 sigma about the mean (uV)
    :header-rows: 1
 
-   * - Row
+   * - Figure
      - tt
      - slow
      - fast
      - Limit
-   * - ``offset_mismatch`` (GAIN low; stretch +-5)
-     - -4.61 to 3.06
-     -
-     -
+   * - ``offset_mismatch_corners`` (GAIN low; goal +-10)
+     - -4.77 to 3.10
+     - -2.90 to 2.67
+     - -7.76 to 3.54
      - +-20
-   * - ``offset_mismatch_gain_high``
-     - -9.27 to 7.09
-     -
-     -
+   * - ``offset_mismatch_corners_gain_high``
+     - -9.08 to 6.71
+     - -8.87 to 7.91
+     - -14.31 to 8.94
      - +-20
-   * - ``modulator_offset_mismatch``
-     - -4.40 to 2.92
-     - -2.47 to 2.44
-     - -7.16 to 3.22
+   * - ``modulator_offset_mismatch`` (charge equation)
+     - -4.57 to 2.98
+     - -2.59 to 2.44
+     - -7.45 to 3.35
      - +-8
+   * - Modulator, node's measured mean
+     - -4.39 to 2.91
+     - -2.46 to 2.43
+     - -7.18 to 3.22
+     -
    * - ``baseband_offset_mismatch``
-     - -0.71 to 0.64
-     - -0.98 to 0.89
-     - -0.96 to 0.84
+     - -0.68 to 0.60
+     - -0.80 to 0.71
+     - -1.00 to 0.88
      - +-20
    * - ``baseband_offset_mismatch_gain_high``
-     - -7.04 to 6.35
-     - -9.61 to 8.77
-     - -9.51 to 8.38
+     - -6.71 to 5.94
+     - -7.87 to 7.04
+     - -9.98 to 8.70
      - +-20
+   * - ``modulator_offset_check``, every sample
+     - -0.16 to +0.02
+     - -0.12 to -0.02
+     - -0.24 to +0.05
+     - +-0.5
 
-The samples draw other mismatch than the old modulator and baseband benches did (each deck
-draws its own), so the figures differ from theirs by the spread of 30 samples: the old modulator
-bench gave -6.3 uV at fast, where the model gives -7.16. The old baseband bench referred its
-output to the held chain's gain, 3.6 dB low at slow, and gave 10.9 uV at fast with GAIN high.
-Spread of the offset (sigma, uV), for the datasheet beside the transistor run of
-``make channel-mismatch`` (``tools/channel_spread.py build/channel-mismatch``): 1.28 at tt, GAIN
-low; 2.73 at tt, GAIN high.
+The GAIN-low offset meets the goal of 10 uV at every corner, and is widest at fast, where the
+modulator term's 3 sigma is -7.45 uV and the baseband term's -1.00 uV. With GAIN high the
+baseband term grows tenfold and the total reaches -14.3 uV at fast. The charge equation spreads
+the modulator term about 4 % wider than the node's measured mean. The fitted tau
+stays between 211 and 376 ns (1.05 to 1.88 pF) over all 90 samples. The 10-sample channel run at
+tt (``make channel-mismatch``, before these changes) spread its offset with a standard deviation
+of 0.44 uV, against the model's 1.31 uV here; the datasheet sets the two side by side.

@@ -64,9 +64,10 @@ An empty cell is a corner where that row does not run. The mismatch rows without
 their samples at tt only, and the modulator and baseband rows at tt, slow and fast, of which the
 worst is given. The noise is an estimate from `.noise` of the chopped path held in each chop
 phase, folded over the odd harmonics, because ngspice has no periodic noise analysis and its
-devices are silent in transient. It is referred to the demodulated gain of that held chain,
-which the model finds up to 3.6 dB below the chopped gain, so the noise figures are high rather
-than low (`signoff/pending` keeps this as `noise_referred_gain`). Note that the power-down current at
+devices are silent in transient. It is referred to the demodulated gain of that held chain
+(`held_gain_db`), so noise and gain pass the same held load. The model carries the noise through
+the chopped load as it carries the signal, and its figures lie within 2 % of the noise bench's
+at tt, slow and fast (model document, section Noise). Note that the power-down current at
 fast has 1.4 % left, and 87 % of it is the sequencer's kit cells (the sequencer document). The
 datasheet (`doc/datasheet.rst`) gives the curves, the input range and the detector source and
 common-mode range, and the corners document (`doc/corners.rst`) the crossings of the
