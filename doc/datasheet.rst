@@ -218,7 +218,7 @@ are 61.72, 61.20 and 59.05 dB of DC gain, against 61.66, 61.23 and 58.97 dB from
 bench's transient. Its noise in that run, 25.6, 29.2 and 29.7 nV/rtHz, was about 1 dB low,
 because the biquad's noise passed the MFB stage on its held load while the gain it was referred
 to came from the chopped load. With both on the chopped load the model gives 28.8, 32.3 and
-34.0 nV/rtHz (model bench, nominal devices, tt, slow and fast, commit 0489e3b). The model
+34.0 nV/rtHz (model bench, nominal devices, tt, slow and fast, commit 2db6190). The model
 document explains how it forms them.
 
 As a check of the model on what it predicts, the channel bench ran once at tt on 10 fixed-seed

@@ -107,7 +107,8 @@ the spike of one switch from its channel charge (its equation 3), and the offset
 spikes leave after an AC amplifier band-limited to twice the chop frequency, about
 (2 tau / T)^2 V_spike (its equation 4). On our detector node the spike is not amplified as a
 spike. Its charge q leaves through R as a mean current q/T, which is a DC voltage at the input,
-and the chopper amplifies that like the signal. So we use the second form for this node.
+and the chopper amplifies that like the signal. So for this node we take the mean current
+through R, not equation 4.
 
 In each half period i after an edge t_i, the node's plateau p_i is its mean over the last fifth.
 The plateaus carry the switches' leakage through R, which stands as its own term. The node less
@@ -134,8 +135,8 @@ and ``modulator_charge_rise_fc`` and ``modulator_charge_fall_fc`` (q at the edge
 rises and falls) print the terms. As a check, ``modulator_mean_uv`` prints the node's measured
 mean over the same two periods, which is what the old modulator bench read as -R times the mean
 current through the source, and ``modulator_check_uv`` prints the equation less that mean. The
-difference is the area of the clock feedthrough lobes, which the equation leaves out (about
--0.06 uV at every corner with nominal devices). The row ``modulator_offset_check`` holds it within
+difference is the area of the clock feedthrough lobes and of the fast charge sharing, which the
+equation leaves out (about -0.06 uV at every corner with nominal devices). The row ``modulator_offset_check`` holds it within
 0.5 uV in every mismatch sample at tt, slow and fast.
 
 The baseband path adds the demodulator's mean output, from the back transient over two periods

@@ -67,7 +67,12 @@ phase, folded over the odd harmonics, because ngspice has no periodic noise anal
 devices are silent in transient. It is referred to the demodulated gain of that held chain
 (`held_gain_db`), so noise and gain pass the same held load. The model carries the noise through
 the chopped load as it carries the signal, and its figures lie within 2 % of the noise bench's
-at tt, slow and fast (model document, section Noise). Note that the power-down current at
+at tt, slow and fast (model document, section Noise). The rows `offset_mismatch_corners` and
+`offset_mismatch_corners_gain_high` hold the model's offset under mismatch at every corner too.
+They came after the CI run above, and model runs of 30 samples on commit 2db6190 gave a worst
+3 sigma of -7.76 uV with GAIN low and -14.31 uV with GAIN high, both at fast, against the goal
+of 10 uV at GAIN low and the specification's 20 uV (model document, section Figures). Note that
+the power-down current at
 fast has 1.4 % left, and 87 % of it is the sequencer's kit cells (the sequencer document). The
 datasheet (`doc/datasheet.rst`) gives the curves, the input range and the detector source and
 common-mode range, and the corners document (`doc/corners.rst`) the crossings of the
