@@ -1,10 +1,23 @@
-# modulator: four INN-well PMOS switches about the input axis, two 4-unit MIM arrays
+# modulator: four transmission gates mirrored about the input axis, one common-centroid MIM array
 
 load modulator
 snap internal
 
+# switch sizes in um, one transmission gate = one NMOS and one PMOS; both lengths must be equal
+set nswitch {w 2 l 0.2}
+set pswitch {w 8 l 0.2}
+
+# supply trunks at the left edge
+set vdd_trunk -70.5
+set vss_trunk -68.5
+
+# vertical offset of the section being drawn
+set dy 0.0
+
 # drawing helpers, sizes in um
 proc rect {layer x1 y1 x2 y2} {
+    set y1 [expr {$y1 + $::dy}]
+    set y2 [expr {$y2 + $::dy}]
     box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
         [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
@@ -33,6 +46,13 @@ proc topvia {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
+# Metal2 strip of a device up to Metal4, with Metal3 long enough for its minimum area
+proc stack {x y} {
+    via 2 $x $y
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+    via 3 $x $y
+}
+
 # kit cells centred on x y
 proc centre {name x y} {
     lassign [instance list abutment $name] x1 y1 x2 y2
@@ -45,7 +65,7 @@ proc centre {name x y} {
 proc device {name kind x y args} {
     box values 0 0 0 0
     magic::gencell sg13g2::$kind $name {*}$args nf 1 m 1 guard 1
-    centre $name $x $y
+    centre $name $x [expr {$y + $::dy}]
 }
 
 # no guard ring here, which would make it a cap_rfcmim
@@ -56,12 +76,14 @@ proc unit {name x y} {
 }
 
 proc pin {name layer x y} {
+    set y [expr {$y + $::dy}]
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make
 }
 
 proc tag {text layer x y} {
+    set y [expr {$y + $::dy}]
     box values ${x}um ${y}um ${x}um ${y}um
     label $text c $layer
 }
@@ -75,75 +97,127 @@ proc mvia {side level u y} {
     via $level [expr {$side * $u}] $y
 }
 
-# switch row
+# switch rows: NMOS below, PMOS above, clock buses between
 
-# gate contacts at both ends: a single one leaves the far gate end short of pSD.i and pSD.j
-set sw {w 4 l 0.15 topc 1 botc 1}
-device msp sg13_lv_pmos -3.15 0 {*}$sw
-device mcp sg13_lv_pmos -1.6 0 {*}$sw
-device mcn sg13_lv_pmos 1.6 0 {*}$sw
-device msn sg13_lv_pmos 3.15 0 {*}$sw
+set wn [dict get $nswitch w]
+set wp [dict get $pswitch w]
+set length [dict get $nswitch l]
+if {[dict get $pswitch l] != $length} {
+    error "the NMOS and PMOS strips line up only at equal lengths"
+}
+set strip [expr {($length + 0.38) / 2.0}]
+set ring [expr {$strip + 0.59}]
+set pitch [expr {2 * $ring - 0.16}]
+set inner [expr {$ring + 1.3}]
+set outer [expr {$inner + $pitch}]
 
-# one INN well; its rings are joined across the axis
-rect nwell -4.385 -3.05 4.385 3.05
-rect metal1 -0.745 -2.67 0.745 -2.51
-rect metal1 -0.745 2.51 0.745 2.67
-foreach x {-3.15 -1.6 1.6 3.15} {
-    rect metal2 [expr {$x - 0.1}] -2.9 [expr {$x + 0.1}] -2.075
+set yn 0.0
+set phase_low [expr {$wn / 2.0 + 1.2}]
+set chopb_bus [expr {$phase_low + 0.8}]
+set phase_high [expr {$chopb_bus + 0.8}]
+set yp [expr {$phase_high + 1.2 + $wp / 2.0}]
+set input_bus [expr {-$wn / 2.0 - 1.2}]
+set xp_bus [expr {$yp + $wp / 2.0 + 1.5}]
+set xn_bus [expr {$xp_bus + 0.8}]
+
+# Outer column straight, inner column crossed. The twins that trade charge at an input (the
+# two NMOS, and the two PMOS) sit side by side in one row, in the same orientation.
+foreach side {-1 1} {
+    set half [expr {$side < 0 ? "p" : "n"}]
+    device ms${half}n sg13_lv_nmos [expr {$side * $outer}] $yn {*}$nswitch topc 1 botc 1
+    device mc${half}n sg13_lv_nmos [expr {$side * $inner}] $yn {*}$nswitch topc 1 botc 1
+    device ms${half}p sg13_lv_pmos [expr {$side * $outer}] $yp {*}$pswitch topc 1 botc 1
+    device mc${half}p sg13_lv_pmos [expr {$side * $inner}] $yp {*}$pswitch topc 1 botc 1
+}
+set edge [expr {$outer + $ring}]
+
+# NMOS rings joined across the axis to VSS on the left
+foreach sign {-1 1} {
+    set y1 [expr {$yn + $sign * ($wn / 2.0 + 0.51)}]
+    set y2 [expr {$yn + $sign * ($wn / 2.0 + 0.67)}]
+    rect metal1 [expr {-$inner + $ring - 0.1}] $y1 [expr {$inner - $ring + 0.1}] $y2
+}
+rect metal1 [expr {$vss_trunk - 0.5}] [expr {$yn - 0.2}] [expr {-$edge + 0.1}] [expr {$yn + 0.2}]
+
+# one PMOS well a side, on its own input through the outer ring side
+foreach side {-1 1} {
+    mrect $side nwell [expr {$inner - $ring - 0.38}] [expr {$yp - $wp / 2.0 - 1.05}] \
+        [expr {$edge + 0.38}] [expr {$yp + $wp / 2.0 + 1.05}]
+    mvia $side 1 $edge $yp
+    mvia $side 2 $edge $yp
+    mrect $side metal2 [expr {$edge - 0.1}] [expr {$yp - 0.4}] [expr {$edge + 0.1}] [expr {$yp + 0.4}]
+    mrect $side metal3 [expr {$outer + $strip}] [expr {$yp - 0.15}] [expr {$edge + 0.1}] [expr {$yp + 0.15}]
 }
 
-# inputs: outer strips down to the input buses on Metal3
-foreach side {-1 1} {
-    foreach u {3.415 1.865} {
-        mvia $side 2 $u 0
-        mrect $side metal3 [expr {$u - 0.1}] -3.8 [expr {$u + 0.1}] 0
+# unused gate contacts grown to the Metal2 area
+foreach u [list $inner $outer] {
+    foreach side {-1 1} {
+        mrect $side metal2 [expr {$u - 0.1}] [expr {$yn - $wn / 2.0 - 0.9}] \
+            [expr {$u + 0.1}] [expr {$yn - $wn / 2.0 - 0.075}]
+        mrect $side metal2 [expr {$u - 0.1}] [expr {$yp + $wp / 2.0 + 0.075}] \
+            [expr {$u + 0.1}] [expr {$yp + $wp / 2.0 + 0.9}]
     }
-    mrect $side metal3 1.765 -3.8 6.0 -3.5
 }
 
-# INN tie to the switch rings
-rect metal1 3.845 -3.81 4.36 -2.51
-via 1 4.2 -3.65
-pad metal2 4.2 -3.65
-via 2 4.2 -3.65
-
-# gate straps: chopb on the outer pair, phase on the inner pair
+# Gate straps. NMOS straight and PMOS crossed take phase from the bus next to their row, and
+# the other two reach chopb in the middle, so no two straps of a column meet.
+set nmos_top [expr {$yn + $wn / 2.0 + 0.075}]
+set pmos_bottom [expr {$yp - $wp / 2.0 - 0.075}]
 foreach side {-1 1} {
-    mrect $side metal2 3.05 2.075 3.25 3.75
-    mvia $side 2 3.15 3.55
-    mrect $side metal2 1.5 2.075 1.7 4.55
-    mvia $side 2 1.6 4.35
-}
-rect metal3 -3.3 3.4 3.3 3.7
-rect metal3 -3.3 4.2 3.3 4.5
+    mrect $side metal2 [expr {$outer - 0.1}] $nmos_top [expr {$outer + 0.1}] [expr {$phase_low + 0.15}]
+    mvia $side 2 $outer $phase_low
+    mrect $side metal2 [expr {$inner - 0.1}] $nmos_top [expr {$inner + 0.1}] [expr {$chopb_bus + 0.15}]
+    mvia $side 2 $inner $chopb_bus
+    mrect $side metal2 [expr {$outer - 0.1}] [expr {$chopb_bus - 0.15}] [expr {$outer + 0.1}] $pmos_bottom
+    mvia $side 2 $outer $chopb_bus
+    mrect $side metal2 [expr {$inner - 0.1}] [expr {$phase_high - 0.15}] [expr {$inner + 0.1}] $pmos_bottom
+    mvia $side 2 $inner $phase_high
 
-# XP and XN: inner strips up on Metal4
-foreach x {-2.885 1.335 -1.335 2.885} {
-    via 2 $x 0
-    pad metal3 $x 0
-    rect via3 [expr {$x - 0.1}] -0.1 [expr {$x + 0.1}] 0.1
-    pad metal4 $x 0
+    # the lower phase bus stops short of the axis and reaches the upper one outside the rows
+    set link [expr {$outer + 1.0}]
+    mrect $side metal3 [expr {$outer - 0.1}] [expr {$phase_low - 0.15}] [expr {$link + 0.1}] [expr {$phase_low + 0.15}]
+    mrect $side metal2 [expr {$link - 0.1}] [expr {$phase_low - 0.15}] [expr {$link + 0.1}] [expr {$phase_high + 0.15}]
+    mvia $side 2 $link $phase_low
+    mvia $side 2 $link $phase_high
 }
-# the X buses run 3 um above the clock buses, where their coupling to either phase is small
-foreach x {-2.885 1.335} {
-    rect metal4 [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] 8.0
-}
-rect metal4 -2.985 7.7 1.435 8.0
-foreach x {-1.335 2.885} {
-    rect metal4 [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] 7.3
-    via 4 $x 7.15
-}
-rect metal5 -1.435 7.0 2.985 7.3
-via 4 -2.885 7.15
+rect metal3 [expr {-$outer - 0.1}] [expr {$chopb_bus - 0.15}] [expr {$outer + 0.1}] [expr {$chopb_bus + 0.15}]
+rect metal3 [expr {-$outer - 1.1}] [expr {$phase_high - 0.15}] [expr {$outer + 1.1}] [expr {$phase_high + 0.15}]
 
-# XP and XN up to the top plates on TopMetal1
+# inputs on the outer strips, down to the input buses on Metal4
 foreach side {-1 1} {
-    topvia [expr {$side * 2.885}] 7.15
-    mrect $side metal6 2.065 6.33 3.705 10.5
+    foreach u [list [expr {$inner + $strip}] [expr {$outer + $strip}]] {
+        foreach y [list $yn $yp] {
+            set x [expr {$side * $u}]
+            stack $x $y
+        }
+        mrect $side metal4 [expr {$u - 0.1}] [expr {$input_bus - 0.15}] [expr {$u + 0.1}] [expr {$yp + 0.4}]
+    }
+    mrect $side metal4 [expr {$inner + $strip - 0.1}] [expr {$input_bus - 0.15}] 6.2 [expr {$input_bus + 0.15}]
 }
 
-# chop inverters, below the switch row on the axis
+# XP and XN on the inner strips, up on Metal4; XP crosses over on Metal5
+set xp_strips [list [expr {-$outer + $strip}] [expr {$inner - $strip}]]
+set xn_strips [list [expr {-$inner + $strip}] [expr {$outer - $strip}]]
+foreach x [concat $xp_strips $xn_strips] {
+    stack $x $yn
+    stack $x $yp
+}
+foreach x $xp_strips {
+    rect metal4 [expr {$x - 0.1}] [expr {$yn - 0.4}] [expr {$x + 0.1}] [expr {$xp_bus + 0.15}]
+    via 4 $x $xp_bus
+}
+foreach x $xn_strips {
+    rect metal4 [expr {$x - 0.1}] [expr {$yn - 0.4}] [expr {$x + 0.1}] [expr {$xn_bus + 0.15}]
+}
+set riser 4.0
+rect metal5 [expr {-$riser - 0.5}] [expr {$xp_bus - 0.15}] [expr {$inner - $strip + 0.1}] [expr {$xp_bus + 0.15}]
+rect metal4 [expr {-$inner + $strip - 0.1}] [expr {$xn_bus - 0.15}] [expr {$riser + 0.1}] [expr {$xn_bus + 0.15}]
+via 4 $riser $xn_bus
 
+# chop inverters, below the switch rows on the axis
+
+set dy [expr {$input_bus - 1.2 + 4.85}]
+set inverter_shift $dy
 set both {topc 1 botc 1}
 device mchp sg13_lv_pmos -1.5 -7.1 w 2 l 0.13 {*}$both
 device mchn sg13_lv_nmos -1.5 -10.98 w 1 l 0.13 {*}$both
@@ -173,45 +247,121 @@ rect metal3 -1.855 -11.13 -1.655 -4.85
 via 2 -1.755 -10.98
 via 2 -1.755 -7.1
 rect metal3 -1.855 -5.15 1.6 -4.85
-rect metal3 -0.1 -5.15 0.1 3.7
 via 2 1.5 -5.0
 rect metal2 1.4 -6.025 1.6 -4.85
 
-# phase: second drain, under the chopb bus on Metal2
+# phase: second drain, under the chopb riser on Metal2
 rect metal3 1.145 -13.63 1.345 -5.9
 via 2 1.245 -13.48
 via 2 1.245 -8.1
 rect metal3 -0.1 -6.2 1.345 -5.9
 via 2 0 -6.05
-rect metal2 -0.1 -6.2 0.1 4.55
-via 2 0 4.35
+rect metal2 -0.1 -6.2 0.1 -4.85
 
 # supplies of the chop inverters
-rect metal1 -61.0 -5.57 2.4 -5.15
-rect metal1 -59.0 -15.5 2.4 -15.0
+rect metal1 [expr {$vdd_trunk - 0.5}] -5.57 2.4 -5.15
+rect metal1 [expr {$vss_trunk - 0.5}] -15.5 2.4 -15.0
 rect metal1 -2.0 -15.2 -1.0 -12.0
+via 1 $vdd_trunk -5.36
+via 1 $vss_trunk -15.25
+pad metal2 $vss_trunk -15.25
+via 2 $vss_trunk -15.25
+pin CHOP metal2 -5.8 -9.29
+set dy 0.0
 
-# input capacitors: 2 x 2 units of 25.5 um a side
+# clock risers up to the buses
+rect metal3 -0.1 [expr {-5.15 + $inverter_shift}] 0.1 [expr {$chopb_bus + 0.15}]
+rect metal2 -0.1 [expr {-4.85 + $inverter_shift}] 0.1 [expr {$phase_high + 0.15}]
+via 2 0 $phase_high
 
-foreach side {-1 1} {
-    foreach u {14.35 43.05} {
-        foreach y {22.35 51.05} {
-            set prefix [expr {$side < 0 ? "cinp" : "cinn"}]
-            unit ${prefix}_[expr {int($u)}]_[expr {int($y)}] [expr {$side * $u}] $y
-        }
-    }
-    foreach y {22.35 51.05} {
-        mrect $side metal6 26.8 [expr {$y - 2}] 30.6 [expr {$y + 2}]
-        mrect $side metal5 27.6 [expr {$y - 2}] 29.8 [expr {$y + 2}]
-    }
-    foreach u {14.35 43.05} {
-        mrect $side metal6 [expr {$u - 2}] 34.8 [expr {$u + 2}] 38.6
-        mrect $side metal5 [expr {$u - 2}] 35.6 [expr {$u + 2}] 37.8
-    }
+# input capacitors: 2 x 4 units of 25.5 um, P and N in a checkerboard
+
+# Row 0 reads P N P N from the left and row 1 N P N P, so both halves have their centroid on the
+# array's centre and the mirror about the axis turns each P unit and its wiring into an N unit.
+set cap_pitch 30.4
+set x_low [expr {$xn_bus + 2.0}]
+set x_high [expr {$x_low + 3.5}]
+set row0 [expr {$x_high + 15.1}]
+set row1 [expr {$row0 + $cap_pitch}]
+set corner [expr {$row0 + $cap_pitch / 2.0}]
+set out_high [expr {$row1 + 15.9}]
+set out_low [expr {$out_high - 1.2}]
+set columns [list [expr {-1.5 * $cap_pitch}] [expr {-0.5 * $cap_pitch}] \
+    [expr {0.5 * $cap_pitch}] [expr {1.5 * $cap_pitch}]]
+foreach x $columns index {0 1 2 3} {
+    set first [expr {$index % 2 ? "cinn" : "cinp"}]
+    set second [expr {$index % 2 ? "cinp" : "cinn"}]
+    unit ${first}_$index $x $row0
+    unit ${second}_$index $x $row1
 }
+
+# Each pass draws the wiring of four units, and the other pass is its mirror image with P and N
+# swapped, so both halves get the same wiring.
+set near [expr {0.5 * $cap_pitch}]
+set far [expr {1.5 * $cap_pitch}]
+foreach side {-1 1} {
+    # corner links between the two diagonal units of a half, TopMetal1 over Metal5
+    set u0 $cap_pitch
+    mrect $side metal6 [expr {$u0 + 0.2}] [expr {$corner - 4.0}] [expr {$u0 + 4.0}] [expr {$corner - 0.2}]
+    mrect $side metal6 [expr {$u0 - 1.45}] [expr {$corner - 1.45}] [expr {$u0 + 1.45}] [expr {$corner + 1.45}]
+    mrect $side metal6 [expr {$u0 - 4.0}] [expr {$corner + 0.2}] [expr {$u0 - 0.2}] [expr {$corner + 4.0}]
+    mrect $side metal5 [expr {$u0 + 0.5}] [expr {$corner - 2.6}] [expr {$u0 + 2.6}] [expr {$corner - 0.5}]
+    mrect $side metal5 [expr {$u0 - 1.3}] [expr {$corner - 1.3}] [expr {$u0 + 1.3}] [expr {$corner + 1.3}]
+    mrect $side metal5 [expr {$u0 - 2.6}] [expr {$corner + 0.5}] [expr {$u0 - 0.5}] [expr {$corner + 2.6}]
+
+    # top plates: row 0 drops, the outer row-1 unit down the edge, all onto the X buses
+    mrect $side metal6 [expr {$far - 1.0}] [expr {$row0 - 12.55}] [expr {$far + 1.0}] [expr {$x_low - 0.82}]
+    topvia [expr {$side * $far}] $x_low
+    mrect $side metal6 [expr {$near - 1.0}] [expr {$row0 - 12.55}] [expr {$near + 1.0}] [expr {$x_high - 0.82}]
+    topvia [expr {$side * $near}] $x_high
+    set edge_riser [expr {$far + 15.1}]
+    mrect $side metal6 [expr {$far + 12.0}] [expr {$row1 - 1.0}] [expr {$edge_riser + 0.82}] [expr {$row1 + 1.0}]
+    mrect $side metal6 [expr {$edge_riser - 0.82}] [expr {$x_high - 0.82}] [expr {$edge_riser + 0.82}] [expr {$row1 + 1.0}]
+    topvia [expr {$side * $edge_riser}] $x_high
+
+    # bottom plates: the inner row-0 unit up the axis gap, row 1 up onto the output buses
+    mrect $side metal5 0.45 [expr {$row0 - 13.35}] 1.85 [expr {$row0 + 13.35}]
+    mrect $side metal5 0.45 [expr {$row0 - 13.35}] 1.25 $out_low
+    mvia $side 4 0.85 $out_low
+    mrect $side metal5 [expr {$near - 0.5}] [expr {$row1 + 13.35}] [expr {$near + 0.5}] [expr {$out_high + 0.15}]
+    mvia $side 4 $near $out_high
+    mrect $side metal5 [expr {$far - 0.5}] [expr {$row1 + 13.35}] [expr {$far + 0.5}] [expr {$out_low + 0.15}]
+    mvia $side 4 $far $out_low
+}
+
+# X buses on Metal5, XP low on the left and high on the right, XN the mirror; XN crosses on TopMetal1
+set cross 2.0
+set edge_riser [expr {$far + 15.1}]
+rect metal5 [expr {-$far - 0.5}] [expr {$x_low - 0.5}] 0.5 [expr {$x_low + 0.5}]
+rect metal5 -0.5 [expr {$x_low - 0.5}] 0.5 [expr {$x_high + 0.5}]
+rect metal5 -0.5 [expr {$x_high - 0.5}] [expr {$edge_riser + 0.5}] [expr {$x_high + 0.5}]
+rect metal5 [expr {-$edge_riser - 0.5}] [expr {$x_high - 0.5}] [expr {-$cross + 0.42}] [expr {$x_high + 0.5}]
+rect metal5 [expr {$cross - 0.42}] [expr {$x_low - 0.5}] [expr {$far + 0.5}] [expr {$x_low + 0.5}]
+topvia [expr {-$cross}] $x_high
+topvia $cross $x_low
+rect metal6 [expr {-$cross - 0.82}] [expr {$x_high - 0.82}] [expr {$cross + 0.82}] [expr {$x_high + 0.82}]
+rect metal6 [expr {$cross - 0.82}] [expr {$x_low - 0.82}] [expr {$cross + 0.82}] [expr {$x_high + 0.82}]
+
+# switch outputs up to the X buses
+rect metal5 [expr {-$riser - 0.5}] [expr {$xp_bus - 0.15}] [expr {-$riser + 0.5}] $x_low
+rect metal5 [expr {$riser - 0.5}] [expr {$xn_bus - 0.15}] [expr {$riser + 0.5}] $x_low
+
+# Output buses on Metal4, OUTP high on the left and low on the right, OUTN the mirror. OUTP
+# steps down beside the axis, and OUTN crosses above it on Metal5.
+rect metal4 [expr {-$far - 0.2}] [expr {$out_low - 0.2}] -0.65 [expr {$out_low + 0.2}]
+rect metal4 0.65 [expr {$out_low - 0.2}] [expr {$far + 0.2}] [expr {$out_low + 0.2}]
+rect metal4 [expr {-$near - 0.2}] [expr {$out_high - 0.2}] 1.4 [expr {$out_high + 0.2}]
+rect metal4 1.0 [expr {$out_low - 0.2}] 1.4 [expr {$out_high + 0.2}]
+rect metal4 2.2 [expr {$out_high - 0.2}] [expr {$near + 0.2}] [expr {$out_high + 0.2}]
+rect metal5 -1.25 $out_low -0.45 [expr {$out_high + 1.3}]
+rect metal5 -1.25 [expr {$out_high + 0.7}] 2.8 [expr {$out_high + 1.3}]
+rect metal5 2.2 [expr {$out_high - 0.15}] 2.8 [expr {$out_high + 1.3}]
+via 4 2.5 $out_high
 
 # pseudo-resistors and reset switches, one mirrored set a side
 
+set dy [expr {$out_high - 66.95}]
+set bias_shift $dy
 proc bias_side {side} {
     set half [expr {$side < 0 ? "p" : "n"}]
     device mb${half}1 sg13_lv_pmos [expr {$side * 20}] 69 w 0.3 l 4
@@ -232,16 +382,14 @@ proc bias_side {side} {
     mrect $side metal2 17.71 69.965 18.2 70.995
     mrect $side metal2 17.6 68.855 17.8 70.2
 
-    # output node from the bottom plates
+    # output node, from its bus on Metal4
     mrect $side metal2 22.09 66.8 22.29 68.485
     mrect $side metal2 8.44 66.8 8.64 74.22
     mrect $side metal3 8.44 66.8 22.29 67.1
     mvia $side 2 22.19 66.95
     mvia $side 2 8.54 66.95
-    mrect $side metal5 8.1 63.0 9.0 67.4
     set x [expr {$side * 8.54}]
     pad metal4 $x 66.95
-    rect via4 [expr {$x - 0.1}] 66.85 [expr {$x + 0.1}] 67.05
     rect via3 [expr {$x - 0.1}] 66.85 [expr {$x + 0.1}] 67.05
 
     # VCM
@@ -270,9 +418,9 @@ rect metal3 -8.1 67.6 8.1 67.9
 rect metal3 -8.1 72.3 8.1 72.6
 
 # supplies of the bias rows
-rect metal1 -61.0 68.8 -22.7 69.2
+rect metal1 [expr {$vdd_trunk - 0.5}] 68.8 -22.7 69.2
 rect metal1 -7.1 68.8 7.1 69.2
-rect metal1 -59.0 73.8 -8.9 74.2
+rect metal1 [expr {$vss_trunk - 0.5}] 73.8 -8.9 74.2
 rect metal1 -7.1 73.8 7.1 74.2
 
 # reset inverters, above on the axis
@@ -313,36 +461,40 @@ rect via3 1.655 72.35 1.855 72.55
 foreach {x y} {-1 79.45 -1 82.83 1 79.45 1 82.83} {
     rect metal1 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
 }
-rect metal1 -59.0 77.8 2.4 78.36
-rect metal1 -61.0 83.88 2.4 84.4
+rect metal1 [expr {$vss_trunk - 0.5}] 77.8 2.4 78.36
+rect metal1 [expr {$vdd_trunk - 0.5}] 83.88 2.4 84.4
+foreach y {69.0 84.14} {
+    via 1 $vdd_trunk $y
+}
+foreach y {74.0 78.08} {
+    via 1 $vss_trunk $y
+    pad metal2 $vss_trunk $y
+    via 2 $vss_trunk $y
+}
+pin RST metal2 -5.8 81.14
+pin VCM metal3 0 76.65
+tag BP metal2 -17.7 69.4
+tag BN metal2 17.7 69.4
+set dy 0.0
 
-# supply trunks at the left edge
-rect metal2 -61.0 -5.57 -60.0 84.4
-rect metal3 -59.0 -15.5 -58.0 78.36
-foreach y {-5.36 69.0 84.14} {
-    via 1 -60.5 $y
-}
-foreach y {-15.25 74.0 78.08} {
-    via 1 -58.5 $y
-    pad metal2 -58.5 $y
-    via 2 -58.5 $y
-}
+# supply trunks at the left edge, and the switch rings
+via 1 $vdd_trunk $yp
+via 1 $vss_trunk $yn
+pad metal2 $vss_trunk $yn
+via 2 $vss_trunk $yn
+rect metal2 [expr {$vdd_trunk - 0.5}] [expr {-5.57 + $inverter_shift}] [expr {$vdd_trunk + 0.5}] [expr {84.4 + $bias_shift}]
+rect metal3 [expr {$vss_trunk - 0.5}] [expr {-15.5 + $inverter_shift}] [expr {$vss_trunk + 0.5}] [expr {78.36 + $bias_shift}]
 
 # ports and inner net names
 
-pin VDD metal2 -60.5 30
-pin VSS metal3 -58.5 30
-pin CHOP metal2 -5.8 -9.29
-pin INP metal3 -5.8 -3.65
-pin INN metal3 5.8 -3.65
-pin RST metal2 -5.8 81.14
-pin VCM metal3 0 76.65
-pin OUTP metal5 -8.55 64
-pin OUTN metal5 8.55 64
-tag XP metal4 -2.0 7.85
-tag XN metal5 2.0 7.15
-tag BP metal2 -17.7 69.4
-tag BN metal2 17.7 69.4
+pin VDD metal2 $vdd_trunk [expr {$row0 + 10.0}]
+pin VSS metal3 $vss_trunk [expr {$row0 + 10.0}]
+pin INP metal4 -5.8 $input_bus
+pin INN metal4 5.8 $input_bus
+pin OUTP metal4 [expr {-$near + 2.0}] $out_high
+pin OUTN metal4 [expr {$near - 2.0}] $out_high
+tag XP metal5 [expr {-$far + 2.0}] $x_low
+tag XN metal5 [expr {$far - 2.0}] $x_low
 
 writeall force
 gds write modulator.gds
