@@ -478,10 +478,10 @@ channel configuration. The other blocks stay schematic with estimated wire loads
      - Extracted wiring (fF)
      - Matching
    * - modulator
-     - 11 728
-     - 185
-     - the four switches mirrored about the INP/INN axis with their clock straps alike, each
-       input capacitor a 2 by 2 array of 25.5 um units
+     - 15 068
+     - 261
+     - the transmission gates in an NMOS row and a PMOS row mirrored about the INP/INN axis,
+       the input capacitors one checkerboard array of eight 25.5 um units
    * - biquad
      - 50 641
      - 2 100
@@ -494,7 +494,8 @@ channel configuration. The other blocks stay schematic with estimated wire loads
 .. image:: layout_biquad.png
    :width: 45 %
 
-Areas and wiring come from the blocks' own configurations in the CI run of commit f1c7da1. The
+Areas and wiring come from the blocks' own configurations, for the biquad in the CI run of commit
+f1c7da1 and for the modulator in a run of its configuration (drc, lvs and pex) on commit 818d921. The
 pictures are drawn from the built GDS by ``make pictures``.
 
 How the figures were made

@@ -314,6 +314,8 @@ Input capacitors too large for one MIM device
    gives the same device with m = 4. The units add 1 % of perimeter capacitance. With this and
    the wider reset NMOS below, the schematic's bench figures moved by at most 0.04 uV at tt,
    slow and fast.
+   The two arrays were later replaced by one checkerboard array of the eight units (see
+   Input capacitor centroids 57 um apart).
 
 Gate ends short of pSD with a single gate contact
    PMOS and NMOS drawn with their gate contact at one end only failed pSD.i and pSD.j at the
@@ -333,6 +335,48 @@ Offset of 5.1 uV on the extracted modulator at tt
    two risers are now stacked on the axis (chopb on Metal3 over phase on Metal2) and the X
    buses run 3 um above the clock buses. Both X nodes now see 0.22 fF to chopb and 0.32 fF to
    phase, and the bench reads -0.55 uV at tt.
+   With the transmission gates the risers still meet on the axis, now at clock buses between
+   the NMOS and PMOS rows, and the X buses run above the PMOS row. On the extracted layout of
+   the transmission gates XP sees 0.33 fF to phase and 0.30 fF to chopb, and XN 0.34 and 0.30.
+
+Input capacitor centroids 57 um apart
+   CINP and CINN were two 2 by 2 arrays, one each side of the axis, so any gradient across the
+   block reached them in full. The eight units are now one 2 by 4 array with P and N as a
+   checkerboard (P N P N over N P N P). Both centroids sit on the array's centre, each half
+   has two corner units and two edge units, and the array and its wiring are drawn once and
+   mirrored about the axis with P and N swapped. The diagonal units of a half are joined at
+   their common corner (top plates on TopMetal1, bottom plates on Metal5 under them). XP and
+   XN cross once below the array and OUTP and OUTN once above it, both beside the axis. The
+   checkerboard puts 15.5 fF between XP and XN and 14.4 fF between OUTP and OUTN, against
+   4 pF per side.
+
+INN loaded more than INP
+   The PMOS switches shared one well on INN, which gave INN 10.1 fF of wiring against 4.5 fF
+   on INP, and 1.4 fF of clock coupling against 0.2 fF. Each input now has the PMOS pair of its
+   transmission gates in a well of its own, tied to that input at the outer side of the ring,
+   and the NMOS rings sit on VSS. Both rows are mirrored about the axis. ``tools/wiring.py`` on
+   the extracted layout gives 14.77 against 14.78 fF on INP and INN, 55.9 against 56.7 fF on
+   XP and XN, and 63.8 against 63.9 fF on OUTP and OUTN. INP and INN couple 0.956 fF to phase
+   and 0.811 fF to chopb each. The well junctions are not extracted, and they are alike.
+
+Metal2 area at the well ties
+   The via stack from each PMOS ring to its input had 0.08 um2 of Metal2 and failed M2.d. Its
+   Metal2 is now 0.2 by 0.8 um.
+
+Offset at fast 1.4 uV from the schematic on the extracted transmission gates
+   The modulator bench read 2.21 uV at fast on the extracted modulator against 0.77 uV on the
+   schematic (-0.53 against -0.95 at tt, 2.22 against 2.35 at slow). In scratch copies of the
+   fast run, removing the extracted capacitances to the clock lines gave 2.40 uV, to XP and XN
+   2.04, to INP and INN 2.25, and every extracted capacitance of the block 2.00. Setting the
+   switches back to pre_layout=1 gave 1.07 uV. Extracted devices carry pre_layout=0, under
+   which the kit's model drops its gate fringe capacitance and shortens the gate overlap, and
+   Magic does not put gate-to-diffusion capacitance back, so the feedthrough of every switch
+   is smaller than on the schematic. Nothing in the wiring causes the difference, and the
+   drawing is unchanged. At input_cm=0.9 and tt the bench reads -6.42 uV against -8.00 on the
+   schematic. There, removing the clock lines' loads to the supplies and to each other gave
+   -7.42 uV and removing the inputs' coupling to the clocks -7.00, because the drawn clock
+   lines carry about 9 fF each against the 4 fF the schematic estimates, which slows their
+   edges.
 
 Noise at 1.08 V and 85 C
 ------------------------
