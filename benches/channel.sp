@@ -5,8 +5,9 @@
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vground vss 0 0
 
-* detector model
-vreference ref_source 0 0.6
+* detector model, its reference at 0.6 V unless a row moves it
+.param input_cm=0.6
+vreference ref_source 0 {input_cm}
 rreference ref_source ref 1k
 vsignal signal ref pwl(0 50u 1.1m 50u 1.1002m -50u)
 rdetector signal inp 200k

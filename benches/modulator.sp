@@ -3,11 +3,13 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* detector model at zero signal, with an ammeter in series with the 200 kOhm
-vreference ref_source 0 0.6
+* detector model at zero signal, with an ammeter in series with its resistance
+.param input_cm=0.6 source_ohm=200k
+.csparam source_value={source_ohm}
+vreference ref_source 0 {input_cm}
 rreference ref_source ref 1k
 vsense ref sense 0
-rdetector sense inp 200k
+rdetector sense inp {source_ohm}
 cdetector inp ref 1p
 
 * digital pins through kit buffers, 2 ns edges
@@ -54,7 +56,7 @@ tran 10n 130u 0 20n
 meas tran source_charge integ i(vsense) from=70u to=130u
 let input_difference = v(inp) - v(ref)
 meas tran input_mean avg input_difference from=70u to=130u
-let offset_uv = -200e3 * source_charge / 60u * 1e6
+let offset_uv = -source_value * source_charge / 60u * 1e6
 let mean_uv = input_mean * 1e6
 print offset_uv mean_uv
 .endc

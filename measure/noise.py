@@ -57,7 +57,7 @@ vcontrol_chop chop 0 {chop}
 vcontrol_gain gainq 0 0
 
 * detector model, its resistance noiseless
-vreference ref_source 0 0.6
+vreference ref_source 0 {input_cm}
 rreference ref_source ref 1k noisy=0
 vinput source ref dc 0 ac 1
 rdetector source inp 200k noisy=0
@@ -107,10 +107,22 @@ osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 """
 
 
-def run_phase(folder, phase, chop, baseband_hz, timeout):
+def detector_level(environ):
+    """The detector's reference level in volts: SIGNOFF_INPUT_CM when a row sets it, else 0.6."""
+    text = environ.get("SIGNOFF_INPUT_CM", "0.6")
+    try:
+        level = float(text)
+    except ValueError:
+        raise WaveError(f"input common mode {text!r} is not a number") from None
+    if not 0.0 <= level <= 1.5:
+        raise WaveError(f"input common mode {level:g} V is outside the supply")
+    return level
+
+
+def run_phase(folder, phase, chop, input_cm, baseband_hz, timeout):
     stem = f"phase_{phase}"
     run_deck(folder, stem, DECK.format(
-        phase=phase, chop=chop, stem=stem,
+        phase=phase, chop=chop, stem=stem, input_cm=input_cm,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         core=ROOT / "spice" / "channel_core.spice",
         baseband_low=baseband_hz * 0.99, baseband_high=baseband_hz * 1.01), timeout)
@@ -137,8 +149,11 @@ def main(argv=None):
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
         vdd = os.environ["SIGNOFF_VDD"]
-        freq, response_a, density_a, baseband_a = run_phase(folder, "a", vdd, args.at_hz, args.timeout)
-        freq_b, response_b, density_b, baseband_b = run_phase(folder, "b", 0, args.at_hz, args.timeout)
+        input_cm = detector_level(os.environ)
+        freq, response_a, density_a, baseband_a = run_phase(folder, "a", vdd, input_cm, args.at_hz,
+                                                            args.timeout)
+        freq_b, response_b, density_b, baseband_b = run_phase(folder, "b", 0, input_cm, args.at_hz,
+                                                              args.timeout)
         if not np.allclose(freq, freq_b):
             raise WaveError("the two phases were swept at different frequencies")
         baseband = 0.5 * (baseband_a + baseband_b)

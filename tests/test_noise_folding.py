@@ -87,3 +87,25 @@ def test_command_without_a_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert noise.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_detector_level_defaults_to_the_nominal_reference():
+    assert noise.detector_level({}) == 0.6
+
+
+def test_detector_level_follows_the_row():
+    assert noise.detector_level({"SIGNOFF_INPUT_CM": "0.3"}) == 0.3
+    assert noise.detector_level({"SIGNOFF_INPUT_CM": "0.9"}) == 0.9
+
+
+def test_garbled_detector_level_fails():
+    with pytest.raises(WaveError):
+        noise.detector_level({"SIGNOFF_INPUT_CM": "0.3V"})
+    with pytest.raises(WaveError):
+        noise.detector_level({"SIGNOFF_INPUT_CM": "6"})
+
+
+def test_deck_carries_the_detector_level():
+    deck = noise.DECK.format(phase="a", chop=1.2, stem="phase_a", input_cm=0.3, header="h",
+                             netlist="n", core="c", baseband_low=99, baseband_high=101)
+    assert "vreference ref_source 0 0.3\n" in deck
