@@ -151,6 +151,7 @@ Noise of 59.9 nV/rtHz at slow
    test, the noise bench read 29.3 nV/rtHz at slow, which confirmed the cause. The switches are
    now four PMOS of 4u/0.15u whose n-well sits on INN, so they see no body effect: 4.7 kOhm at
    slow, 36.3 nV/rtHz.
+   These PMOS switches have since been replaced by transmission gates (below).
 
 Offset of 10.8 uV at fast, from leakage rather than charge
    The modulator bench with the clock stopped read 10.5 uV at fast against 9.7 uV chopped, so
@@ -160,6 +161,8 @@ Offset of 10.8 uV at fast, from leakage rather than charge
    PMOS well moved to INN, where the junctions sit at zero bias and the well's own leakage
    goes into the stiff reference. The PMOS gate tunnelling that remains gave -6.4 uV at fast
    with 6u switches (clock stopped, gate drift taken out), which scales to about -4 uV at 4u.
+   The transmission gates brought the NMOS back, with its gate current balanced against the
+   PMOS's at 0.6 V (below).
 
 Dummy switches moved the offset by 250 uV
    Half-size dummies on XP and XN, clocked in antiphase, shifted the fast and slow offset by
@@ -176,6 +179,8 @@ Mismatch offset of 14 uV with an NMOS beside each PMOS
    carries a large channel charge with a large threshold spread. With 6u PMOS alone, the fast
    corner still gave 2.4 uV sigma (3 sigma at -10.4 uV with the mean) over 30 samples, so the
    switches were narrowed to 4u.
+   The transmission gates that replaced them use a 0.2 um NMOS, whose threshold spread is
+   smaller than the 0.13 um device's.
 
 Gate drift read as offset
    The first bench released RST while VCM was still rising, so for one chop period the charge
@@ -190,6 +195,64 @@ No operating point for the modulator bench at slow
    the biquad gates and the pseudo-resistor midpoints float there as in the noise deck. The
    bench now takes the same 10 GOhm holds, and every run at slow found a true operating point
    (nominal 0.19 uV, 3 sigma 2.2 uV over 30 samples).
+
+Transmission gate of 10.8 kOhm at 0.55 V
+   The specification names a complementary modulator, and the PMOS switches failed below 0.6 V
+   (9.5 MOhm at 0.3 V at slow). A first transmission gate of a 4u/0.15u NMOS and a 4u/0.15u PMOS,
+   with the n-wells at VDD, read 10.8 kOhm at 0.55 V at ss, 1.08 V, -20 C in a DC sweep of one
+   gate. Near the middle of the range both devices are weak: the short NMOS has the higher
+   threshold, and the PMOS loses drive to the body effect. The NMOS is now
+   0.2 um long, and each PMOS n-well sits on its own input.
+
+Leakage of 280 pA at 0.6 V with the PMOS wells at VDD
+   Sized for 4 kOhm at slow with the wells at VDD, the transmission gates leaked 280 to
+   330 pA into INP at ff, 1.32 V, 85 C in a DC deck of the four gates, about 60 uV into the
+   200 kOhm source. Both large terms flow into the input: the on-NMOS's gate tunnelling and
+   the PMOS drain and source junctions, reverse biased to VDD. The only term out of the node,
+   the on-PMOS's gate current, is far smaller. With each PMOS well on its own input (the two
+   INP-side PMOS share one well, the two INN-side PMOS another), the junctions sit at zero
+   bias, and the on-PMOS's gate current cancels the on-NMOS's at 0.6 V. The same deck then
+   reads -0.3 pA at fast and -8.7 pA at tt for 2u/0.2u NMOS and 8u/0.2u PMOS. Each input now
+   carries one well, so INP and INN load alike. The well's own junction to the substrate is not
+   in the device model.
+
+Offset of 74 uV at 0.3 V and -49 uV at 0.9 V at fast
+   The schematic modulator bench (200 kOhm) gave 74.0 uV at 0.3 V and -48.6 uV at 0.9 V at fast,
+   against 0.8 uV at 0.6 V. At the ends of the range one device type carries the switch with
+   its full gate drive, and its gate current flows into the detector source (the NMOS's in,
+   the PMOS's out), while the other type is off and gives nothing to cancel it. The DC deck
+   shows the same currents (390 pA at 0.3 V, -270 pA at 0.9 V). Resizing cannot close the
+   gap. An NMOS must carry the switch alone up to 0.45 V at slow, which for 4.5 kOhm takes
+   at least 1.7u at 0.2 um, and that device draws about 290 pA at 0.3 V at fast, ten times the
+   25 pA that 5 uV in 200 kOhm allows. The rows at 0.3 and 0.9 V stay open.
+
+Offset of 11.9 uV at slow with a 1 MOhm source
+   At 0.6 V the schematic bench read 2.35 uV at slow with 200 kOhm and 11.9 uV with 1 MOhm,
+   where leakage is negligible, so the term is switch charge. At 0.3 V (NMOS only) the charge
+   term at slow is -6.5 uV and at 0.9 V (PMOS only) +5.6 uV. The phase line is the chopb line
+   inverted, so it switches one inverter delay later. For the NMOS pair, one CHOP edge breaks
+   before it makes and the other makes before it breaks, and the PMOS pair does the reverse.
+   The two edges then leave unequal charge at the input. Resizing the two clock inverters
+   moved the terms but cancelled neither end (slow, 200 kOhm, at 0.3, 0.6 and 0.9 V):
+
+   ========================================  =======  =======  =======
+   MCHP, MCHN / MPHP, MPHN                   0.3 V    0.6 V    0.9 V
+   ========================================  =======  =======  =======
+   2u, 1u / 4u, 2u (the design)              -6.5     2.35     5.6
+   1u/0.3u, 1u/0.6u / 8u, 4u                 -15.9    3.1      -0.6
+   2u, 1u / 2u, 1u                           -8.4     2.7      9.9
+   4u, 2u / 2u, 1u                           -6.3     1.5      7.5
+   ========================================  =======  =======  =======
+
+   The inverters stay as they were. The NMOS term keeps its sign in every case, so edges of
+   equal timing on both lines would need a clock generator of its own, which is not built.
+
+Mismatch offset of 14 uV at fast with the transmission gates
+   The model bench gave a modulator offset of 2.0 uV mean and 4.0 uV sigma over 30 samples at
+   fast on the schematic (3 sigma at 14.0 uV against 8 uV), and the spread is in the spike
+   charge, not the leakage. Halving the NMOS width left the sigma at 3.8 uV, and halving the
+   PMOS width cut it to 2.5 uV, so the 8u/0.2u PMOS charge sets it. A PMOS small enough for
+   8 uV breaks the 4.5 kOhm budget at slow, so the row stays open.
 
 Testbenches
 -----------
