@@ -103,3 +103,25 @@ def test_command_prints_the_held_chains_demodulated_gain(monkeypatch, capsys, tm
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["held_gain_db"]) == pytest.approx(20 * math.log10(800 / math.pi ** 2), abs=1e-3)
     assert "chopped_gain_db" not in printed
+
+
+def test_detector_level_defaults_to_the_nominal_reference():
+    assert noise.detector_level({}) == 0.6
+
+
+def test_detector_level_follows_the_row():
+    assert noise.detector_level({"SIGNOFF_INPUT_CM": "0.3"}) == 0.3
+    assert noise.detector_level({"SIGNOFF_INPUT_CM": "0.9"}) == 0.9
+
+
+def test_garbled_detector_level_fails():
+    with pytest.raises(WaveError):
+        noise.detector_level({"SIGNOFF_INPUT_CM": "0.3V"})
+    with pytest.raises(WaveError):
+        noise.detector_level({"SIGNOFF_INPUT_CM": "6"})
+
+
+def test_deck_carries_the_detector_level():
+    deck = noise.DECK.format(phase="a", chop=1.2, stem="phase_a", input_cm=0.3, header="h",
+                             netlist="n", core="c", baseband_low=99, baseband_high=101)
+    assert "vreference ref_source 0 0.3\n" in deck
