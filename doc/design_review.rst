@@ -158,14 +158,16 @@ follow from it.
        the noise bench read 59.9 nV/rtHz there.
      - fatal
      - Four PMOS switches of 4u/0.15u with their n-well on INN, 4.7 kOhm at slow. A test with
-       20u/0.5u switches had confirmed the cause (29.3 nV/rtHz).
+       20u/0.5u switches had confirmed the cause (29.3 nV/rtHz). Replaced by the transmission
+       gates of D1.
      - ``noise`` row at every corner (36.3 nV/rtHz at slow).
    * - R2
      - 10.8 uV of offset at fast with nominal devices.
      - serious
      - The modulator bench showed leakage, not switch charge: 10.5 uV with the clock stopped.
        The NMOS switches were dropped and the PMOS wells moved to INN. Dummy switches were
-       tried and moved the offset by 250 uV, so the design has none.
+       tried and moved the offset by 250 uV, so the design has none. The transmission gates
+       of D1 bring the NMOS back, with its gate current balanced against the PMOS's at 0.6 V.
      - ``modulator_offset`` and ``modulator_offset_mismatch`` (30 samples) at every corner,
        and ``offset`` from the ``channel`` bench.
    * - R3
@@ -215,3 +217,171 @@ follow from it.
      - fatal
      - Each inner load split into a long fixed PMOS and a small common-mode part.
      - ``biquad_inner_mismatch`` and ``biquad_gain_mismatch``, 30 samples at slow.
+
+Review of the drawn core
+------------------------
+
+The landing with the drawn modulator and biquad, the model, the routed sequencer and the
+datasheet was read as a designer reads it (schematics and their size notes, layout scripts and
+their extractions, the model and the noise bench), with short runs of single blocks at the
+corners and a clean-clone CI run. Rows D2 to D5, D10 (biquad part), D11 (biquad part) and D12
+belong to the biquad's second pass and the power-gated sequencer, which are not built yet, and
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The modulator was four PMOS switches, not a complementary modulator. At slow one
+       switch read 9.5 MOhm at 0.3 V and the channel's output inverted there.
+     - fatal
+     - Four transmission gates (NMOS 2u/0.2u, PMOS 8u/0.2u), each PMOS well on its own input,
+       at most 3.4 kOhm at slow from 0.3 to 0.9 V. At fast the gate current of the one device
+       that conducts at either end of the range flows into the source, so the offset rows at
+       0.3 and 0.9 V are not met (pending, three attempts in the design failures).
+     - ``modulator_offset_cm_low``, ``modulator_offset_cm_high``, ``noise_cm_low`` and
+       ``noise_cm_high`` at every corner; the channel at 0.3 and 0.9 V at slow and fast
+       (``make crossings``, corners document).
+   * - D2
+     - Power-down current at fast was 0.986 uA against 1 uA, 0.856 uA of it the sequencer's
+       kit cells.
+     - serious
+     - Not built yet: a power-gated sequencer.
+     - ``powerdown_current`` holds the limit. The 30 % margin is not covered yet.
+   * - D3
+     - Noise at ss, 1.08 V, 85 C was 39.4 nV/rtHz against 40.
+     - serious
+     - Not built yet: long fold sources in the biquad.
+     - ``noise_hot_low`` holds the limit. The 10 % margin is not covered yet.
+   * - D4
+     - The biquad's fold devices sat 35 to 45 mV above saturation at slow and at the hot
+       crossings.
+     - serious
+     - Not built yet.
+     - Not covered yet.
+   * - D5
+     - The biquad's centre was 190, 240 and 300 kHz at slow, tt and fast.
+     - serious
+     - Not built yet: the biquad centred on 200 kHz with a MIM-dominated tank.
+     - Not covered yet.
+   * - D6
+     - The model passed the biquad's noise through the held-loaded MFB stage and divided by the
+       chopped gain, so it read about 1 dB low, and a pending row claimed the noise bench read
+       3.6 dB high.
+     - serious
+     - The model carries each noise band through the chopped load as it carries the signal.
+       The noise bench prints ``held_gain_db``, and the false pending row is gone.
+     - Known-answer test of a load whose held gain is 6.02 dB under its chopped gain; the
+       model's ``noise_nv`` against the ``noise`` bench at every corner (model document).
+   * - D7
+     - The analog configurations ended on 'tool:' rows, and did not declare the other drawn
+       block of their benches.
+     - serious
+     - Each analog configuration declares every drawn cell of its benches. Its rows wait for
+       the bias cell and the MFB stage, which are not drawn, and say so.
+     - ``signoff/pending`` rows of the modulator and biquad configurations.
+   * - D8
+     - The offset rows under mismatch ran at tt only.
+     - serious
+     - Rows at tt, slow and fast at both gains, sharing the model's mismatch runs.
+     - ``offset_mismatch_corners`` and ``offset_mismatch_corners_gain_high`` (30 samples), and
+       a goal of 10 uV at GAIN low.
+   * - D9
+     - The model's offset was the detector node's measured mean, with a time constant of
+       0.86 ns.
+     - serious
+     - The offset is the plateau's leakage term plus each edge's charge, from a decay fitted
+       with one time constant near the node's RC, drained through the source over the chop
+       period. The measured mean is printed beside it.
+     - ``modulator_offset_check`` (equation less measured mean within 0.5 uV in every sample)
+       and the known-answer tests of ``spike_decay``.
+   * - D10
+     - Biquad and modulator wiring was not symmetric; Cin's two halves had centroids 57 um
+       apart.
+     - serious
+     - Modulator: Cin as one 2 by 4 checkerboard with a common centroid, switches mirrored
+       about the input axis, INP and INN within 0.1 % of each other in wiring and clock
+       coupling. Biquad: not built yet.
+     - ``tools/wiring.py`` on the extracted modulator (P against N within 5 %). The biquad
+       is not covered yet.
+   * - D11
+     - N-wells tied to signal nets were missing from the extraction.
+     - minor
+     - Modulator: each input carries one PMOS well, so both load alike; the well junction is
+       still not extracted. Biquad: not built yet.
+     - Not covered yet.
+   * - D12
+     - Left on the pseudo-resistors, the biquad gates settled 339 mV above VCM at ss, 1.08 V,
+       85 C, where the biquad gain fell to 38.8 dB.
+     - serious
+     - Not built yet.
+     - Not covered yet.
+
+Review of the plan's extension
+------------------------------
+
+The plan's extension (the front end's second pass, the power-gated sequencer, the drawn macro
+and the eight-channel version) was reviewed against the specification and the rest of the
+plan. The plan holds each fix. Only E8 touches a part that is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With the multiplexer at one end of a row of front ends, a far channel's route couples
+       about 15 fF onto a neighbour's 1 MOhm biquad output, -35 to -45 dB against -60 dB.
+     - serious
+     - Source followers in each front end drive the multiplexer from at most 14 kOhm.
+     - Not built yet (eight channels).
+   * - E2
+     - Crosstalk read as an idle channel's output fails on that channel's own offset.
+     - serious
+     - The aggressor steps from +500 to -500 uV and the victim's change is divided by the
+       aggressor's own.
+     - Not built yet (eight channels).
+   * - E3
+     - A whole-channel transient of the macro with its sequencer as transistors costs about
+       17 CPU-minutes a corner.
+     - serious
+     - The macro's row is a short bench around the PD edges; the long runs keep the sequencer
+       in d_cosim.
+     - Not built yet (macro). CI prints its wall and CPU time.
+   * - E4
+     - A differential DC of the gm1 gates reaches the gyrator's inner node about 250 times
+       larger, and no bench saw the gates' settled level.
+     - serious
+     - A true operating point with RST low at 85 C over the mismatch samples, or a DC servo.
+     - Not built yet (biquad's second pass).
+   * - E5
+     - The power-down budget left the gated sequencer no room, and the header's current read
+       near zero with d_cosim.
+     - minor
+     - One budget at ff, 1.32 V, 85 C; the gated rail loaded by the kit-cell netlist.
+     - Not built yet (power-gated sequencer).
+   * - E6
+     - Isolation released by PD lets RST read low before the logic is reset.
+     - minor
+     - Isolation and reset released together by one rail-up signal.
+     - Not built yet (power-gated sequencer).
+   * - E7
+     - The eight-channel power was put near 150 uW, against about 230 uW.
+     - minor
+     - Figures corrected.
+     - Not built yet (eight channels).
+   * - E8
+     - Two switches at their 4.5 kOhm limit at 85 C give 13.3 nV/rtHz, not 10.
+     - minor
+     - Budget corrected. The transmission gates read at most 2.1 kOhm at ss, 1.08 V, 85 C.
+     - ``noise`` at every corner, ``noise_hot_low``, ``noise_cm_low`` and ``noise_cm_high``.

@@ -92,7 +92,7 @@ def test_command_without_a_run_folder_fails(monkeypatch, capsys):
 def test_command_prints_the_held_chains_demodulated_gain(monkeypatch, capsys, tmp_path):
     """Each held phase passes 100 at fc alone (phase B crossed), so the held chain demodulates to
     800/pi^2, 38.17 dB, whatever the chopped path would give."""
-    def held_phase(folder, phase, chop, baseband_hz, timeout):
+    def held_phase(folder, phase, chop, input_cm, baseband_hz, timeout):
         sign = 1.0 if phase == "a" else -1.0
         return FREQ, narrowband(sign * 100.0, 0.0), np.full(FREQ.shape, 1e-14), 1e-14
 
