@@ -252,7 +252,8 @@ Mismatch offset of 14 uV at fast with the transmission gates
    fast on the schematic (3 sigma at 14.0 uV against 8 uV), and the spread is in the spike
    charge, not the leakage. Halving the NMOS width left the sigma at 3.8 uV, and halving the
    PMOS width cut it to 2.5 uV, so the 8u/0.2u PMOS charge sets it. A PMOS small enough for
-   8 uV breaks the 4.5 kOhm budget at slow, so the row stays open.
+   8 uV breaks the 4.5 kOhm budget at slow, so the row stays open. The same run gives 12.0 uV
+   at tt and 8.68 uV at slow.
 
 Testbenches
 -----------
