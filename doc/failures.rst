@@ -255,6 +255,35 @@ Mismatch offset of 14 uV at fast with the transmission gates
    8 uV breaks the 4.5 kOhm budget at slow, so the row stays open. The same run gives 12.0 uV
    at tt and 8.68 uV at slow.
 
+Three attempts on each open modulator row
+   The rows below stay in ``signoff/pending``. Each attempt ran the modulator bench (or the
+   model bench for the mismatch row, 30 samples) on the schematic modulator with the biquad
+   extracted, at fast unless named. The gate currents at fast and the switch charge pull
+   against each other, so every size that helps one row breaks another.
+
+   ``modulator_offset_cm_low`` (0.3 V) and ``modulator_offset_cm_high`` (0.9 V):
+
+   1. PMOS wells at VDD, 4 kOhm at slow: 280 to 330 pA into INP already at 0.6 V (DC deck of
+      the four gates), about 60 uV.
+   2. Wells on their own inputs, 2u/0.2u NMOS and 8u/0.2u PMOS (the design): 74.0 uV at 0.3 V
+      and -48.6 uV at 0.9 V.
+   3. NMOS halved to 1u/0.2u: 40.6 uV at 0.3 V, and -12.1 uV at 0.6 V with a 1 MOhm source.
+      PMOS halved to 4u/0.2u instead: -24.3 uV at 0.9 V, but 5.4 uV at 0.6 V, which breaks
+      ``modulator_offset``, because the gate currents no longer cancel there.
+
+   ``modulator_offset_mismatch`` (8 uV at 3 sigma):
+
+   1. The design: 14.0 uV at fast (12.0 at tt, 8.68 at slow).
+   2. NMOS halved: sigma 3.8 uV against 4.0.
+   3. PMOS halved: 13.6 uV (sigma 2.56 uV about a mean of 5.9 uV, since the gate currents no
+      longer cancel at fast).
+
+   The goal of 5 uV with a 1 MOhm source: 11.9 uV at slow in the design, three other clock
+   inverter sizings in the table above, and 24.3 uV (PMOS halved) or -12.1 uV (NMOS halved) at
+   fast. What would serve every row is a gate drive that follows the detector's level (so
+   that the conducting device's gate current falls at the ends of the range) and a clock
+   generator whose two lines switch together. Neither is built.
+
 Testbenches
 -----------
 
