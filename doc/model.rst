@@ -10,8 +10,10 @@ what they measure. ``signoff/sicchop.toml`` runs it as the command bench ``model
 ``bandwidth``, ``modulator_offset_mismatch``, ``modulator_offset_check``,
 ``baseband_offset_mismatch`` and ``baseband_offset_mismatch_gain_high``, and the bench
 ``agreement`` (``python3 -m model.agreement``) holds its gain against a transistor transient.
-Every figure below is the model's unless it names another bench, and every run named was made
-on the present modulator (four PMOS switches).
+Every figure below is the model's unless it names another bench. The runs named in the
+sections on noise and figures were made on the earlier modulator of four PMOS switches (commit
+2db6190 and before); the transmission-gate modulator's figures come from the CI run given in the
+README.
 
 Notation: fc = 200 kHz is the chop frequency and T = 1/fc its period. m(t) is the chop clock,
 +1 while CHOP is high (the modulator and the demodulator both pass straight then) and -1 while
@@ -257,7 +259,7 @@ What it leaves out
 Figures
 -------
 
-The figures below are model runs on commit 2db6190, on the present modulator, with the
+The figures below are model runs on commit 2db6190, on the earlier four-PMOS modulator, with the
 extracted modulator and biquad: ``signoff sim signoff/sicchop.toml model --corner C --samples 30
 -j 2`` at each corner C (which runs the nominal devices and 30 fixed-seed samples at both GAIN
 settings), and ``--samples 0 --at gain_pin=1`` at tt, slow and fast for the nominal GAIN-high
