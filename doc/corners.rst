@@ -258,6 +258,56 @@ and at GAIN high MFB differential 110.2 and common mode 66.1 degrees, all at fas
 tt_high_passives. The buffer's margin after the repair was run at tt, slow and fast only
 (79.7 to 81.7 degrees).
 
+Detector common mode
+--------------------
+
+The detector's reference may sit anywhere from 0.3 to 0.9 V. The channel bench was run with the
+reference at both ends at slow and fast, on the extracted modulator (transmission gates) and
+biquad of commit c0bd1f4, with ``make crossings-common-mode`` (run ``crossings-common-mode``,
+GAIN low; the same target also runs GAIN high, which is not recorded here).
+
+.. list-table:: Channel bench, 50 uV in, GAIN low
+   :header-rows: 1
+
+   * - Corner, common mode
+     - Gain at READY (dB)
+     - DC gain (dB)
+     - Offset (uV)
+     - Wake-up (us)
+     - Residue (%)
+   * - slow, 0.3 V
+     - 58.58
+     - 61.11
+     - -12.6
+     - 308
+     - 0.19
+   * - slow, 0.9 V
+     - 62.68
+     - 61.11
+     - 9.96
+     - 313
+     - 0.13
+   * - fast, 0.3 V
+     - 67.07
+     - 58.97
+     - 77.1
+     - 182
+     - 0.81
+   * - fast, 0.9 V
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - 17.3
+
+The four-PMOS modulator inverted the output at 0.3 V at slow. The transmission gates work
+there, and at slow every row holds at both ends. At fast the gate current of the one device
+type that conducts at either end of the range flows into the 200 kOhm source, which gives
+77 uV at 0.3 V. At 0.9 V it is about -45 uV (the datasheet's core step run), so the -50 uV
+plateau is nearly cancelled, the output does not settle within 1 % of its small final value,
+and the bench gives no figures. Both failures are recorded in the design failures document
+(section Modulator), with three attempts on the modulator rows that hold the case.
+
 What failed
 -----------
 

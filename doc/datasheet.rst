@@ -415,11 +415,12 @@ and ``sheet-source-corners``) and other input common-mode levels (run ``sheet-co
 The common mode is the reference node's voltage, which INN follows and INP sits on. The
 200 kOhm, 0.6 V point is the source sweep's run at each corner.
 
-The offset (at most 20 uV) and gain (55 to 65 dB) rows hold from 50 kOhm to 1 MOhm at every
-corner run. At 1 MOhm the gain falls by 0.8 dB at tt, 1.1 dB at slow and 0.6 dB at fast, as
-the modulator's switched input resistance of several MOhm divides the source voltage. The
-offset grows with the source to -8.6 uV at fast, which misses the 5 uV stretch figure. The
-50 kOhm point was run at tt only.
+These runs were made on commit c0bd1f4, with the transmission-gate modulator. The gain
+(55 to 65 dB) and offset (at most 20 uV) rows hold from 50 kOhm to 1 MOhm at every corner run.
+At 1 MOhm the gain falls by 1.0 dB at tt, 1.4 dB at slow and 0.8 dB at fast, as the modulator's
+switched input resistance of several MOhm divides the source voltage. The offset grows with the
+source to 16.3 uV at slow, which misses the 5 uV stretch figure. The 50 kOhm point was run at tt
+only.
 
 .. list-table:: Detector resistance, 0.6 V common mode
    :header-rows: 1
@@ -429,23 +430,23 @@ offset grows with the source to -8.6 uV at fast, which misses the 5 uV stretch f
      - slow
      - fast
    * - 50
-     - 61.64, 0.02
+     - 61.57, -0.32
      - not run
      - not run
    * - 200
-     - 61.66, -0.55
-     - 61.25, 0.27
-     - 59.00, -1.41
+     - 61.56, -1.04
+     - 61.12, 2.48
+     - 58.93, 2.76
    * - 1000
-     - 60.88, -3.34
-     - 60.13, 0.66
-     - 58.44, -8.64
+     - 60.53, -2.57
+     - 59.71, 16.29
+     - 58.14, 12.58
 
-At tt and fast both rows hold from 0.3 to 0.9 V, with the largest offset (-16.9 uV) at 0.9 V
-and fast. At slow the channel works at 0.6 and 0.9 V, but at 0.3 V its output is inverted
-(plateaus of -11.0 and +4.6 mV for +50 and -50 uV), which is recorded with the design failures
-and not repaired. The levels between 0.3 and 0.6 V were not run at slow, so the common-mode
-range that this datasheet gives is 0.6 to 0.9 V.
+The gain holds from 0.3 to 0.9 V at every corner, and the offset row holds there at tt and slow.
+At fast the offset misses 20 uV at both ends of the range (77.0 uV at 0.3 V, -45.2 uV at 0.9 V),
+because the gate current of the one switch device that conducts there flows into the detector
+source (design failures, section Modulator). The levels between were not run, so the range
+that this datasheet gives for every row is 0.3 to 0.9 V at tt and slow, and 0.6 V at fast.
 
 .. list-table:: Input common mode, 200 kOhm source
    :header-rows: 1
@@ -455,17 +456,17 @@ range that this datasheet gives is 0.6 to 0.9 V.
      - slow
      - fast
    * - 0.3
-     - 61.86, 0.66
-     - inverted
-     - 59.03, 4.61
+     - 61.56, 5.02
+     - 61.12, -5.47
+     - 58.97, 76.97
    * - 0.6
-     - 61.66, -0.55
-     - 61.25, 0.27
-     - 59.00, -1.41
+     - 61.56, -1.04
+     - 61.12, 2.48
+     - 58.93, 2.76
    * - 0.9
-     - 61.66, -4.47
-     - 61.24, -1.15
-     - 59.00, -16.87
+     - 61.56, -9.33
+     - 61.12, 6.02
+     - 58.95, -45.16
 
 Layout
 ------
@@ -507,8 +508,12 @@ How the figures were made
 -------------------------
 
 The runs below are make targets outside CI. Each writes its folder under ``build/`` through
-``signoff sim``, on the same corner headers and extracted core as CI, from the sources of commit
-c23568d, whose circuits are those of the CI run. The datasheet configuration
+``signoff sim``, on the same corner headers and extracted core as CI. The source and
+common-mode runs (``sheet-source``, ``sheet-source-corners``, ``sheet-common-mode``) were made on
+commit c0bd1f4, with the transmission-gate modulator. The others (``channel-mismatch``,
+``sheet-transfer``, ``sheet-noise``, ``sheet-range``) and the four curves drawn from them were
+made on commit c23568d, with the earlier modulator of four PMOS switches, and were not run
+again. The datasheet configuration
 (``datasheet/sicchop.toml``) includes the project's configuration and adds the benches
 ``transfer``, ``noise_density`` and ``core_step``. ``make plots`` then draws the curves into
 ``doc/`` (``tools/datasheet_plots.py``) and prints the figures quoted here.
@@ -542,8 +547,7 @@ c23568d, whose circuits are those of the CI run. The datasheet configuration
      - 5 to 7 min
    * - ``sheet-common-mode``
      - ``make datasheet-common-mode``
-     - channel core step at 50 uV, 0.3 and 0.9 V common mode, tt, slow and fast; it exits with
-       an error, because the slow 0.3 V run reads an inverted output
+     - channel core step at 50 uV, 0.3 and 0.9 V common mode, tt, slow and fast
      - 5 to 7 min
 
 Every run uses one ngspice thread, and the times are those of runs made while other jobs shared

@@ -561,3 +561,7 @@ Output inverted at 0.3 V input common mode, slow
    0.9 V as the tested range, and 0.4 and 0.5 V were not run. Run again after the biquad's tank
    change (run ``sheet-common-mode`` of commit c23568d), the plateaus were -11.0 and +4.6 mV,
    the same failure.
+   The cause was the PMOS switches, which read 9.5 MOhm at 0.3 V at slow. With the transmission
+   gates the same run gives 61.12 dB and -5.5 uV at slow and 0.3 V (run ``sheet-common-mode`` of
+   commit c0bd1f4). At fast the channel now misses its offset at both ends of the range instead
+   (77.0 uV at 0.3 V, -45.2 uV at 0.9 V), from the switches' gate current (section Modulator).
