@@ -14,7 +14,7 @@ from collections import OrderedDict
 MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$")
 CAPS = {"cap_cmim", "cap_rfcmim"}
 SIZE = re.compile(r"^(-?[0-9.]+(?:e-?[0-9]+)?)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class NetlistError(Exception):

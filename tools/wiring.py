@@ -1,22 +1,12 @@
 """Wiring capacitance per net and clock coupling from an extracted netlist, P against N."""
 import argparse
-import re
 import sys
 from collections import defaultdict
+from pathlib import Path
 
-SIZE = re.compile(r"^(-?[0-9.]+(?:e-?[0-9]+)?)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def value(text):
-    found = SIZE.match(text)
-    if not found or found.group(2).lower() not in SCALE:
-        raise NetlistError(f"unreadable capacitance {text!r}")
-    return float(found.group(1)) * SCALE[found.group(2).lower()]
+# run as a script from the tree, or imported as tools.wiring
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tools.merge_parallel import NetlistError, value  # noqa: E402
 
 
 def read_capacitors(lines):
