@@ -264,7 +264,9 @@ Detector common mode
 The detector's reference may sit anywhere from 0.3 to 0.9 V. The channel bench was run with the
 reference at both ends at slow and fast, on the extracted modulator (transmission gates) and
 biquad of commit c0bd1f4, with ``make crossings-common-mode`` (run ``crossings-common-mode``,
-GAIN low; the same target also runs GAIN high, which is not recorded here).
+GAIN low; the same target also runs GAIN high, which gave 41.33 dB with -12.6 uV at 0.3 V and
+41.33 dB with 9.94 uV at 0.9 V at slow, while the two GAIN-high runs at fast were stopped
+before they ended, to free the machine, and gave no figures).
 
 .. list-table:: Channel bench, 50 uV in, GAIN low
    :header-rows: 1
