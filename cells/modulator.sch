@@ -9,17 +9,17 @@ T {typical: INP, INN, XP and XN at the detector reference (0.6 V unless moved), 
 
 C {iopin.sym} -460 -240 0 1 {name=p1 lab=VDD}
 N -460 -240 1400 -240 {lab=VDD}
-C {iopin.sym} -460 1620 0 1 {name=p2 lab=VSS}
-N -460 1620 1400 1620 {lab=VSS}
+C {iopin.sym} -460 1940 0 1 {name=p2 lab=VSS}
+N -460 1940 1400 1940 {lab=VSS}
 
 B 4 -430 -180 740 860 {dash=5 fill=false}
 T {chopper and input capacitors} -420 -175 0 0 0.3 0.3 {}
 B 4 820 -60 1340 780 {dash=5 fill=false}
 T {gate bias and reset} 830 -55 0 0 0.3 0.3 {}
-B 4 -430 920 360 1250 {dash=5 fill=false}
+B 4 -430 920 360 1570 {dash=5 fill=false}
 T {clock phases} -420 925 0 0 0.3 0.3 {}
-B 4 -430 1290 360 1590 {dash=5 fill=false}
-T {reset drive} -420 1295 0 0 0.3 0.3 {}
+B 4 -430 1610 360 1910 {dash=5 fill=false}
+T {reset drive} -420 1615 0 0 0.3 0.3 {}
 B 4 440 920 1340 1250 {dash=5 fill=false}
 T {wire loads} 450 925 0 0 0.3 0.3 {}
 
@@ -217,24 +217,24 @@ NMOS so that VCM passes
 at any corner} 1090 140 0 0 0.2 0.2 {}
 
 C {ipin.sym} -400 1100 0 0 {name=p3 lab=CHOP}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 1050 0 0 {name=MCHP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 1050 0 0 {name=MCKP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 1020 2 0 {name=l29 lab=VDD}
 C {lab_pin.sym} -180 1050 2 0 {name=l30 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1150 0 0 {name=MCHN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1150 0 0 {name=MCKN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 1180 2 0 {name=l31 lab=VSS}
 C {lab_pin.sym} -180 1150 2 0 {name=l32 lab=VSS}
 N -400 1100 -220 1100 {lab=CHOP}
 N -220 1050 -220 1100 {lab=CHOP}
 N -220 1100 -220 1150 {lab=CHOP}
-N -180 1080 -180 1100 {lab=chopb}
-N -180 1100 -180 1120 {lab=chopb}
-N -180 1100 -80 1100 {lab=chopb}
-N -80 1100 20 1100 {lab=chopb}
-C {lab_pin.sym} -80 1100 3 0 {name=l33 lab=chopb}
-T {input inverter, CHOP
-sees only it; drives four
-switch gates and the
-next inverter} -420 1190 0 0 0.2 0.2 {}
+N -180 1080 -180 1100 {lab=ck1}
+N -180 1100 -180 1120 {lab=ck1}
+N -180 1100 -80 1100 {lab=ck1}
+N -80 1100 20 1100 {lab=ck1}
+C {lab_pin.sym} -80 1100 3 0 {name=l33 lab=ck1}
+T {phase path: two inverters.
+The first, 2u/1u, sees only
+the phase driver's gate; its
+delay matches the pass gate's} -420 1190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 1050 0 0 {name=MPHP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1020 2 0 {name=l34 lab=VDD}
@@ -242,43 +242,80 @@ C {lab_pin.sym} 60 1050 2 0 {name=l35 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 1150 0 0 {name=MPHN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 1180 2 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 60 1150 2 0 {name=l37 lab=VSS}
-N 20 1050 20 1100 {lab=chopb}
-N 20 1100 20 1150 {lab=chopb}
+N 20 1050 20 1100 {lab=ck1}
+N 20 1100 20 1150 {lab=ck1}
 N 60 1080 60 1100 {lab=phase}
 N 60 1100 60 1120 {lab=phase}
 N 60 1100 180 1100 {lab=phase}
 C {lab_pin.sym} 180 1100 2 0 {name=l38 lab=phase}
-T {twice the first
-inverter, drives the
-other four gates} 100 1150 0 0 0.2 0.2 {}
+T {drivers 4u/2u alike on
+equal loads: each takes
+four switch gates, one
+of each type per input} 100 1150 0 0 0.2 0.2 {}
 
-C {ipin.sym} -400 1450 0 0 {name=p6 lab=RST}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 1400 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 1370 2 0 {name=l39 lab=VDD}
-C {lab_pin.sym} -180 1400 2 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1500 0 0 {name=MRIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 1530 2 0 {name=l41 lab=VSS}
-C {lab_pin.sym} -180 1500 2 0 {name=l42 lab=VSS}
-N -400 1450 -220 1450 {lab=RST}
-N -220 1400 -220 1450 {lab=RST}
-N -220 1450 -220 1500 {lab=RST}
-N -180 1430 -180 1450 {lab=rstb}
-N -180 1450 -180 1470 {lab=rstb}
-N -180 1450 -80 1450 {lab=rstb}
-N -80 1450 20 1450 {lab=rstb}
-C {lab_pin.sym} -80 1450 3 0 {name=l43 lab=rstb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1400 0 0 {name=MRBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1370 2 0 {name=l44 lab=VDD}
-C {lab_pin.sym} 60 1400 2 0 {name=l45 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 1500 0 0 {name=MRBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 1530 2 0 {name=l46 lab=VSS}
-C {lab_pin.sym} 60 1500 2 0 {name=l47 lab=VSS}
-N 20 1400 20 1450 {lab=rstb}
-N 20 1450 20 1500 {lab=rstb}
-N 60 1430 60 1450 {lab=rstd}
-N 60 1450 60 1470 {lab=rstd}
-N 60 1450 180 1450 {lab=rstd}
-C {lab_pin.sym} 180 1450 2 0 {name=l48 lab=rstd}
+N -260 1100 -260 1360 {lab=CHOP}
+N -260 1360 -180 1360 {lab=CHOP}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 1310 1 0 {name=MTGN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 1410 3 0 {name=MTGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 1290 3 0 {name=l65 lab=VDD}
+C {lab_pin.sym} -120 1330 1 0 {name=l66 lab=VSS}
+C {lab_pin.sym} -120 1430 1 0 {name=l67 lab=VSS}
+C {lab_pin.sym} -120 1390 3 0 {name=l68 lab=VDD}
+N -180 1330 -150 1330 {lab=CHOP}
+N -180 1390 -150 1390 {lab=CHOP}
+N -180 1330 -180 1360 {lab=CHOP}
+N -180 1360 -180 1390 {lab=CHOP}
+N -90 1330 -60 1330 {lab=ck2}
+N -90 1390 -60 1390 {lab=ck2}
+N -60 1330 -60 1360 {lab=ck2}
+N -60 1360 -60 1390 {lab=ck2}
+N -60 1360 20 1360 {lab=ck2}
+C {lab_pin.sym} -20 1360 3 0 {name=l69 lab=ck2}
+T {chopb path: a pass gate,
+always on, in place of the
+first inverter, so that chopb
+falls as phase rises} -420 1440 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1310 0 0 {name=MCHP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 1280 2 0 {name=l70 lab=VDD}
+C {lab_pin.sym} 60 1310 2 0 {name=l71 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 1410 0 0 {name=MCHN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 1440 2 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 60 1410 2 0 {name=l73 lab=VSS}
+N 20 1310 20 1360 {lab=ck2}
+N 20 1360 20 1410 {lab=ck2}
+N 60 1340 60 1360 {lab=chopb}
+N 60 1360 60 1380 {lab=chopb}
+N 60 1360 180 1360 {lab=chopb}
+C {lab_pin.sym} 180 1360 2 0 {name=l74 lab=chopb}
+
+C {ipin.sym} -400 1770 0 0 {name=p6 lab=RST}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 1720 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 1690 2 0 {name=l39 lab=VDD}
+C {lab_pin.sym} -180 1720 2 0 {name=l40 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1820 0 0 {name=MRIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 1850 2 0 {name=l41 lab=VSS}
+C {lab_pin.sym} -180 1820 2 0 {name=l42 lab=VSS}
+N -400 1770 -220 1770 {lab=RST}
+N -220 1720 -220 1770 {lab=RST}
+N -220 1770 -220 1820 {lab=RST}
+N -180 1750 -180 1770 {lab=rstb}
+N -180 1770 -180 1790 {lab=rstb}
+N -180 1770 -80 1770 {lab=rstb}
+N -80 1770 20 1770 {lab=rstb}
+C {lab_pin.sym} -80 1770 3 0 {name=l43 lab=rstb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1720 0 0 {name=MRBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 1690 2 0 {name=l44 lab=VDD}
+C {lab_pin.sym} 60 1720 2 0 {name=l45 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 1820 0 0 {name=MRBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 1850 2 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 60 1820 2 0 {name=l47 lab=VSS}
+N 20 1720 20 1770 {lab=rstb}
+N 20 1770 20 1820 {lab=rstb}
+N 60 1750 60 1770 {lab=rstd}
+N 60 1770 60 1790 {lab=rstd}
+N 60 1770 180 1770 {lab=rstd}
+C {lab_pin.sym} 180 1770 2 0 {name=l48 lab=rstd}
 T {small inverters: the reset is slow and
 loads four gates. NMOS 1 um wide, as the
 kit's 0.5 um device with gate contacts at
