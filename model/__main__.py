@@ -2,7 +2,8 @@
 
 Runs the front and back benches of model.decks at the corner, sample and gain of
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_GAIN_PIN in $SIGNOFF_DIR, and prints the figures
-of model.chain as 'name = number', and its CPU time on stderr. Exits non-zero when a simulation
+of model.chain as 'name = number', and its CPU time on stderr. At GAIN low the back bench runs
+again at GAIN high, and the gain, offset and noise at GAIN high are printed too (model.bench). Exits non-zero when a simulation
 or a reading fails.
 """
 import argparse
@@ -23,7 +24,8 @@ def main(argv=None):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         figures = model_run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                            float(os.environ["SIGNOFF_VDD"]), gain_pin_from_env(), timeout=args.timeout)
+                            float(os.environ["SIGNOFF_VDD"]), gain_pin_from_env(), timeout=args.timeout,
+                            gain_high_too=True)
     except (WaveError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """The model's chain on synthetic bench tables with known answers, and the reading of its benches."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,7 +8,7 @@ import pytest
 from measure.waves import WaveError, read_table
 from model import decks
 from model import equations as eq
-from model.bench import run_benches
+from model.bench import model_run, run_benches
 from model.chain import Settings, chain_figures
 
 FC = 200e3
@@ -281,3 +282,44 @@ def test_deck_text_holds_the_corner_values():
     assert ".param gain_pin=1" in text
     assert "pulse(0 {vdd} 0 2n 2n 2.498e-06 5e-06)" in text
     assert "pwl(0 0 15u 0 15.002u 0.0002)" in text
+
+
+def fake_model(tmp_path, monkeypatch):
+    """run_deck, the readers and chain_figures stubbed: figures tell which back bench they saw."""
+    calls = []
+
+    def run_deck(folder, stem, text, timeout):
+        calls.append((Path(folder), stem, ".param gain_pin=1" in text))
+        return ""
+
+    def chain(front, back, vdd, settings):
+        assert front == tmp_path
+        high = back.name == "gain_high"
+        return ([1.0], [0.0]), {"gain_db": 40.0 if high else 60.0, "offset_uv": 7.0 if high else 1.0,
+                                "baseband_offset_uv": 6.0 if high else 0.5, "noise_nv": 33.0 if high else 30.0,
+                                "bandwidth_khz": 8.0}
+
+    monkeypatch.setattr("model.bench.run_deck", run_deck)
+    monkeypatch.setattr("model.bench.read_front", lambda folder: {"front": Path(folder)})
+    monkeypatch.setattr("model.bench.read_back", lambda folder, log: {"back": Path(folder)})
+    monkeypatch.setattr("model.bench.chain_figures", chain)
+    return calls
+
+
+def test_gain_high_figures_come_from_the_back_bench_at_gain_high(tmp_path, monkeypatch):
+    calls = fake_model(tmp_path, monkeypatch)
+    figures = model_run(tmp_path, "h.spice", "c.spice", 1.2, 0, gain_high_too=True)
+    assert calls == [(tmp_path, "front", False), (tmp_path, "back", False),
+                     (tmp_path / "gain_high", "back", True)]
+    assert (figures["gain_db"], figures["offset_uv"], figures["noise_nv"]) == (60.0, 1.0, 30.0)
+    assert figures["gain_high_db"] == 40.0
+    assert figures["offset_gain_high_uv"] == 7.0
+    assert figures["baseband_offset_gain_high_uv"] == 6.0
+    assert figures["noise_gain_high_nv"] == 33.0
+
+
+def test_a_run_at_gain_high_adds_nothing(tmp_path, monkeypatch):
+    calls = fake_model(tmp_path, monkeypatch)
+    figures = model_run(tmp_path, "h.spice", "c.spice", 1.2, 1, gain_high_too=True)
+    assert [stem for _, stem, _ in calls] == ["front", "back"]
+    assert "offset_gain_high_uv" not in figures
