@@ -245,7 +245,10 @@ Offset of 11.9 uV at slow with a 1 MOhm source
    ========================================  =======  =======  =======
 
    The inverters stay as they were. The NMOS term keeps its sign in every case, so edges of
-   equal timing on both lines would need a clock generator of its own, which is not built.
+   equal timing on both lines would need a clock generator of its own.
+   That generator now stands (chop residue note below). With it the schematic bench reads
+   -7.8 uV at tt, -2.5 uV at slow and 6.5 uV at fast with 1 MOhm. The slow term is gone, and
+   what remains at tt and fast scales with the source resistance like the leakage.
 
 Mismatch offset of 14 uV at fast with the transmission gates
    The model bench gave a modulator offset of 2.0 uV mean and 4.0 uV sigma over 30 samples at
@@ -254,6 +257,41 @@ Mismatch offset of 14 uV at fast with the transmission gates
    PMOS width cut it to 2.5 uV, so the 8u/0.2u PMOS charge sets it. A PMOS small enough for
    8 uV breaks the 4.5 kOhm budget at slow, so the row stays open. The same run gives 12.0 uV
    at tt and 8.68 uV at slow.
+
+Chop residue of 1.59 % at fast with the transmission gates
+   The CI run of c0bd1f4 read a residue of 1.59 % at fast against the 1 % row (0.34 % at tt,
+   0.09 % at slow, and 0.35 % at fast with the PMOS switches). It is a 200 kHz ripple of
+   0.74 mV peak to peak on the output. A 300 us run of the channel core at fast with its inner
+   nodes saved showed 40.8 mV at 400 kHz on the MFB output beside 80.6 mV of signal at
+   200 kHz. The demodulator turns that 400 kHz line into 200 kHz, and the low-pass keeps
+   0.5 % of it. The line starts at the detector node. Since phase was chopb inverted, each
+   switch of a twin pair moved one inverter delay after its twin, and every edge left a net
+   charge on the 200 kOhm node, of opposite sign on the two edges. Chopped, those kicks are a
+   400 kHz line at the biquad input (8.26 uV on the modulator bench at fast), and the biquad,
+   centred at 281 kHz there, passes it.
+   The clock section now has two paths from CHOP of equal delay: two inverters to phase, and a
+   pass gate that is always on, then an inverter, to chopb. The drivers are alike and carry
+   equal loads. With behavioural clocks of identical edges the line fell to 0.10 uV at fast,
+   so the timing was the whole cause. The sizes of the pass gate and of the first inverter set
+   the match (schematic modulator bench, 400 kHz line at the biquad input in uV):
+
+   ==============================================  =======  =======  =======
+   pass gate N/P, first inverter P/N (um)          tt       slow     fast
+   ==============================================  =======  =======  =======
+   one inverter on each line, chopb first          5.88     5.06     8.26
+   0.15/0.3, 1/0.5                                 0.60     0.79     0.32
+   0.2/0.4, 1.5/0.75                               0.92     1.31
+   0.4/0.8, 2/1                                    0.43     0.60     0.25
+   0.5/1, 2/1 (the design)                         0.32     0.40     0.56
+   0.5/1, 2.5/1.25                                 0.40     0.53     0.31
+   0.75/1.5, 3/1.5                                 0.34     0.39     0.68
+   ==============================================  =======  =======  =======
+
+   The channel at fast with the schematic modulator then read a residue of 0.67 %, 59.07 dB and
+   1.97 uV. The same generator took the slow charge term out of the 1 MOhm figure (above) and
+   cut the modulator's mismatch offset at fast from 14.0 to 10.4 uV at 3 sigma (model bench,
+   30 samples). With behavioural clocks the same samples gave 10.1 uV, so the clock path's own
+   mismatch adds little and the rest is the switches'.
 
 Three attempts on each open modulator row
    The rows below stay in ``signoff/pending``. Each attempt ran the modulator bench (or the
@@ -273,16 +311,20 @@ Three attempts on each open modulator row
 
    ``modulator_offset_mismatch`` (8 uV at 3 sigma):
 
-   1. The design: 14.0 uV at fast (12.0 at tt, 8.68 at slow).
+   1. The first clock section: 14.0 uV at fast (12.0 at tt, 8.68 at slow).
    2. NMOS halved: sigma 3.8 uV against 4.0.
    3. PMOS halved: 13.6 uV (sigma 2.56 uV about a mean of 5.9 uV, since the gate currents no
       longer cancel at fast).
 
-   The goal of 5 uV with a 1 MOhm source: 11.9 uV at slow in the design, three other clock
-   inverter sizings in the table above, and 24.3 uV (PMOS halved) or -12.1 uV (NMOS halved) at
-   fast. What would serve every row is a gate drive that follows the detector's level (so
-   that the conducting device's gate current falls at the ends of the range) and a clock
-   generator whose two lines switch together. Neither is built.
+   The delay-matched clock section that followed gives 10.4 uV at fast, and 10.1 uV with
+   behavioural clocks, so the switches' own charge spread is what is left.
+
+   The goal of 5 uV with a 1 MOhm source: 11.9 uV at slow with the first clock section, three
+   other clock inverter sizings in the table above, and 24.3 uV (PMOS halved) or -12.1 uV
+   (NMOS halved) at fast. The delay-matched clock section brings slow to -2.5 uV, but leaves
+   -7.8 uV at tt and 6.5 uV at fast. A gate drive that follows the detector's level (so that
+   the conducting device's gate current falls at the ends of the range) would serve these and
+   the rows at 0.3 and 0.9 V. It is not built.
 
 Testbenches
 -----------

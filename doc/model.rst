@@ -151,9 +151,18 @@ to the input through the whole gain, with its sign:
     offset = V_mod + V_bb
 
 ``modulator_offset_uv`` and ``baseband_offset_uv`` print the two terms; ``demodulator_spike_uv``
-and ``lowpass_offset_uv`` print parts of the second. At GAIN high (``gain_pin = 1``) both benches
-run with GAIN high: the modulator does not see it, but G falls by about 20 dB, so the baseband
-term weighs ten times more.
+and ``lowpass_offset_uv`` print parts of the second. At GAIN high the modulator does not see the
+change, but G falls by about 20 dB, so the baseband term weighs ten times more.
+
+A run at GAIN low runs the back bench a second time with GAIN high (subfolder ``gain_high``) and
+prints ``gain_high_db``, ``offset_gain_high_uv``, ``baseband_offset_gain_high_uv`` and
+``noise_gain_high_nv`` from it, with the same front bench. The front bench holds the MFB stage
+only as the biquad's load, behind its source followers, so its GAIN pin barely reaches the
+front. With a front run at GAIN high instead, the figures of the CI run of c0bd1f4 moved by at
+most 0.007 dB, 0.002 uV and 0.02 nV/rtHz (samples 1, 7 and 13 at fast, tt and slow). The rows
+at GAIN high thus read the same mismatch samples as those at GAIN low, at the cost of one back
+bench (about 5 CPU seconds) instead of a whole run. With ``gain_pin = 1`` both benches run at
+GAIN high and nothing is added.
 
 Noise
 -----
