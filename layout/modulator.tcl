@@ -64,7 +64,7 @@ proc centre {name x y} {
 
 proc device {name kind x y args} {
     box values 0 0 0 0
-    magic::gencell sg13g2::$kind $name {*}$args nf 1 m 1 guard 1
+    magic::gencell sg13g2::$kind $name nf 1 m 1 guard 1 {*}$args
     centre $name $x [expr {$y + $::dy}]
 }
 
@@ -214,64 +214,146 @@ rect metal5 [expr {-$riser - 0.5}] [expr {$xp_bus - 0.15}] [expr {$inner - $stri
 rect metal4 [expr {-$inner + $strip - 0.1}] [expr {$xn_bus - 0.15}] [expr {$riser + 0.1}] [expr {$xn_bus + 0.15}]
 via 4 $riser $xn_bus
 
-# chop inverters, below the switch rows on the axis
+# clock generator, below the switch rows
+
+# phase: CHOP through the first inverter and a driver; chopb: CHOP through an always-on pass gate and
+# a driver of the same size. Every length must be equal, so the strips of all columns line up.
+set first_p {w 2 l 0.13}
+set first_n {w 1 l 0.13}
+set pass_p {w 1 l 0.13}
+set pass_n {w 0.5 l 0.13}
+set driver_p {w 4 l 0.13}
+set driver_n {w 2 l 0.13}
+
+set clock_length [dict get $driver_p l]
+foreach size [list $first_p $first_n $pass_p $pass_n $driver_n] {
+    if {[dict get $size l] != $clock_length} {
+        error "the clock columns line up only at equal lengths"
+    }
+}
+set clock_strip [expr {($clock_length + 0.38) / 2.0}]
 
 set dy [expr {$input_bus - 1.2 + 4.85}]
 set inverter_shift $dy
 set both {topc 1 botc 1}
-device mchp sg13_lv_pmos -1.5 -7.1 w 2 l 0.13 {*}$both
-device mchn sg13_lv_nmos -1.5 -10.98 w 1 l 0.13 {*}$both
-device mphp sg13_lv_pmos 1.5 -8.1 w 4 l 0.13 {*}$both
-device mphn sg13_lv_nmos 1.5 -13.48 w 2 l 0.13 {*}$both
-rect nwell -2.725 -9.15 2.725 -5.05
 
-# gates, and the unused contacts grown to the Metal2 area
-rect metal2 -1.6 -10.405 -1.4 -8.175
-rect metal2 1.4 -12.405 1.6 -10.175
-rect metal2 -6.0 -9.44 -1.4 -9.14
-rect metal2 -1.6 -6.025 -1.4 -5.235
-rect metal2 -1.6 -12.35 -1.4 -11.555
-rect metal2 1.4 -15.35 1.6 -14.555
+# PMOS tops on the VDD rail, NMOS bottoms on the VSS rail
+set p_top -6.1
+set n_bottom [expr {$p_top - [dict get $driver_p w] - 2.39 - [dict get $driver_n w]}]
+proc p_centre {size} {expr {$::p_top - [dict get $size w] / 2.0}}
+proc n_centre {size} {expr {$::n_bottom + [dict get $size w] / 2.0}}
 
-# sources to the rings
-foreach {x y} {-1 -7.1 -1 -10.98 2 -8.1 2 -13.48} {
-    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+# Columns at one pitch: first stage, phase driver, chopb driver, pass gate. Both drivers have their
+# drain on the right strip, and the pair sits half a strip pitch left so that the drains are
+# mirrored about the axis. ck1 and ck2 then run the same length to their driver's gate.
+set pair_pitch 3.0
+set phase_x [expr {-$pair_pitch / 2.0 - $clock_strip}]
+set chopb_x [expr {$pair_pitch / 2.0 - $clock_strip}]
+set first_x [expr {$phase_x - $pair_pitch}]
+set pass_x [expr {$chopb_x + $pair_pitch}]
+
+device mckp sg13_lv_pmos $first_x [p_centre $first_p] {*}$first_p {*}$both
+device mckn sg13_lv_nmos $first_x [n_centre $first_n] {*}$first_n {*}$both
+device mphp sg13_lv_pmos $phase_x [p_centre $driver_p] {*}$driver_p {*}$both
+device mphn sg13_lv_nmos $phase_x [n_centre $driver_n] {*}$driver_n {*}$both
+device mchp sg13_lv_pmos $chopb_x [p_centre $driver_p] {*}$driver_p {*}$both
+device mchn sg13_lv_nmos $chopb_x [n_centre $driver_n] {*}$driver_n {*}$both
+device mtgp sg13_lv_pmos $pass_x [p_centre $pass_p] {*}$pass_p {*}$both
+
+# The 0.5 um NMOS gets one gate contact, on Metal1 only, and no ring. Its gate pads on Metal2
+# sit closer than M2.b to its drain and source strips, and with one contact its ring's pSD comes
+# within pSD.j of the gate. The rings beside it tie the substrate.
+set pass_n_centre [expr {[n_centre $pass_n] + 0.095}]
+device mtgn sg13_lv_nmos $pass_x $pass_n_centre {*}$pass_n topc 1 botc 0 viagate 0 guard 0
+set pass_n_strip [expr {$pass_n_centre - 0.095}]
+
+rect nwell [expr {$first_x - 1.225}] [expr {$p_top - [dict get $driver_p w] - 1.05}] \
+    [expr {$pass_x + 1.225}] [expr {$p_top + 1.05}]
+
+# supply rails and sources
+set vss_low [expr {$n_bottom - 1.01}]
+rect metal1 [expr {$vdd_trunk - 0.5}] [expr {$p_top + 0.53}] [expr {$pass_x + 1.0}] [expr {$p_top + 0.95}]
+rect metal1 [expr {$vss_trunk - 0.5}] $vss_low [expr {$pass_x + 1.75}] [expr {$n_bottom - 0.51}]
+foreach {x size} [list $first_x $first_n $phase_x $driver_n $chopb_x $driver_n] {
+    rect metal1 [expr {$x - 0.8}] [expr {[n_centre $size] - 0.15}] [expr {$x - 0.2}] [expr {[n_centre $size] + 0.15}]
 }
+foreach {x size} [list $first_x $first_p $phase_x $driver_p $chopb_x $driver_p] {
+    rect metal1 [expr {$x - 0.8}] [expr {[p_centre $size] - 0.15}] [expr {$x - 0.2}] [expr {[p_centre $size] + 0.15}]
+}
+via 1 $vdd_trunk [expr {$p_top + 0.74}]
+via 1 $vss_trunk [expr {$n_bottom - 0.76}]
+pad metal2 $vss_trunk [expr {$n_bottom - 0.76}]
+via 2 $vss_trunk [expr {$n_bottom - 0.76}]
+
+# gates joined between the rows, unused top contacts grown to the Metal2 area
+foreach {x size_p size_n} [list $first_x $first_p $first_n $phase_x $driver_p $driver_n \
+        $chopb_x $driver_p $driver_n] {
+    rect metal2 [expr {$x - 0.1}] [expr {$n_bottom + [dict get $size_n w] + 0.075}] \
+        [expr {$x + 0.1}] [expr {$p_top - [dict get $size_p w] - 0.075}]
+}
+foreach x [list $first_x $phase_x $chopb_x $pass_x] {
+    rect metal2 [expr {$x - 0.1}] [expr {$p_top + 0.075}] [expr {$x + 0.1}] [expr {$p_top + 0.795}]
+}
+
+# CHOP and the two inner clocks on Metal3 below the VSS rail
+set ck_bus [expr {$n_bottom - 1.5}]
+set chop_input [expr {$ck_bus - 0.6}]
+rect metal2 [expr {$first_x - 0.1}] [expr {$chop_input - 0.15}] [expr {$first_x + 0.1}] [expr {$n_bottom - 0.075}]
+via 2 $first_x $chop_input
+rect metal3 [expr {$first_x - 0.1}] [expr {$chop_input - 0.15}] [expr {$pass_x + $clock_strip + 0.1}] [expr {$chop_input + 0.15}]
+pin CHOP metal3 [expr {$first_x + 1.0}] $chop_input
+
+# ck1 and ck2: drains of the first stage down to the bus, along it to the driver's lower gate contact
+foreach {strip driver size} [list [expr {$first_x + $clock_strip}] $phase_x $first_n \
+        [expr {$pass_x - $clock_strip}] $chopb_x $pass_n] {
+    set n_strip [expr {$size eq $pass_n ? $pass_n_strip : [n_centre $size]}]
+    rect metal3 [expr {$strip - 0.1}] [expr {$ck_bus - 0.15}] [expr {$strip + 0.1}] [expr {$p_top - 0.35}]
+    via 2 $strip [expr {$p_top - 0.5}]
+    via 2 $strip $n_strip
+    rect metal3 [expr {min($strip, $driver) - 0.1}] [expr {$ck_bus - 0.15}] \
+        [expr {max($strip, $driver) + 0.1}] [expr {$ck_bus + 0.15}]
+    rect metal2 [expr {$driver - 0.1}] [expr {$ck_bus - 0.15}] [expr {$driver + 0.1}] [expr {$n_bottom - 0.075}]
+    via 2 $driver $ck_bus
+}
+
+# pass gate: CHOP on the right strips, gates tied across to the other device's ring
+set strip [expr {$pass_x + $clock_strip}]
+rect metal3 [expr {$strip - 0.1}] [expr {$chop_input - 0.15}] [expr {$strip + 0.1}] [expr {$p_top - 0.35}]
+via 2 $strip [expr {$p_top - 0.5}]
+via 2 $strip $pass_n_strip
+foreach x [list [expr {$pass_x - $clock_strip}] [expr {$pass_x + $clock_strip}]] {
+    rect metal2 [expr {$x - 0.1}] [expr {$pass_n_strip - 0.52}] [expr {$x + 0.1}] [expr {$pass_n_strip + 0.22}]
+}
+set mtgp_bottom [expr {$p_top - [dict get $pass_p w]}]
+rect metal1 [expr {$pass_x - 0.1}] [expr {$pass_n_strip + 0.5}] [expr {$pass_x + 0.1}] [expr {$mtgp_bottom - 0.59}]
+set tie [expr {($mtgp_bottom + $n_bottom + [dict get $pass_n w]) / 2.0 - 0.5}]
+rect metal2 [expr {$pass_x - 0.1}] [expr {$tie - 0.15}] [expr {$pass_x + 0.1}] [expr {$mtgp_bottom - 0.075}]
+rect metal2 [expr {$pass_x - 0.1}] [expr {$tie - 0.15}] [expr {$pass_x + 1.55}] [expr {$tie + 0.15}]
+rect metal2 [expr {$pass_x + 1.35}] [expr {$n_bottom - 0.76}] [expr {$pass_x + 1.55}] [expr {$tie + 0.15}]
+via 1 [expr {$pass_x + 1.45}] [expr {$n_bottom - 0.76}]
 
 # The two clock risers are stacked on the axis (chopb on Metal3 over phase on Metal2). Side by
 # side, each X node would couple more to the riser on its own side, and that imbalance pumps charge
 # into INP at the chop rate.
 
-# chopb: first drain, second gate through its top contact
-rect metal3 -1.855 -11.13 -1.655 -4.85
-via 2 -1.755 -10.98
-via 2 -1.755 -7.1
-rect metal3 -1.855 -5.15 1.6 -4.85
-via 2 1.5 -5.0
-rect metal2 1.4 -6.025 1.6 -4.85
-
-# phase: second drain, under the chopb riser on Metal2
-rect metal3 1.145 -13.63 1.345 -5.9
-via 2 1.245 -13.48
-via 2 1.245 -8.1
-rect metal3 -0.1 -6.2 1.345 -5.9
-via 2 0 -6.05
-rect metal2 -0.1 -6.2 0.1 -4.85
-
-# supplies of the chop inverters
-rect metal1 [expr {$vdd_trunk - 0.5}] -5.57 2.4 -5.15
-rect metal1 [expr {$vss_trunk - 0.5}] -15.5 2.4 -15.0
-rect metal1 -2.0 -15.2 -1.0 -12.0
-via 1 $vdd_trunk -5.36
-via 1 $vss_trunk -15.25
-pad metal2 $vss_trunk -15.25
-via 2 $vss_trunk -15.25
-pin CHOP metal2 -5.8 -9.29
+# driver drains up over the VDD rail, then mirrored stubs to the axis
+set stub [expr {$p_top + 1.2}]
+foreach x [list $phase_x $chopb_x] {
+    set drain [expr {$x + $clock_strip}]
+    rect metal3 [expr {$drain - 0.1}] [expr {[n_centre $driver_n] - 0.15}] [expr {$drain + 0.1}] [expr {$stub + 0.15}]
+    via 2 $drain [n_centre $driver_n]
+    via 2 $drain [p_centre $driver_p]
+}
+via 2 [expr {$phase_x + $clock_strip}] $stub
+rect metal2 [expr {$phase_x + $clock_strip}] [expr {$stub - 0.15}] 0.1 [expr {$stub + 0.15}]
+rect metal3 -0.1 [expr {$stub - 0.15}] [expr {$chopb_x + $clock_strip}] [expr {$stub + 0.15}]
+set riser_foot [expr {$stub - 0.15 + $inverter_shift}]
+set vss_low [expr {$vss_low + $inverter_shift}]
 set dy 0.0
 
 # clock risers up to the buses
-rect metal3 -0.1 [expr {-5.15 + $inverter_shift}] 0.1 [expr {$chopb_bus + 0.15}]
-rect metal2 -0.1 [expr {-4.85 + $inverter_shift}] 0.1 [expr {$phase_high + 0.15}]
+rect metal3 -0.1 $riser_foot 0.1 [expr {$chopb_bus + 0.15}]
+rect metal2 -0.1 $riser_foot 0.1 [expr {$phase_high + 0.15}]
 via 2 0 $phase_high
 
 # input capacitors: 2 x 4 units of 25.5 um, P and N in a checkerboard
@@ -483,7 +565,7 @@ via 1 $vss_trunk $yn
 pad metal2 $vss_trunk $yn
 via 2 $vss_trunk $yn
 rect metal2 [expr {$vdd_trunk - 0.5}] [expr {-5.57 + $inverter_shift}] [expr {$vdd_trunk + 0.5}] [expr {84.4 + $bias_shift}]
-rect metal3 [expr {$vss_trunk - 0.5}] [expr {-15.5 + $inverter_shift}] [expr {$vss_trunk + 0.5}] [expr {78.36 + $bias_shift}]
+rect metal3 [expr {$vss_trunk - 0.5}] $vss_low [expr {$vss_trunk + 0.5}] [expr {78.36 + $bias_shift}]
 
 # ports and inner net names
 
