@@ -286,11 +286,22 @@ pad metal2 $vss_trunk [expr {$n_bottom - 0.76}]
 via 2 $vss_trunk [expr {$n_bottom - 0.76}]
 
 # gates joined between the rows, unused top contacts grown to the Metal2 area
-foreach {x size_p size_n} [list $first_x $first_p $first_n $phase_x $driver_p $driver_n \
-        $chopb_x $driver_p $driver_n] {
+foreach {x size_p size_n} [list $phase_x $driver_p $driver_n $chopb_x $driver_p $driver_n] {
     rect metal2 [expr {$x - 0.1}] [expr {$n_bottom + [dict get $size_n w] + 0.075}] \
         [expr {$x + 0.1}] [expr {$p_top - [dict get $size_p w] - 0.075}]
 }
+
+# The first stage's CHOP strap steps out to the left between the rows, away from the ck1 strip.
+set upper [expr {$p_top - [dict get $first_p w] - 1.1}]
+set lower [expr {$n_bottom + [dict get $first_n w] + 1.1}]
+set aside [expr {$first_x - 0.9}]
+rect metal2 [expr {$first_x - 0.1}] [expr {$upper - 0.15}] [expr {$first_x + 0.1}] \
+    [expr {$p_top - [dict get $first_p w] - 0.075}]
+rect metal2 [expr {$aside - 0.1}] [expr {$upper - 0.15}] [expr {$first_x + 0.1}] [expr {$upper + 0.15}]
+rect metal2 [expr {$aside - 0.1}] [expr {$lower - 0.15}] [expr {$aside + 0.1}] [expr {$upper + 0.15}]
+rect metal2 [expr {$aside - 0.1}] [expr {$lower - 0.15}] [expr {$first_x + 0.1}] [expr {$lower + 0.15}]
+rect metal2 [expr {$first_x - 0.1}] [expr {$n_bottom + [dict get $first_n w] + 0.075}] \
+    [expr {$first_x + 0.1}] [expr {$lower + 0.15}]
 foreach x [list $first_x $phase_x $chopb_x $pass_x] {
     rect metal2 [expr {$x - 0.1}] [expr {$p_top + 0.075}] [expr {$x + 0.1}] [expr {$p_top + 0.795}]
 }
@@ -300,7 +311,7 @@ set ck_bus [expr {$n_bottom - 1.5}]
 set chop_input [expr {$ck_bus - 0.6}]
 rect metal2 [expr {$first_x - 0.1}] [expr {$chop_input - 0.15}] [expr {$first_x + 0.1}] [expr {$n_bottom - 0.075}]
 via 2 $first_x $chop_input
-rect metal3 [expr {$first_x - 0.1}] [expr {$chop_input - 0.15}] [expr {$pass_x + $clock_strip + 0.1}] [expr {$chop_input + 0.15}]
+rect metal3 [expr {$first_x - 0.1}] [expr {$chop_input - 0.15}] [expr {$pass_x + 1.1}] [expr {$chop_input + 0.15}]
 pin CHOP metal3 [expr {$first_x + 1.0}] $chop_input
 
 # ck1 and ck2: drains of the first stage down to the bus, along it to the driver's lower gate contact
@@ -316,20 +327,27 @@ foreach {strip driver size} [list [expr {$first_x + $clock_strip}] $phase_x $fir
     via 2 $driver $ck_bus
 }
 
-# pass gate: CHOP on the right strips, gates tied across to the other device's ring
+# Pass gate: CHOP on the right strips from a riser outside the ring, and the gate ties led away
+# from the ck2 strip. The tie of each gate lands on the other device's ring.
 set strip [expr {$pass_x + $clock_strip}]
-rect metal3 [expr {$strip - 0.1}] [expr {$chop_input - 0.15}] [expr {$strip + 0.1}] [expr {$p_top - 0.35}]
-via 2 $strip [expr {$p_top - 0.5}]
-via 2 $strip $pass_n_strip
+set chop_riser [expr {$pass_x + 1.0}]
+rect metal3 [expr {$chop_riser - 0.1}] [expr {$chop_input - 0.15}] [expr {$chop_riser + 0.1}] [expr {$p_top - 0.35}]
+foreach y [list [expr {$p_top - 0.5}] $pass_n_strip] {
+    via 2 $strip $y
+    rect metal3 [expr {$strip - 0.1}] [expr {$y - 0.15}] [expr {$chop_riser + 0.1}] [expr {$y + 0.15}]
+}
 foreach x [list [expr {$pass_x - $clock_strip}] [expr {$pass_x + $clock_strip}]] {
     rect metal2 [expr {$x - 0.1}] [expr {$pass_n_strip - 0.52}] [expr {$x + 0.1}] [expr {$pass_n_strip + 0.22}]
 }
 set mtgp_bottom [expr {$p_top - [dict get $pass_p w]}]
-rect metal1 [expr {$pass_x - 0.1}] [expr {$pass_n_strip + 0.5}] [expr {$pass_x + 0.1}] [expr {$mtgp_bottom - 0.59}]
-set tie [expr {($mtgp_bottom + $n_bottom + [dict get $pass_n w]) / 2.0 - 0.5}]
-rect metal2 [expr {$pass_x - 0.1}] [expr {$tie - 0.15}] [expr {$pass_x + 0.1}] [expr {$mtgp_bottom - 0.075}]
-rect metal2 [expr {$pass_x - 0.1}] [expr {$tie - 0.15}] [expr {$pass_x + 1.55}] [expr {$tie + 0.15}]
-rect metal2 [expr {$pass_x + 1.35}] [expr {$n_bottom - 0.76}] [expr {$pass_x + 1.55}] [expr {$tie + 0.15}]
+set vdd_tie [expr {$pass_n_strip + 0.85}]
+rect metal1 [expr {$pass_x - 0.1}] [expr {$pass_n_strip + 0.5}] [expr {$pass_x + 0.1}] [expr {$vdd_tie + 0.1}]
+rect metal1 [expr {$pass_x - 0.1}] [expr {$vdd_tie - 0.1}] [expr {$pass_x + 0.7}] [expr {$vdd_tie + 0.1}]
+rect metal1 [expr {$pass_x + 0.5}] [expr {$vdd_tie - 0.1}] [expr {$pass_x + 0.7}] [expr {$mtgp_bottom - 0.59}]
+set vss_tie [expr {$mtgp_bottom - 1.1}]
+rect metal2 [expr {$pass_x - 0.1}] [expr {$vss_tie - 0.15}] [expr {$pass_x + 0.1}] [expr {$mtgp_bottom - 0.075}]
+rect metal2 [expr {$pass_x - 0.1}] [expr {$vss_tie - 0.15}] [expr {$pass_x + 1.55}] [expr {$vss_tie + 0.15}]
+rect metal2 [expr {$pass_x + 1.35}] [expr {$n_bottom - 0.76}] [expr {$pass_x + 1.55}] [expr {$vss_tie + 0.15}]
 via 1 [expr {$pass_x + 1.45}] [expr {$n_bottom - 0.76}]
 
 # The two clock risers are stacked on the axis (chopb on Metal3 over phase on Metal2). Side by
