@@ -487,6 +487,31 @@ Offset at fast 1.4 uV from the schematic on the extracted transmission gates
    lines carry about 9 fF each against the 4 fF the schematic estimates, which slows their
    edges.
 
+Pass-gate NMOS of 0.5 um in the clock generator
+   The clock generator's always-on pass gate has a 0.5 um NMOS (MTGN) with its gate on VDD. In a
+   test cell checked with the kit's deck, the generator's device with its guard ring and a gate
+   contact at one end failed pSD.j, because the ring's pSD came 0.22 um from the gate at the end
+   without a contact. With or without the ring, its gate pad on Metal2 sat 0.06 um from the short
+   drain and source strips and failed M2.b. MTGN is now drawn without a ring and with its one gate
+   contact on Metal1 only (the generator's ``viagate 0``). The gate runs up on Metal1 to the VDD
+   ring of the PMOS above it, and the rings of the devices beside it tie the substrate for LU.b.
+
+CHOP beside ck2 at the pass gate
+   In the first drawing of the clock generator (commit 8902388) the Metal3 link between the CHOP
+   strips of the two pass-gate devices ran 0.31 um from the ck2 link over about 10 um.
+   ``tools/wiring.py`` on the extracted layout gave 2.20 fF from ck2 to CHOP against 0.72 fF from
+   ck1, a bypass across the pass gate that the phase path does not have. CHOP now reaches both
+   strips from a riser outside the pass gate's ring, and the pass gate's gate ties and the first
+   inverter's CHOP strap step aside from the ck links between the rows. On the extracted layout of
+   commit e693828, ck2 couples 1.27 fF to CHOP and ck1 0.70 fF. In all, ck1 carries 4.22 fF of
+   wiring and ck2 3.69 fF. The rest of the difference comes from each device's own neighbouring
+   strip, which is a supply for the inverter's drain and CHOP for the pass gate's output.
+   In a scratch transient of the modulator alone at tt, driven by the kit buffer as in the
+   modulator bench, phase crossed half the supply 12 ps before chopb on both edges with either
+   drawing, against 19 ps on the schematic. The modulator bench on the extracted modulator of
+   commit e693828 reads -1.47, -0.52 and 2.36 uV at tt, slow and fast, against -1.74, -0.55 and
+   1.43 uV on the schematic. The first drawing read -1.47, -0.53 and 2.36 uV.
+
 Noise at 1.08 V and 85 C
 ------------------------
 
