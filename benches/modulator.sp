@@ -51,13 +51,23 @@ rhold_bn xmodulator.bn vcm 10g noisy=0
 
 * 12 whole chop periods from two periods after RST falls
 .control
-save i(vsense) v(inp) v(ref)
+save i(vsense) v(inp) v(ref) v(modp) v(modn)
 tran 10n 130u 0 20n
+* meas clips its window to the run silently, so a short run divides by zero here
+let window_held = time[length(time) - 1] ge 129.999u
 meas tran source_charge integ i(vsense) from=70u to=130u
 let input_difference = v(inp) - v(ref)
 meas tran input_mean avg input_difference from=70u to=130u
-let offset_uv = -source_value * source_charge / 60u * 1e6
+let offset_uv = -source_value * source_charge / 60u * 1e6 / window_held
 let mean_uv = input_mean * 1e6
-print offset_uv mean_uv
+
+* 400 kHz line at the biquad input, from charge left on the detector node at each edge
+let line_wave = v(modp) - v(modn)
+let line_cosine = line_wave * cos(2 * pi * 400k * time)
+let line_sine = line_wave * sin(2 * pi * 400k * time)
+meas tran line_in_phase integ line_cosine from=70u to=130u
+meas tran line_quadrature integ line_sine from=70u to=130u
+let line_uv = 2 / 60u * sqrt(line_in_phase^2 + line_quadrature^2) * 1e6 / window_held
+print offset_uv mean_uv line_uv
 .endc
 .end
