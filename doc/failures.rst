@@ -554,6 +554,33 @@ CHOP beside ck2 at the pass gate
    commit e693828 reads -1.47, -0.52 and 2.36 uV at tt, slow and fast, against -1.74, -0.55 and
    1.43 uV on the schematic. The first drawing read -1.47, -0.53 and 2.36 uV.
 
+400 kHz line from unequal coupling of the inputs to phase and chopb
+   With phase and chopb switching together, any difference in a node's coupling to the two
+   lines leaves a net charge on it at every edge, of opposite sign on the two edges. On the
+   extracted layout of commit c369d06 INP and INN coupled 0.957 fF to phase and 0.811 fF to
+   chopb, XP 0.329 against 0.298 fF and XN 0.335 against 0.301 fF. The modulator bench with
+   the extracted modulator read a 400 kHz line of 25.6, 22.5 and 28.6 uV at the biquad input
+   at tt, slow and fast, against 0.32, 0.40 and 0.56 uV on the schematic. Scratch extractions
+   with the inputs cut apart showed where the difference came from. Each PMOS well, which sits
+   on its input, took 0.074 fF from the fringe of phase_high beside it and almost nothing from
+   chopb, and the input risers cross phase three times and chopb once.
+   A short Metal1 strip of chopb now runs between phase_high and the outer half of each well,
+   and a Metal3 chopb stub runs under each inner X riser. Their lengths were trimmed on the
+   extraction. ``tools/wiring.py`` on the extracted layout now gives:
+
+   ======  ==========  ==========
+   node    phase (fF)  chopb (fF)
+   ======  ==========  ==========
+   INP     0.939       0.941
+   INN     0.939       0.941
+   XP      0.327       0.325
+   XN      0.333       0.328
+   ======  ==========  ==========
+
+   The same bench on this extracted layout reads a line of 0.56, 0.31 and 1.06 uV and an
+   offset of -1.48, -0.53 and 2.36 uV at tt, slow and fast (schematic -1.74, -0.55 and
+   1.43 uV).
+
 Noise at 1.08 V and 85 C
 ------------------------
 

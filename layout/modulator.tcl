@@ -115,7 +115,8 @@ set yn 0.0
 set phase_low [expr {$wn / 2.0 + 1.2}]
 set chopb_bus [expr {$phase_low + 0.8}]
 set phase_high [expr {$chopb_bus + 0.8}]
-set yp [expr {$phase_high + 1.2 + $wp / 2.0}]
+set chopb_top [expr {$phase_high + 0.8}]
+set yp [expr {$chopb_top + 1.2 + $wp / 2.0}]
 set input_bus [expr {-$wn / 2.0 - 1.2}]
 set xp_bus [expr {$yp + $wp / 2.0 + 1.5}]
 set xn_bus [expr {$xp_bus + 0.8}]
@@ -182,6 +183,20 @@ foreach side {-1 1} {
 }
 rect metal3 [expr {-$outer - 0.1}] [expr {$chopb_bus - 0.15}] [expr {$outer + 0.1}] [expr {$chopb_bus + 0.15}]
 rect metal3 [expr {-$outer - 1.1}] [expr {$phase_high - 0.15}] [expr {$outer + 1.1}] [expr {$phase_high + 0.15}]
+
+# Compensating chopb strips. Each PMOS well sits on its input and faces phase_high, and the
+# input risers cross phase three times and chopb once, so INP and INN coupled 18 % more to
+# phase. The inner X risers also saw more of phase. A Metal1 strip of chopb between
+# phase_high and each well, and a Metal3 chopb stub under each inner X riser, even that out.
+# Their lengths were trimmed on the extraction, so recheck tools/wiring.py after any change
+# in this area.
+set balance_start 3.5
+set stub_foot 1.5
+foreach side {-1 1} {
+    mrect $side metal1 $balance_start [expr {$chopb_top - 0.15}] [expr {$outer + 1.1}] [expr {$chopb_top + 0.15}]
+    mvia $side 1 $outer $chopb_top
+    mrect $side metal3 [expr {$inner - $strip - 0.1}] $stub_foot [expr {$inner - $strip + 0.1}] $chopb_bus
+}
 
 # inputs on the outer strips, down to the input buses on Metal4
 foreach side {-1 1} {
