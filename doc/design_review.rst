@@ -244,10 +244,15 @@ stand in ``signoff/pending``.
      - Four transmission gates (NMOS 2u/0.2u, PMOS 8u/0.2u), each PMOS well on its own input,
        at most 3.4 kOhm at slow from 0.3 to 0.9 V. At fast the gate current of the one device
        that conducts at either end of the range flows into the source, so the offset rows at
-       0.3 and 0.9 V are not met (pending, three attempts in the design failures).
+       0.3 and 0.9 V are not met (pending, three attempts in the design failures). The first
+       clock section switched phase one inverter after chopb, and the charge this left on the
+       detector node at each edge gave the channel 1.59 % of chop residue at fast. Phase and
+       chopb now come from two delay-matched paths, and the layout couples each input node
+       alike to both lines.
      - ``modulator_offset_cm_low``, ``modulator_offset_cm_high``, ``noise_cm_low`` and
        ``noise_cm_high`` at every corner; the channel at 0.3 and 0.9 V at slow and fast
-       (``make crossings``, corners document).
+       (``make crossings``, corners document). ``modulator_line`` (the 400 kHz line at the
+       biquad input) and ``output_residue`` at every corner.
    * - D2
      - Power-down current at fast was 0.986 uA against 1 uA, 0.856 uA of it the sequencer's
        kit cells.
