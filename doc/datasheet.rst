@@ -85,8 +85,9 @@ again 163 cycles after the change (the sequencer document gives the detail).
      - logic bench, CI, and channel bench (805 us at tt)
 
 The plot below is the channel bench at tt, the nominal run of ``make channel-mismatch`` (run
-``channel-mismatch``). PD is released at 20 us, the input is +50 uV until 1.1 ms and -50 uV
-after it, and the output is differential.
+``channel-mismatch``, commit c23568d). PD is released at 20 us, the input is +50 uV until 1.1 ms
+and -50 uV after it, as the bench had it then (it now steps at 0.9 ms), and the output is
+differential.
 
 .. image:: curve_wakeup.png
    :width: 70 %
@@ -98,7 +99,7 @@ The figures below come from transistors with the extracted core, unless the sour
 schematic: the modulator and the biquad are simulated from their extracted layouts (with wiring
 capacitance) and the other four blocks from their schematics with estimated wire loads. The
 corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V,
-85 C, low passives). CI is the run of the whole CI on a clean clone of commit f1c7da1, as given
+85 C, low passives). CI is the run of the whole CI on a clean clone of commit 701ea9d, as given
 in the README. A figure marked with a run name comes from that run of a make target outside CI
 (see the last section).
 
@@ -112,55 +113,55 @@ in the README. A figure marked with a run name comes from that run of a make tar
      - Limit
      - Source and run
    * - DC gain, GAIN low (dB)
-     - 61.7
-     - 61.2
-     - 59.0
+     - 61.6
+     - 61.1
+     - 58.9
      - 55 to 65
      - channel bench, CI
    * - Gain read at READY (dB)
-     - 61.6
      - 61.3
-     - 58.8
+     - 61.1
+     - 59.4
      - 55 to 65
      - channel bench, CI
    * - Residual input offset (uV)
-     - -0.49
-     - 0.60
-     - -1.35
+     - -1.40
+     - -0.14
+     - 2.70
      - ±20 (stretch ±5)
      - channel bench, CI
    * - Residual input offset, GAIN high (uV)
-     - -0.49
-     - 0.60
-     - -1.36
+     - -1.39
+     - -0.14
+     - 2.72
      - ±20
      - channel bench, CI
    * - Residual input offset under mismatch, 3 sigma of 30 samples (uV)
-     - -4.58
-     -
-     -
-     - ±20 (stretch ±5)
+     - -6.77
+     - -4.13
+     - 9.65
+     - ±20 (stretch ±5, goal ±10)
      - model bench, model on extracted block benches, CI
    * - Residual input offset under mismatch, GAIN high (uV)
-     - -8.94
-     -
-     -
+     - -10.3
+     - -9.44
+     - 13.9
      - ±20
      - model bench, CI
    * - Input noise at 100 Hz (nV/rtHz), .noise estimate
-     - 29.2
-     - 32.1
-     - 34.6
+     - 26.7
+     - 29.1
+     - 32.6
      - 40 (stretch 25)
      - noise bench, CI
    * - Input noise at 1.08 V and 85 C (nV/rtHz)
      -
-     - 39.4
-     - 34.7
+     - 36.9
+     - 33.5
      - 40
      - noise bench, CI
    * - Active power at 1.2 V (uW)
-     - 40.8
+     - 40.9
      -
      -
      - 60
@@ -168,7 +169,7 @@ in the README. A figure marked with a run name comes from that run of a make tar
    * - Power-down current (uA)
      - 0.142
      - 0.108
-     - 0.986
+     - 0.991
      - 1
      - supply bench, sequencer as kit cells, CI
    * - Wake-up to 1 % of the output (us)
@@ -184,15 +185,15 @@ in the README. A figure marked with a run name comes from that run of a make tar
      - at least 3
      - model bench, CI
    * - Model DC gain less transistor DC gain (dB)
-     - +0.07
+     - +0.06
      - -0.03
      - +0.08
      - ±0.5
      - agreement bench (model against a transient of the channel core), CI
    * - Chop residue on the output, peak to peak (% of output)
-     - 0.09
+     - 0.12
      - 0.05
-     - 0.35
+     - 0.65
      - 1
      - channel bench, CI
    * - Low-pass -3 dB frequency (kHz)
@@ -202,39 +203,38 @@ in the README. A figure marked with a run name comes from that run of a make tar
      - at least 3.6
      - lowpass bench, schematic, CI
 
-An empty cell is a corner where that row does not run. The two offset rows under mismatch name
-no corners, so signoff runs their 30 samples at tt only. The noise is an estimate from ``.noise`` of the
+An empty cell is a corner where that row does not run. The offset rows under mismatch run their
+30 samples at tt, slow and fast, and the model reads the GAIN-high figures from the same runs. The noise is an estimate from ``.noise`` of the
 chopped path held in each chop phase, folded over the odd harmonics of the chop clock, because
 ngspice has no periodic noise analysis and its devices are silent in transient. It is referred
 to the demodulated gain of that held chain, so noise and gain pass the same held load, and the
 model, which carries both through the chopped load, agrees with it within 2 % at every corner
 (model document, section Noise). The power-down current includes the
 sequencer as routed kit cells (136, 107 and 856 nA of it at tt, slow and fast), so at fast it has
-only 1.4 % left. The chop residue is the peak-to-peak output over the 30 chop periods before the
+only 0.9 % left. The chop residue is the peak-to-peak output over the 30 chop periods before the
 input step, as a share of the plateau, with 50 uV in.
 
 The model's figures at the three corners, from the same CI run (model bench, nominal devices),
-are 61.72, 61.20 and 59.05 dB of DC gain, against 61.66, 61.23 and 58.97 dB from the agreement
-bench's transient. Its noise in that run, 25.6, 29.2 and 29.7 nV/rtHz, was about 1 dB low,
-because the biquad's noise passed the MFB stage on its held load while the gain it was referred
-to came from the chopped load. With both on the chopped load the model gives 28.8, 32.3 and
-34.0 nV/rtHz (model bench, nominal devices, tt, slow and fast, commit 2db6190). The model
-document explains how it forms them.
+are 61.62, 61.06 and 58.98 dB of DC gain, against 61.56, 61.10 and 58.89 dB from the agreement
+bench's transient, and 26.5, 29.4 and 32.0 nV/rtHz of noise, within 2 % of the noise bench's.
+The model document explains how it forms them.
 
 As a check of the model on what it predicts, the channel bench ran once at tt on 10 fixed-seed
-mismatch samples (run ``channel-mismatch``, ``tools/channel_spread.py``). Its offset had a mean
-of -0.30 uV and a standard deviation of 0.44 uV, and its gain 61.76 dB with 0.46 dB. The
-model's 30 samples at tt in the CI run spread the offset with a mean of -0.78 uV and a standard
-deviation of 1.27 uV (from its 3-sigma bounds of -4.58 and 3.03 uV). So the model predicts about
-three times the spread that the transistors show, which is on the safe side for the offset row,
-but the cause of the difference has not been traced, and with 10 samples the transistors'
-deviation is known only to about a quarter of itself.
+mismatch samples (run ``channel-mismatch``, commit c23568d, with the four-PMOS modulator,
+``tools/channel_spread.py``). Its offset had a mean of -0.30 uV and a standard deviation of
+0.44 uV, and its gain 61.76 dB with 0.46 dB. The model's 30 samples at tt in the CI run of
+f1c7da1, on the same modulator, spread the offset with a mean of -0.78 uV and a standard
+deviation of 1.27 uV (from its 3-sigma bounds of -4.58 and 3.03 uV). So the model predicted about
+three times the spread that the transistors showed, which is on the safe side for the offset
+row, but the cause of the difference has not been traced, and with 10 samples the transistors'
+deviation is known only to about a quarter of itself. The transmission-gate modulator has not
+been run under mismatch in the channel bench. In the CI run of 701ea9d the model's 30 samples
+at tt give a mean of -1.60 uV and a standard deviation of 1.72 uV (bounds -6.77 and 3.58 uV).
 
 The blocks' own rows, from the same CI run, are below. The biquad and modulator figures come
 from their extracted layouts, the stability of the biquad's common-mode loops from its schematic
 with the drawn wiring loads, because the loop is broken inside the core, and the modulator and
-baseband mismatch figures from the model's block benches (worst corner given). The other
-blocks are schematic.
+baseband mismatch figures from the model's block benches. The other blocks are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ blocks are schematic.
      - 39.4 to 45.4 under mismatch
    * - Biquad inner node and gain under mismatch, 3 sigma of 30
      -
-     - -30 mV, 40.4 to 44.7 dB
+     - ±21.9 mV, 40.5 to 44.3 dB
      -
      - ±100 mV, 39.4 to 45.4 dB
    * - MFB Q
@@ -290,19 +290,24 @@ blocks are schematic.
      - 2.3
      - at most 50
    * - Modulator offset into the 200 kOhm source (uV)
-     - -0.70
-     - -0.01
-     - -1.91
+     - -1.48
+     - -0.53
+     - 2.36
      - ±5
+   * - 400 kHz line at the biquad input (uV)
+     - 0.46
+     - 0.21
+     - 1.07
+     - at most 5
    * - Modulator offset under mismatch, 3 sigma of 30 (uV)
-     -
-     -
-     - -7.18
-     - ±8
+     - -6.68
+     - -4.03
+     - 9.59
+     - ±8 (pending at fast)
    * - Baseband offset under mismatch, GAIN low / high, 3 sigma of 30 (uV)
-     -
-     -
-     - -1.00 / -9.98
+     - -0.70 / -6.95
+     - -0.84 / -8.30
+     - -1.01 / -10.1
      - ±20
    * - Low-pass gain at 1.08 V and 85 C (dB)
      -
@@ -415,7 +420,11 @@ and ``sheet-source-corners``) and other input common-mode levels (run ``sheet-co
 The common mode is the reference node's voltage, which INN follows and INP sits on. The
 200 kOhm, 0.6 V point is the source sweep's run at each corner.
 
-These runs were made on commit c0bd1f4, with the transmission-gate modulator. The gain
+These runs were made on commit c0bd1f4, with the transmission-gate modulator and its first
+clock section, and were not run again after the delay-matched clock section. On the modulator
+bench that change moved the offset at 0.3 and 0.9 V by less than 5 uV at fast, where the gate
+current sets it, and took the slow corner's charge term out of the 1 MOhm figure (11.9 to
+-2.3 uV). The gain
 (55 to 65 dB) and offset (at most 20 uV) rows hold from 50 kOhm to 1 MOhm at every corner run.
 At 1 MOhm the gain falls by 1.0 dB at tt, 1.4 dB at slow and 0.8 dB at fast, as the modulator's
 switched input resistance of several MOhm divides the source voltage. The offset grows with the
@@ -484,10 +493,11 @@ channel configuration. The other blocks stay schematic with estimated wire loads
      - Extracted wiring (fF)
      - Matching
    * - modulator
-     - 15 068
-     - 261
+     - 15 338
+     - 272
      - the transmission gates in an NMOS row and a PMOS row mirrored about the INP/INN axis,
-       the input capacitors one checkerboard array of eight 25.5 um units
+       the input capacitors one checkerboard array of eight 25.5 um units, the two clock
+       drivers side by side, and each input coupled alike to phase and chopb
    * - biquad
      - 50 641
      - 2 100
@@ -500,8 +510,7 @@ channel configuration. The other blocks stay schematic with estimated wire loads
 .. image:: layout_biquad.png
    :width: 45 %
 
-Areas and wiring come from the blocks' own configurations, for the biquad in the CI run of commit
-f1c7da1 and for the modulator in a run of its configuration (drc, lvs and pex) on commit 818d921. The
+Areas and wiring come from the blocks' own configurations in the CI run of commit 701ea9d. The
 pictures are drawn from the built GDS by ``make pictures``.
 
 How the figures were made

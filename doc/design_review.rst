@@ -294,9 +294,11 @@ stand in ``signoff/pending``.
    * - D8
      - The offset rows under mismatch ran at tt only.
      - serious
-     - Rows at tt, slow and fast at both gains, sharing the model's mismatch runs.
+     - Rows at tt, slow and fast at both gains, sharing the model's mismatch runs. Each
+       model run at GAIN low takes its back bench again at GAIN high, so both gains read the
+       same samples.
      - ``offset_mismatch_corners`` and ``offset_mismatch_corners_gain_high`` (30 samples), and
-       a goal of 10 uV at GAIN low.
+       a goal of 10 uV at GAIN low (9.65 uV at fast in the CI run of 701ea9d).
    * - D9
      - The model's offset was the detector node's measured mean, with a time constant of
        0.86 ns.
@@ -362,7 +364,8 @@ plan. The plan holds each fix. Only E8 touches a part that is built.
      - serious
      - The macro's row is a short bench around the PD edges; the long runs keep the sequencer
        in d_cosim.
-     - Not built yet (macro). CI prints its wall and CPU time.
+     - Not built yet (macro). CI prints its wall and CPU time: 33.0 minutes and 237.9
+       CPU-minutes for 701ea9d, over the 30 minutes and 150 CPU-minutes it should take.
    * - E4
      - A differential DC of the gm1 gates reaches the gyrator's inner node about 250 times
        larger, and no bench saw the gates' settled level.

@@ -20,35 +20,39 @@ amplifier is needed.
 The modulator and the biquad are drawn in Magic, and their extracted netlists (with wiring
 capacitance, each device's parallel fingers merged) replace the schematics in every channel
 bench. The other blocks are schematic with estimated wire loads. The figures below come from one
-run of `.ci/run` on a clean clone of commit f1c7da1, which ended in SIGNOFF PASS for the channel
-configuration and took 22.5 minutes on 8 cores. The later commits change documents, the
-datasheet's own benches and the model's output of its response, not the circuits or the rows,
-and a run of `.ci/run` on a clean clone of commit 01fadc5 gave the same figures and verdicts in
-19.5 minutes.
+run of `.ci/run` on a clean clone of commit 701ea9d, with an empty HOME. It ended with exit 0 in
+33.0 minutes on 8 cores and 237.9 CPU-minutes. The channel configuration ended in SIGNOFF OPEN:
+every locked row is met at every corner, and what fails is on the pending list (below). The
+modulator and biquad configurations end OPEN on rows whose benches hold the undrawn bias cell and
+MFB stage.
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V,
 85 C, low passives).
 
 | Figure | Bench | Source | tt | slow | fast | Limit |
 |---|---|---|---|---|---|---|
-| Gain at READY (dB) | channel | extracted core | 61.6 | 61.3 | 58.8 | 55 to 65 |
-| DC gain, GAIN low (dB) | channel | extracted core | 61.7 | 61.2 | 59.0 | 55 to 65 |
-| Residual input offset (uV) | channel | extracted core | -0.49 | 0.60 | -1.35 | ±20 (stretch ±5) |
-| Residual input offset, GAIN high (uV) | channel | extracted core | -0.49 | 0.60 | -1.36 | ±20 |
-| Offset under mismatch, 3 sigma of 30 (uV) | model | model on extracted block benches | -4.58 | | | ±20 (stretch ±5) |
-| Offset under mismatch, GAIN high, 3 sigma of 30 (uV) | model | model on extracted block benches | -8.94 | | | ±20 |
+| Gain at READY (dB) | channel | extracted core | 61.3 | 61.1 | 59.4 | 55 to 65 |
+| DC gain, GAIN low (dB) | channel | extracted core | 61.6 | 61.1 | 58.9 | 55 to 65 |
+| Residual input offset (uV) | channel | extracted core | -1.40 | -0.14 | 2.70 | ±20 (stretch ±5) |
+| Residual input offset, GAIN high (uV) | channel | extracted core | -1.39 | -0.14 | 2.72 | ±20 |
+| Offset under mismatch, 3 sigma of 30 (uV) | model | model on extracted block benches | -6.77 | -4.13 | 9.65 | ±20 (stretch ±5, goal ±10) |
+| Offset under mismatch, GAIN high, 3 sigma of 30 (uV) | model | model on extracted block benches | -10.3 | -9.44 | 13.9 | ±20 |
 | Output -3 dB bandwidth (kHz) | model | model | 5.39 | 3.87 | 8.04 | at least 3 |
-| Model less transistor DC gain (dB) | agreement | model and extracted core | +0.07 | -0.03 | +0.08 | ±0.5 |
+| Model less transistor DC gain (dB) | agreement | model and extracted core | +0.06 | -0.03 | +0.08 | ±0.5 |
 | Wake-up to 1 % of the raw output (us) | channel | extracted core | 243 | 313 | 161 | 1000 |
-| Chop residue, peak to peak (% of output) | channel | extracted core | 0.09 | 0.05 | 0.35 | 1 |
-| Active power (uW) | supply | extracted core, sequencer as kit cells | 40.8 | | | 60 |
-| Power-down current (uA) | supply | extracted core, sequencer as kit cells | 0.142 | 0.108 | 0.986 | 1 |
-| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | extracted core | 29.2 | 32.1 | 34.6 | 40 (stretch 25) |
-| Input noise at 1.08 V and 85 C (nV/rtHz) | noise | extracted core | | 39.4 | 34.7 | 40 |
-| Modulator offset into the source (uV) | modulator | extracted modulator | -0.70 | -0.01 | -1.91 | ±5 |
-| Modulator offset under mismatch, 3 sigma (uV) | model | extracted modulator | | | -7.18 | ±8 |
-| Baseband offset under mismatch, GAIN low / high, 3 sigma (uV) | model | schematic | | | -1.00 / -9.98 | ±20 |
+| Chop residue, peak to peak (% of output) | channel | extracted core | 0.12 | 0.05 | 0.65 | 1 |
+| Active power (uW) | supply | extracted core, sequencer as kit cells | 40.9 | | | 60 |
+| Power-down current (uA) | supply | extracted core, sequencer as kit cells | 0.142 | 0.108 | 0.991 | 1 |
+| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | extracted core | 26.7 | 29.1 | 32.6 | 40 (stretch 25) |
+| Input noise at 1.08 V and 85 C (nV/rtHz) | noise | extracted core | | 36.9 | 33.5 | 40 |
+| Input noise at 0.3 / 0.9 V common mode (nV/rtHz) | noise | extracted core | 26.0 / 26.4 | 26.6 / 26.7 | 32.4 / 32.7 | 40 |
+| Modulator offset into the source (uV) | modulator | extracted modulator | -1.48 | -0.53 | 2.36 | ±5 |
+| 400 kHz line at the biquad input (uV) | modulator | extracted modulator | 0.46 | 0.21 | 1.07 | 5 |
+| Modulator offset at 0.3 / 0.9 V common mode (uV) | modulator | extracted modulator | 6.43 / -10.8 | 0.35 / -2.54 | 74.0 / -43.4 | ±5 (pending) |
+| Modulator offset with a 1 MOhm source (uV) | modulator | extracted modulator | -6.52 | -2.32 | 10.2 | ±20 (goal ±5, pending) |
+| Modulator offset under mismatch, 3 sigma (uV) | model | extracted modulator | -6.68 | -4.03 | 9.59 | ±8 (pending) |
+| Baseband offset under mismatch, GAIN low / high, 3 sigma (uV) | model | schematic | -0.70 / -6.95 | -0.84 / -8.30 | -1.01 / -10.1 | ±20 |
 | Biquad f0 (kHz), Q | biquad | extracted biquad | 240, 0.41 | 190, 0.40 | 300, 0.43 | Q at most 3 |
-| Biquad inner node and gain under mismatch, 3 sigma | biquad | extracted biquad | | -30 mV, 40.4 to 44.7 dB | | ±100 mV, 39.4 to 45.4 dB |
+| Biquad inner node and gain under mismatch, 3 sigma | biquad | extracted biquad | | ±21.9 mV, 40.5 to 44.3 dB | | ±100 mV, 39.4 to 45.4 dB |
 | MFB Q | mfb | schematic | 0.54 | 0.54 | 0.53 | 2 |
 | Low-pass -3 dB frequency (kHz) | lowpass | schematic | 5.84 | 4.15 | 8.88 | 3.6 |
 | Low-pass gain at 1.08 V and 85 C (dB) | lowpass | schematic | | -0.25 | -0.26 | -0.5 |
@@ -61,25 +65,36 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fa
 | Sequencer routing violations, hold slack slow / fast (ns) | flow | routed netlist | 0, 0.37 / 0.13 | | | 0, at least 0 |
 
 An empty cell is a corner where that row does not run. The mismatch rows without corners run
-their samples at tt only, and the modulator and baseband rows at tt, slow and fast, of which the
-worst is given. The noise is an estimate from `.noise` of the chopped path held in each chop
-phase, folded over the odd harmonics, because ngspice has no periodic noise analysis and its
-devices are silent in transient. It is referred to the demodulated gain of that held chain
-(`held_gain_db`), so noise and gain pass the same held load. The model carries the noise through
-the chopped load as it carries the signal, and its figures lie within 2 % of the noise bench's
-at tt, slow and fast (model document, section Noise). The rows `offset_mismatch_corners` and
-`offset_mismatch_corners_gain_high` hold the model's offset under mismatch at every corner too.
-They came after the CI run above, and model runs of 30 samples on commit 2db6190 gave a worst
-3 sigma of -7.76 uV with GAIN low and -14.31 uV with GAIN high, both at fast, against the goal
-of 10 uV at GAIN low and the specification's 20 uV (model document, section Figures). Note that
-the power-down current at
-fast has 1.4 % left, and 87 % of it is the sequencer's kit cells (the sequencer document). The
-datasheet (`doc/datasheet.rst`) gives the curves, the input range and the detector source and
+their samples at tt only, and the others at tt, slow and fast. The model's figures at GAIN high
+come from the same samples as those at GAIN low, because each model run takes its back bench a
+second time at GAIN high (model document, section Offset). The noise is an estimate from
+`.noise` of the chopped path held in each chop phase, folded over the odd harmonics, because
+ngspice has no periodic noise analysis and its devices are silent in transient. It is referred
+to the demodulated gain of that held chain (`held_gain_db`), so noise and gain pass the same
+held load. The model carries the noise through the chopped load as it carries the signal
+(model document, section Noise).
+
+The modulator's two clock lines now come from delay-matched paths, and its layout couples each
+input alike to both. The first clock section and layout left a 400 kHz line of 35 uV at the
+biquad input at fast, which gave the channel 1.59 % of chop residue in the CI run of c0bd1f4
+(design failures, Modulator). The offsets at 0.3 and 0.9 V of common mode at fast, the
+modulator's mismatch offset at fast and the offset goal with a 1 MOhm source stay open, each
+with its three attempts in the design failures. Note that the power-down current at fast has
+0.9 % left, and most of it is the sequencer's kit cells (the sequencer document).
+
+CI ran for 33.0 minutes and 237.9 CPU-minutes, against the 30 minutes and 150 CPU-minutes
+it should take. The channel bench's six transients cost most of it (about 20 minutes each at
+GAIN low and 16 at GAIN high, run side by side), then the model's 183 runs of about 30 CPU
+seconds each, the supply bench and the agreement bench. The previous run (commit c0bd1f4) took
+42.0 minutes and 297.9 CPU-minutes. Since then the channel bench steps as soon as its readings
+allow (0.9 ms at GAIN low, 0.55 ms at GAIN high, a 0.5 ms second plateau), the model reads its
+GAIN-high figures from the same runs, and the three configurations run side by side. The
+signoff command starts the GAIN-high channel runs only after the jobs of every locked row, so
+they end about 3 minutes after the others.
+
+The datasheet (`doc/datasheet.rst`) gives the curves, the input range and the detector source and
 common-mode range, and the corners document (`doc/corners.rst`) the crossings of the
-specification's ranges. The analog configurations of the modulator and the biquad end in
-SIGNOFF OPEN, on rows that signoff can judge only when every cell of their benches is drawn
-(`signoff/pending`, reasons starting with 'tool:'); the same rows run in the channel
-configuration on the extracted blocks.
+specification's ranges.
 
 ## Use
 
@@ -94,7 +109,7 @@ Both install the Python packages in `requirements.txt` (numpy, scipy, matplotlib
 first. The machine needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Yosys,
 OpenROAD-flow-scripts (`$FLOW_HOME`) and the IHP SG13G2 PDK under `$PDK_ROOT`. `make channel`
 builds the netlists, the layouts and the sequencer's flow (a few minutes), then runs the channel
-bench at tt with GAIN low and high, about 12 to 14 minutes of one core each on the extracted core.
+bench at tt with GAIN low and high, about 15 and 11 minutes of one core on the extracted core.
 
 The project's sign-off is the `signoff` command, which is installed on the machine and is a
 tool that this project needs. `make check` runs the tests and `signoff run` on every
