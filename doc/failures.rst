@@ -288,7 +288,9 @@ Chop residue of 1.59 % at fast with the transmission gates
    ==============================================  =======  =======  =======
 
    The channel at fast with the schematic modulator then read a residue of 0.67 %, 59.07 dB and
-   1.97 uV. The same generator took the slow charge term out of the 1 MOhm figure (above) and
+   1.97 uV. The drawing first coupled the inputs more to phase than to chopb (layout note "400 kHz
+   line from unequal coupling", below), and once that was matched the CI run of 701ea9d read
+   0.12, 0.05 and 0.65 % at tt, slow and fast on the extracted modulator. The same generator took the slow charge term out of the 1 MOhm figure (above) and
    cut the modulator's mismatch offset at fast from 14.0 to 10.4 uV at 3 sigma (model bench,
    30 samples). With behavioural clocks the same samples gave 10.1 uV, so the clock path's own
    mismatch adds little and the rest is the switches'.
