@@ -3,8 +3,8 @@
 Runs the front and back benches of model.decks at the corner, sample and gain of
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_GAIN_PIN in $SIGNOFF_DIR, and prints the figures
 of model.chain as 'name = number', and its CPU time on stderr. At GAIN low the back bench runs
-again at GAIN high, and the gain, offset and noise at GAIN high are printed too (model.bench). Exits non-zero when a simulation
-or a reading fails.
+again at GAIN high, and the gain, offset and noise at GAIN high are printed too (model.bench).
+Exits non-zero when a simulation or a reading fails.
 """
 import argparse
 import os

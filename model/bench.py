@@ -93,8 +93,7 @@ def model_run(folder, header, netlist, vdd, gain_pin, settings=None, timeout=600
     if gain_high_too and gain_pin == 0:
         high = Path(folder) / "gain_high"
         back_log = run_back(high, header, netlist, pdk, 1, settings, timeout)
-        tables = read_front(folder) | read_back(high, back_log)
-        _, high_figures = chain_figures(vdd=vdd, settings=settings, **tables)
+        _, high_figures = chain_figures(vdd=vdd, settings=settings, **(tables | read_back(high, back_log)))
         figures |= {name: high_figures[key] for key, name in GAIN_HIGH_FIGURES.items()}
     return figures
 
