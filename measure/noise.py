@@ -10,6 +10,7 @@ noise at the output.
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -63,16 +64,7 @@ vinput source ref dc 0 ac 1
 rdetector source inp 200k noisy=0
 cdetector inp ref 1p
 
-* DC hold on the biquad gates and the pseudo-resistor midpoints
-* At slow the pseudo-resistors conduct less than gmin, so these nodes have no defined DC level and
-* Newton fails. 10 GOhm to VCM, noiseless, fixes them where reset leaves them. At the chop
-* frequency it is 1e4 times the impedance of Cin. 1 TOhm is not enough, and 100 GOhm failed in
-* some mismatch samples of the biquad bench, which holds the same nodes.
-rhold_modp xcore.modp xcore.vcm 10g noisy=0
-rhold_modn xcore.modn xcore.vcm 10g noisy=0
-rhold_bp xcore.xmodulator.bp xcore.vcm 10g noisy=0
-rhold_bn xcore.xmodulator.bn xcore.vcm 10g noisy=0
-
+{hold}
 xcore vdd vss inp ref outp outn en rst chop gainq channel_core
 cloadp outp 0 2p
 cloadn outn 0 2p
@@ -80,6 +72,10 @@ cloadn outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let gate_cm_mv = ((v(xcore.modp) + v(xcore.modn)) / 2 - v(xcore.vcm)) * 1000
+let gate_dm_mv = (v(xcore.modp) - v(xcore.modn)) * 1000
+echo "gate levels: $&gate_cm_mv $&gate_dm_mv"
 alter rdetector 1
 ac dec 100 1k 4meg
 let response_re = real(v(xcore.mfbp) - v(xcore.mfbn))
@@ -97,6 +93,45 @@ wrdata {stem}_baseband.txt density
 .endc
 .end
 """
+
+# At slow the pseudo-resistors conduct less than gmin, so these nodes have no defined DC level and
+# Newton fails. 10 GOhm to VCM, noiseless, fixes them where reset leaves them. At the chop
+# frequency it is 1e4 times the impedance of Cin. 1 TOhm is not enough, and 100 GOhm failed in
+# some mismatch samples of the biquad bench, which holds the same nodes.
+HOLD = """* DC hold on the biquad gates and the pseudo-resistor midpoints, as reset leaves them
+rhold_modp xcore.modp xcore.vcm 10g noisy=0
+rhold_modn xcore.modn xcore.vcm 10g noisy=0
+rhold_bp xcore.xmodulator.bp xcore.vcm 10g noisy=0
+rhold_bn xcore.xmodulator.bn xcore.vcm 10g noisy=0
+"""
+
+# Settled: nothing holds those nodes, so the operating point with RST low is where junction
+# leakage and gm1's gate current balance the pseudo-resistors, which the chip reaches seconds
+# after every wake-up. Only hot corners have one.
+SETTLED = """* biquad gates and pseudo-resistor midpoints free, settled on leakage
+"""
+
+GATE_LEVELS = re.compile(r"^gate levels: (\S+) (\S+)[ \t]*$", re.M)
+
+
+def gate_levels(log):
+    """Common-mode and differential DC of the biquad gates (mV) echoed by one phase's deck."""
+    found = GATE_LEVELS.findall(log)
+    if len(found) != 1:
+        raise WaveError(f"{len(found)} gate level lines in the log, expected one")
+    try:
+        common, difference = (float(word) for word in found[0])
+    except ValueError:
+        raise WaveError(f"gate levels {' '.join(found[0])!r} are not numbers") from None
+    if not (math.isfinite(common) and math.isfinite(difference)):
+        raise WaveError("a gate level is not finite")
+    return common, difference
+
+
+def farther(first, second):
+    """Of two levels, the one farther from zero."""
+    return first if abs(first) >= abs(second) else second
+
 
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
@@ -119,10 +154,10 @@ def detector_level(environ):
     return level
 
 
-def run_phase(folder, phase, chop, input_cm, baseband_hz, timeout):
+def run_phase(folder, phase, chop, input_cm, baseband_hz, timeout, settled=False):
     stem = f"phase_{phase}"
-    run_deck(folder, stem, DECK.format(
-        phase=phase, chop=chop, stem=stem, input_cm=input_cm,
+    log = run_deck(folder, stem, DECK.format(
+        phase=phase, chop=chop, stem=stem, input_cm=input_cm, hold=SETTLED if settled else HOLD,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         core=ROOT / "spice" / "channel_core.spice",
         baseband_low=baseband_hz * 0.99, baseband_high=baseband_hz * 1.01), timeout)
@@ -133,7 +168,8 @@ def run_phase(folder, phase, chop, input_cm, baseband_hz, timeout):
     freq = noise["frequency"]
     response = interpolate_complex(ac["frequency"], ac["response_re"] + 1j * ac["response_im"],
                                    np.clip(freq, ac["frequency"][0], ac["frequency"][-1]))
-    return freq, response, noise["density"], float(np.median(baseband["density"]))
+    return (freq, response, noise["density"], float(np.median(baseband["density"])),
+            gate_levels(log))
 
 
 def main(argv=None):
@@ -142,6 +178,8 @@ def main(argv=None):
     parser.add_argument("--at-hz", type=float, default=100.0)
     parser.add_argument("--harmonics", type=int, default=15)
     parser.add_argument("--timeout", type=float, default=900.0)
+    parser.add_argument("--settled", action="store_true",
+                        help="no hold on the biquad gates: a true operating point with RST low")
     args = parser.parse_args(argv)
 
     try:
@@ -150,10 +188,10 @@ def main(argv=None):
         (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
         vdd = os.environ["SIGNOFF_VDD"]
         input_cm = detector_level(os.environ)
-        freq, response_a, density_a, baseband_a = run_phase(folder, "a", vdd, input_cm, args.at_hz,
-                                                            args.timeout)
-        freq_b, response_b, density_b, baseband_b = run_phase(folder, "b", 0, input_cm, args.at_hz,
-                                                              args.timeout)
+        freq, response_a, density_a, baseband_a, gates_a = run_phase(
+            folder, "a", vdd, input_cm, args.at_hz, args.timeout, args.settled)
+        freq_b, response_b, density_b, baseband_b, gates_b = run_phase(
+            folder, "b", 0, input_cm, args.at_hz, args.timeout, args.settled)
         if not np.allclose(freq, freq_b):
             raise WaveError("the two phases were swept at different frequencies")
         baseband = 0.5 * (baseband_a + baseband_b)
@@ -165,6 +203,8 @@ def main(argv=None):
     print(f"held_gain_db = {20 * math.log10(gain):.6g}")
     print(f"baseband_nv = {math.sqrt(baseband) / gain * 1e9:.6g}")
     print(f"density_nv = {density * 1e9:.6g}")
+    print(f"gate_cm_mv = {farther(gates_a[0], gates_b[0]):.6g}")
+    print(f"gate_dm_mv = {farther(gates_a[1], gates_b[1]):.6g}")
     return 0
 
 

@@ -92,9 +92,9 @@ def test_command_without_a_run_folder_fails(monkeypatch, capsys):
 def test_command_prints_the_held_chains_demodulated_gain(monkeypatch, capsys, tmp_path):
     """Each held phase passes 100 at fc alone (phase B crossed), so the held chain demodulates to
     800/pi^2, 38.17 dB, whatever the chopped path would give."""
-    def held_phase(folder, phase, chop, input_cm, baseband_hz, timeout):
+    def held_phase(folder, phase, chop, input_cm, baseband_hz, timeout, settled):
         sign = 1.0 if phase == "a" else -1.0
-        return FREQ, narrowband(sign * 100.0, 0.0), np.full(FREQ.shape, 1e-14), 1e-14
+        return FREQ, narrowband(sign * 100.0, 0.0), np.full(FREQ.shape, 1e-14), 1e-14, (0.5, 0.01)
 
     monkeypatch.setattr(noise, "run_phase", held_phase)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -123,5 +123,62 @@ def test_garbled_detector_level_fails():
 
 def test_deck_carries_the_detector_level():
     deck = noise.DECK.format(phase="a", chop=1.2, stem="phase_a", input_cm=0.3, header="h",
-                             netlist="n", core="c", baseband_low=99, baseband_high=101)
+                             netlist="n", core="c", baseband_low=99, baseband_high=101,
+                             hold=noise.HOLD)
     assert "vreference ref_source 0 0.3\n" in deck
+
+
+def test_deck_holds_the_gates_unless_settled():
+    common = dict(phase="a", chop=1.2, stem="phase_a", input_cm=0.6, header="h", netlist="n",
+                  core="c", baseband_low=99, baseband_high=101)
+    held = noise.DECK.format(hold=noise.HOLD, **common)
+    settled = noise.DECK.format(hold=noise.SETTLED, **common)
+    assert held.count("rhold_") == 4
+    assert "rhold_" not in settled
+    assert "vcontrol_rst rst 0 0\n" in settled
+
+
+def test_gate_levels_read_from_the_log():
+    log = "Circuit: x\ngate levels: 3.390000e+02 -1.250000e-01\nNo. of Data Rows : 1\n"
+    assert noise.gate_levels(log) == (339.0, -0.125)
+
+
+def test_missing_or_repeated_gate_levels_fail():
+    with pytest.raises(WaveError, match="0 gate level lines"):
+        noise.gate_levels("Circuit: x\n")
+    with pytest.raises(WaveError, match="2 gate level lines"):
+        noise.gate_levels("gate levels: 1 2\ngate levels: 1 2\n")
+
+
+def test_garbled_gate_levels_fail():
+    with pytest.raises(WaveError, match="not numbers"):
+        noise.gate_levels("gate levels: 3.39e+02 oops\n")
+    with pytest.raises(WaveError, match="not finite"):
+        noise.gate_levels("gate levels: nan 0\n")
+
+
+def test_farther_level_in_both_orders():
+    assert noise.farther(12.0, -48.0) == -48.0
+    assert noise.farther(-48.0, 12.0) == -48.0
+    assert noise.farther(339.0, 17.0) == 339.0
+    assert noise.farther(17.0, 339.0) == 339.0
+
+
+def test_command_prints_the_farther_gate_level_of_the_two_phases(monkeypatch, capsys, tmp_path):
+    levels = {"a": (17.0, 0.02), "b": (-339.0, -0.5)}
+    seen = []
+
+    def settled_phase(folder, phase, chop, input_cm, baseband_hz, timeout, settled):
+        seen.append(settled)
+        sign = 1.0 if phase == "a" else -1.0
+        return (FREQ, narrowband(sign * 100.0, 0.0), np.full(FREQ.shape, 1e-14), 1e-14,
+                levels[phase])
+
+    monkeypatch.setattr(noise, "run_phase", settled_phase)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert noise.main(["--settled"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert seen == [True, True]
+    assert float(printed["gate_cm_mv"]) == -339.0
+    assert float(printed["gate_dm_mv"]) == -0.5
