@@ -162,13 +162,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 880 60 2 1 {name=MBP1 l=4u w=0.3u ng=1 m=1 model=
 N 900 0 900 30 {lab=OUTP}
 N 860 60 860 30 {lab=OUTP}
 N 860 30 900 30 {lab=OUTP}
-C {lab_pin.sym} 900 60 2 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 900 60 2 0 {name=l15 lab=VCM}
 N 900 90 900 120 {lab=BP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 150 0 0 {name=MBP2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 860 150 860 120 {lab=BP}
 N 860 120 900 120 {lab=BP}
 C {lab_pin.sym} 860 120 0 0 {name=l16 lab=BP}
-C {lab_pin.sym} 900 150 2 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 900 150 2 0 {name=l17 lab=VCM}
 N 900 180 900 360 {lab=VCM}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 570 2 1 {name=MBN2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -176,22 +176,24 @@ N 900 540 900 360 {lab=VCM}
 N 860 570 860 600 {lab=BN}
 N 860 600 900 600 {lab=BN}
 C {lab_pin.sym} 860 600 0 0 {name=l18 lab=BN}
-C {lab_pin.sym} 900 570 2 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 900 570 2 0 {name=l19 lab=VCM}
 N 900 600 900 630 {lab=BN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 660 0 0 {name=MBN1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 860 660 860 690 {lab=OUTN}
 N 860 690 900 690 {lab=OUTN}
 N 900 690 900 720 {lab=OUTN}
-C {lab_pin.sym} 900 660 2 0 {name=l20 lab=VDD}
+C {lab_pin.sym} 900 660 2 0 {name=l20 lab=VCM}
 T {back-to-back
-pseudo-resistors,
-GOhm at zero bias,
+pseudo-resistors
 hold OUTP and
-OUTN at VCM} 840 230 0 0 0.2 0.2 {}
+OUTN at VCM. Well
+on VCM: junctions
+on OUTP unbiased,
+no body effect} 840 230 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 60 2 1 {name=MRPP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 60 0 0 {name=l21 lab=rstb}
-C {lab_pin.sym} 1060 60 2 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 1060 60 2 0 {name=l22 lab=VCM}
 N 1060 0 1060 30 {lab=OUTP}
 N 1060 90 1060 360 {lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 60 0 0 {name=MRPN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -202,7 +204,7 @@ N 1240 90 1240 360 {lab=VCM}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=MRNP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 660 0 0 {name=l25 lab=rstb}
-C {lab_pin.sym} 1060 660 2 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 1060 660 2 0 {name=l26 lab=VCM}
 N 1060 690 1060 720 {lab=OUTN}
 N 1060 630 1060 360 {lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 660 2 1 {name=MRNN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -214,7 +216,8 @@ T {reset switches, small
 because their charge
 lands on 4 pF; PMOS and
 NMOS so that VCM passes
-at any corner} 1090 140 0 0 0.2 0.2 {}
+at any corner. PMOS
+well on VCM too} 1090 140 0 0 0.2 0.2 {}
 
 C {ipin.sym} -400 1100 0 0 {name=p3 lab=CHOP}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 1050 0 0 {name=MCKP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -196,8 +196,7 @@ follow from it.
      - The biquad bench's operating point came from the transient fallback.
      - serious
      - Floating gate nodes held to VCM through noiseless 10 GOhm, and every bench fails on a
-       fallback (``measure.operating_point``). At fast the free gates settle 134 mV above VCM,
-       where the biquad gain moves by 0.06 dB.
+       fallback (``measure.operating_point``).
      - Every deck bench's post step; ``free_gate_mv`` and ``free_gain_db`` of the ``biquad``
        bench at fast.
    * - R7
@@ -327,8 +326,9 @@ stand in ``signoff/pending``.
      - Left on the pseudo-resistors, the biquad gates settled 339 mV above VCM at ss, 1.08 V,
        85 C, where the biquad gain fell to 38.8 dB.
      - serious
-     - Not built yet.
-     - Not covered yet.
+     - Pseudo-resistors and reset PMOS in n-wells on VCM, so no junction on the gates is
+       biased. The settled gates sit within 13 mV of VCM at 85 C.
+     - ``noise_settled_hot_low`` and ``noise_settled``, which print the gates' level.
 
 Review of the plan's extension
 ------------------------------

@@ -186,9 +186,10 @@ Gate drift read as offset
    The first bench released RST while VCM was still rising, so for one chop period the charge
    through the 4 pF capacitors gave 100 uV, and a 20-period average read 5 uV at tt. EN is now
    high from the operating point, RST falls at 60 us, and the average starts two periods later.
-   At fast the biquad gates still rise by about 4 V/s, because the pseudo-resistors take
-   milliseconds to carry the gate leakage, and this puts about +3 uV into the figure. It is
-   common to both gates and dies out with the drift.
+   At fast the biquad gates still rise by about 1.4 V/s, because the pseudo-resistors take
+   milliseconds to carry gm1's gate current. The drift is common to both gates and dies out.
+   It was 4 V/s while the pseudo-resistors' wells sat on VDD, and moving them to VCM (section
+   Noise at 1.08 V and 85 C) took the fast figure from 2.36 to 1.73 uV.
 
 No operating point for the modulator bench at slow
    At slow 26 of the 31 runs of the modulator bench took ngspice's transient fallback, since
@@ -613,6 +614,25 @@ Noise of 44.2 nV/rtHz at ss, 1.08 V and 85 C
    The third is drawn. On the extracted core the noise bench reads 39.4 nV/rtHz at slow_hot
    (34.6 at fast, the worst of the three corners), the common-mode margin is 65.3 degrees at
    fast, and the biquad sits at 240, 190 and 300 kHz with Q 0.40 to 0.43 at tt, slow and fast.
+
+Noise of 47.5 nV/rtHz with the biquad gates settled on leakage
+   The noise bench held the biquad gates and the pseudo-resistor midpoints at VCM through
+   10 GOhm, which is the state just after reset. A true operating point with RST low and no
+   hold (the ``noise_settled`` bench) put the gates 339 mV above VCM at ss, 1.08 V, 85 C, where
+   gm1 and its fold lose headroom and the noise read 47.5 nV/rtHz against 40 (118 mV and
+   33.1 nV/rtHz at fast). The chip reaches that state seconds after each wake-up. With the
+   gates held at VCM by ideal sources, 3.1 pA flowed into each gate at ss, 1.08 V, 85 C and
+   14.5 pA at fast. Lone devices at the same bias gave 1.35 pA from the reset PMOS's drain
+   junction and 0.75 pA from the pseudo-resistor's, both reverse biased to n-wells on VDD. The
+   same wells held the pseudo-resistors in the body effect, so a pair passed under 2 pA with
+   0.45 V across it.
+
+   The pseudo-resistors and the reset PMOS now sit in n-wells tied to VCM. Their junctions on
+   the gates are unbiased, the wells' own leakage goes into VCM, and a pair passes 0.8 pA at
+   50 mV at ss, 85 C (15 pA at fast). What remains is gm1's gate current, 9.8 pA at fast. On the
+   extracted modulator and biquad the settled gates sit 9.8 mV below VCM at ss, 1.08 V, 85 C
+   and 12.9 mV above it at fast, and the noise reads 36.6 and 32.5 nV/rtHz, within 0.1 nV/rtHz
+   of the held figures. The rows ``noise_settled_hot_low`` and ``noise_settled`` keep the case.
 
 Sequencer flow
 --------------

@@ -521,8 +521,10 @@ proc bias_side {side} {
     mrect $side metal2 7.86 69.325 8.14 70.1
     mrect $side metal2 7.86 74.325 8.14 75.1
 
-    # VDD ring tie
+    # Well ties on VCM, from the reset PMOS ring's top edge to the VCM riser. On VDD the
+    # p+/n-well junctions on OUTP leaked enough at 85 C to lift the biquad gates 339 mV.
     mrect $side metal1 8.9 68.8 17.3 69.2
+    mvia $side 1 7.28 69.84
 }
 bias_side -1
 bias_side 1
@@ -532,8 +534,7 @@ rect metal3 -22.39 76.5 22.39 76.8
 rect metal3 -8.1 67.6 8.1 67.9
 rect metal3 -8.1 72.3 8.1 72.6
 
-# supplies of the bias rows
-rect metal1 [expr {$vdd_trunk - 0.5}] 68.8 -22.7 69.2
+# well tie across the axis, and the reset NMOS rings to VSS
 rect metal1 -7.1 68.8 7.1 69.2
 rect metal1 [expr {$vss_trunk - 0.5}] 73.8 -8.9 74.2
 rect metal1 -7.1 73.8 7.1 74.2
@@ -578,9 +579,7 @@ foreach {x y} {-1 79.45 -1 82.83 1 79.45 1 82.83} {
 }
 rect metal1 [expr {$vss_trunk - 0.5}] 77.8 2.4 78.36
 rect metal1 [expr {$vdd_trunk - 0.5}] 83.88 2.4 84.4
-foreach y {69.0 84.14} {
-    via 1 $vdd_trunk $y
-}
+via 1 $vdd_trunk 84.14
 foreach y {74.0 78.08} {
     via 1 $vss_trunk $y
     pad metal2 $vss_trunk $y
