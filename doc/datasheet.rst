@@ -99,7 +99,7 @@ The figures below come from transistors with the extracted core, unless the sour
 schematic: the modulator and the biquad are simulated from their extracted layouts (with wiring
 capacitance) and the other four blocks from their schematics with estimated wire loads. The
 corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fast (ff, 1.32 V,
-85 C, low passives). CI is the run of the whole CI on a clean clone of commit 701ea9d, as given
+85 C, low passives). CI is the run of the whole CI on a clean clone of commit 4d06d9c, as given
 in the README. A figure marked with a run name comes from that run of a make target outside CI
 (see the last section).
 
@@ -121,45 +121,69 @@ in the README. A figure marked with a run name comes from that run of a make tar
    * - Gain read at READY (dB)
      - 61.3
      - 61.1
-     - 59.4
+     - 59.2
      - 55 to 65
      - channel bench, CI
    * - Residual input offset (uV)
-     - -1.40
+     - -1.41
      - -0.14
-     - 2.70
+     - 1.81
      - ±20 (stretch ±5)
      - channel bench, CI
    * - Residual input offset, GAIN high (uV)
-     - -1.39
+     - -1.41
      - -0.14
-     - 2.72
+     - 1.86
      - ±20
      - channel bench, CI
    * - Residual input offset under mismatch, 3 sigma of 30 samples (uV)
      - -6.77
      - -4.13
-     - 9.65
+     - 9.04
      - ±20 (stretch ±5, goal ±10)
      - model bench, model on extracted block benches, CI
    * - Residual input offset under mismatch, GAIN high (uV)
      - -10.3
-     - -9.44
-     - 13.9
+     - -9.45
+     - 13.3
      - ±20
      - model bench, CI
    * - Input noise at 100 Hz (nV/rtHz), .noise estimate
      - 26.7
      - 29.1
-     - 32.6
+     - 32.5
      - 40 (stretch 25)
      - noise bench, CI
    * - Input noise at 1.08 V and 85 C (nV/rtHz)
      -
-     - 36.9
-     - 33.5
+     - 36.7
+     - 33.4
      - 40
      - noise bench, CI
+   * - Input noise, biquad gates settled on leakage (nV/rtHz)
+     - 26.8
+     -
+     - 32.5
+     - 40
+     - noise_settled bench, CI
+   * - Input noise at 1.08 V and 85 C, gates settled on leakage (nV/rtHz)
+     -
+     - 36.6
+     - 33.4
+     - 40
+     - noise_settled bench, CI
+   * - Settled biquad gates against VCM (mV)
+     - +20.8
+     -
+     - +12.9
+     -
+     - noise_settled bench, CI
+   * - Settled biquad gates against VCM at 1.08 V and 85 C (mV)
+     -
+     - -9.8
+     - -1.1
+     -
+     - noise_settled bench, CI
    * - Active power at 1.2 V (uW)
      - 40.9
      -
@@ -173,9 +197,9 @@ in the README. A figure marked with a run name comes from that run of a make tar
      - 1
      - supply bench, sequencer as kit cells, CI
    * - Wake-up to 1 % of the output (us)
-     - 243
-     - 313
-     - 161
+     - 238
+     - 311
+     - 197
      - 1000
      - channel bench, CI
    * - Output -3 dB bandwidth (kHz)
@@ -193,7 +217,7 @@ in the README. A figure marked with a run name comes from that run of a make tar
    * - Chop residue on the output, peak to peak (% of output)
      - 0.12
      - 0.05
-     - 0.65
+     - 0.67
      - 1
      - channel bench, CI
    * - Low-pass -3 dB frequency (kHz)
@@ -209,14 +233,19 @@ chopped path held in each chop phase, folded over the odd harmonics of the chop 
 ngspice has no periodic noise analysis and its devices are silent in transient. It is referred
 to the demodulated gain of that held chain, so noise and gain pass the same held load, and the
 model, which carries both through the chopped load, agrees with it within 2 % at every corner
-(model document, section Noise). The power-down current includes the
+(model document, section Noise). The noise rows hold the biquad gates at VCM, as RST leaves
+them. After RST only the modulator's pseudo-resistors hold those gates. Their n-wells sit on
+VCM, so their junctions do not leak into the gates, and within seconds gm1's gate current moves
+the gates to the settled level in the table. The settled rows take that level from a true operating
+point with RST low and no hold. At -20 C the gates have no operating point without a hold, so
+the slow corner runs them at 85 C only. The power-down current includes the
 sequencer as routed kit cells (136, 107 and 856 nA of it at tt, slow and fast), so at fast it has
 only 0.9 % left. The chop residue is the peak-to-peak output over the 30 chop periods before the
 input step, as a share of the plateau, with 50 uV in.
 
 The model's figures at the three corners, from the same CI run (model bench, nominal devices),
-are 61.62, 61.06 and 58.98 dB of DC gain, against 61.56, 61.10 and 58.89 dB from the agreement
-bench's transient, and 26.5, 29.4 and 32.0 nV/rtHz of noise, within 2 % of the noise bench's.
+are 61.62, 61.06 and 59.00 dB of DC gain, against 61.55, 61.10 and 58.92 dB from the agreement
+bench's transient, and 26.5, 29.4 and 31.9 nV/rtHz of noise, within 2 % of the noise bench's.
 The model document explains how it forms them.
 
 As a check of the model on what it predicts, the channel bench ran once at tt on 10 fixed-seed
@@ -228,8 +257,8 @@ deviation of 1.27 uV (from its 3-sigma bounds of -4.58 and 3.03 uV). So the mode
 three times the spread that the transistors showed, which is on the safe side for the offset
 row, but the cause of the difference has not been traced, and with 10 samples the transistors'
 deviation is known only to about a quarter of itself. The transmission-gate modulator has not
-been run under mismatch in the channel bench. In the CI run of 701ea9d the model's 30 samples
-at tt give a mean of -1.60 uV and a standard deviation of 1.72 uV (bounds -6.77 and 3.58 uV).
+been run under mismatch in the channel bench. In the CI run of 4d06d9c the model's 30 samples
+at tt give a mean of -1.60 uV and a standard deviation of 1.72 uV (bounds -6.77 and 3.57 uV).
 
 The blocks' own rows, from the same CI run, are below. The biquad and modulator figures come
 from their extracted layouts, the stability of the biquad's common-mode loops from its schematic
@@ -247,12 +276,12 @@ baseband mismatch figures from the model's block benches. The other blocks are s
    * - Biquad f0 (kHz), Q
      - 240, 0.41
      - 190, 0.40
-     - 300, 0.43
+     - 302, 0.43
      - Q at most 3
    * - Biquad gain (dB)
      - 41.6
      - 42.3
-     - 40.7
+     - 40.8
      - 39.4 to 45.4 under mismatch
    * - Biquad inner node and gain under mismatch, 3 sigma of 30
      -
@@ -292,7 +321,7 @@ baseband mismatch figures from the model's block benches. The other blocks are s
    * - Modulator offset into the 200 kOhm source (uV)
      - -1.48
      - -0.53
-     - 2.36
+     - 1.73
      - ±5
    * - 400 kHz line at the biquad input (uV)
      - 0.46
@@ -301,13 +330,13 @@ baseband mismatch figures from the model's block benches. The other blocks are s
      - at most 5
    * - Modulator offset under mismatch, 3 sigma of 30 (uV)
      - -6.68
-     - -4.03
-     - 9.59
+     - -4.04
+     - 8.98
      - ±8 (pending at fast)
    * - Baseband offset under mismatch, GAIN low / high, 3 sigma of 30 (uV)
      - -0.70 / -6.95
      - -0.84 / -8.30
-     - -1.01 / -10.1
+     - -1.01 / -10.0
      - ±20
    * - Low-pass gain at 1.08 V and 85 C (dB)
      -
@@ -494,7 +523,7 @@ channel configuration. The other blocks stay schematic with estimated wire loads
      - Matching
    * - modulator
      - 15 338
-     - 272
+     - 266
      - the transmission gates in an NMOS row and a PMOS row mirrored about the INP/INN axis,
        the input capacitors one checkerboard array of eight 25.5 um units, the two clock
        drivers side by side, and each input coupled alike to phase and chopb
@@ -510,7 +539,7 @@ channel configuration. The other blocks stay schematic with estimated wire loads
 .. image:: layout_biquad.png
    :width: 45 %
 
-Areas and wiring come from the blocks' own configurations in the CI run of commit 701ea9d. The
+Areas and wiring come from the blocks' own configurations in the CI run of commit 4d06d9c. The
 pictures are drawn from the built GDS by ``make pictures``.
 
 How the figures were made

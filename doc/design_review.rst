@@ -297,7 +297,7 @@ stand in ``signoff/pending``.
        model run at GAIN low takes its back bench again at GAIN high, so both gains read the
        same samples.
      - ``offset_mismatch_corners`` and ``offset_mismatch_corners_gain_high`` (30 samples), and
-       a goal of 10 uV at GAIN low (9.65 uV at fast in the CI run of 701ea9d).
+       a goal of 10 uV at GAIN low (9.04 uV at fast in the CI run of 4d06d9c).
    * - D9
      - The model's offset was the detector node's measured mean, with a time constant of
        0.86 ns.
@@ -364,8 +364,8 @@ plan. The plan holds each fix. Only E8 touches a part that is built.
      - serious
      - The macro's row is a short bench around the PD edges; the long runs keep the sequencer
        in d_cosim.
-     - Not built yet (macro). CI prints its wall and CPU time: 33.0 minutes and 237.9
-       CPU-minutes for 701ea9d, over the 30 minutes and 150 CPU-minutes it should take.
+     - Not built yet (macro). CI prints its wall and CPU time: 20.1 minutes and 143.1
+       CPU-minutes for 4d06d9c, within the 30 minutes and 150 CPU-minutes it should take.
    * - E4
      - A differential DC of the gm1 gates reaches the gyrator's inner node about 250 times
        larger, and no bench saw the gates' settled level.

@@ -20,8 +20,8 @@ amplifier is needed.
 The modulator and the biquad are drawn in Magic, and their extracted netlists (with wiring
 capacitance, each device's parallel fingers merged) replace the schematics in every channel
 bench. The other blocks are schematic with estimated wire loads. The figures below come from one
-run of `.ci/run` on a clean clone of commit 701ea9d, with an empty HOME. It ended with exit 0 in
-33.0 minutes on 8 cores and 237.9 CPU-minutes. The channel configuration ended in SIGNOFF OPEN:
+run of `.ci/run` on a clean clone of commit 4d06d9c, with an empty HOME. It ended with exit 0 in
+20.1 minutes on 8 cores and 143.1 CPU-minutes. The channel configuration ended in SIGNOFF OPEN:
 every locked row is met at every corner, and what fails is on the pending list (below). The
 modulator and biquad configurations end OPEN on rows whose benches hold the undrawn bias cell and
 MFB stage.
@@ -30,28 +30,32 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fa
 
 | Figure | Bench | Source | tt | slow | fast | Limit |
 |---|---|---|---|---|---|---|
-| Gain at READY (dB) | channel | extracted core | 61.3 | 61.1 | 59.4 | 55 to 65 |
+| Gain at READY (dB) | channel | extracted core | 61.3 | 61.1 | 59.2 | 55 to 65 |
 | DC gain, GAIN low (dB) | channel | extracted core | 61.6 | 61.1 | 58.9 | 55 to 65 |
-| Residual input offset (uV) | channel | extracted core | -1.40 | -0.14 | 2.70 | ±20 (stretch ±5) |
-| Residual input offset, GAIN high (uV) | channel | extracted core | -1.39 | -0.14 | 2.72 | ±20 |
-| Offset under mismatch, 3 sigma of 30 (uV) | model | model on extracted block benches | -6.77 | -4.13 | 9.65 | ±20 (stretch ±5, goal ±10) |
-| Offset under mismatch, GAIN high, 3 sigma of 30 (uV) | model | model on extracted block benches | -10.3 | -9.44 | 13.9 | ±20 |
+| Residual input offset (uV) | channel | extracted core | -1.41 | -0.14 | 1.81 | ±20 (stretch ±5) |
+| Residual input offset, GAIN high (uV) | channel | extracted core | -1.41 | -0.14 | 1.86 | ±20 |
+| Offset under mismatch, 3 sigma of 30 (uV) | model | model on extracted block benches | -6.77 | -4.13 | 9.04 | ±20 (stretch ±5, goal ±10) |
+| Offset under mismatch, GAIN high, 3 sigma of 30 (uV) | model | model on extracted block benches | -10.3 | -9.45 | 13.3 | ±20 |
 | Output -3 dB bandwidth (kHz) | model | model | 5.39 | 3.87 | 8.04 | at least 3 |
 | Model less transistor DC gain (dB) | agreement | model and extracted core | +0.06 | -0.03 | +0.08 | ±0.5 |
-| Wake-up to 1 % of the raw output (us) | channel | extracted core | 243 | 313 | 161 | 1000 |
-| Chop residue, peak to peak (% of output) | channel | extracted core | 0.12 | 0.05 | 0.65 | 1 |
+| Wake-up to 1 % of the raw output (us) | channel | extracted core | 238 | 311 | 197 | 1000 |
+| Chop residue, peak to peak (% of output) | channel | extracted core | 0.12 | 0.05 | 0.67 | 1 |
 | Active power (uW) | supply | extracted core, sequencer as kit cells | 40.9 | | | 60 |
 | Power-down current (uA) | supply | extracted core, sequencer as kit cells | 0.142 | 0.108 | 0.991 | 1 |
-| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | extracted core | 26.7 | 29.1 | 32.6 | 40 (stretch 25) |
-| Input noise at 1.08 V and 85 C (nV/rtHz) | noise | extracted core | | 36.9 | 33.5 | 40 |
-| Input noise at 0.3 / 0.9 V common mode (nV/rtHz) | noise | extracted core | 26.0 / 26.4 | 26.6 / 26.7 | 32.4 / 32.7 | 40 |
-| Modulator offset into the source (uV) | modulator | extracted modulator | -1.48 | -0.53 | 2.36 | ±5 |
+| Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | extracted core | 26.7 | 29.1 | 32.5 | 40 (stretch 25) |
+| Input noise at 1.08 V and 85 C (nV/rtHz) | noise | extracted core | | 36.7 | 33.4 | 40 |
+| Input noise, gates settled on leakage (nV/rtHz) | noise_settled | extracted core | 26.8 | | 32.5 | 40 |
+| Input noise at 1.08 V and 85 C, gates settled on leakage (nV/rtHz) | noise_settled | extracted core | | 36.6 | 33.4 | 40 |
+| Settled gates against VCM (mV) | noise_settled | extracted core | +20.8 | | +12.9 | |
+| Settled gates against VCM at 1.08 V and 85 C (mV) | noise_settled | extracted core | | -9.8 | -1.1 | |
+| Input noise at 0.3 / 0.9 V common mode (nV/rtHz) | noise | extracted core | 26.0 / 26.4 | 26.6 / 26.7 | 32.3 / 32.6 | 40 |
+| Modulator offset into the source (uV) | modulator | extracted modulator | -1.48 | -0.53 | 1.73 | ±5 |
 | 400 kHz line at the biquad input (uV) | modulator | extracted modulator | 0.46 | 0.21 | 1.07 | 5 |
-| Modulator offset at 0.3 / 0.9 V common mode (uV) | modulator | extracted modulator | 6.43 / -10.8 | 0.35 / -2.54 | 74.0 / -43.4 | ±5 (pending) |
-| Modulator offset with a 1 MOhm source (uV) | modulator | extracted modulator | -6.52 | -2.32 | 10.2 | ±20 (goal ±5, pending) |
-| Modulator offset under mismatch, 3 sigma (uV) | model | extracted modulator | -6.68 | -4.03 | 9.59 | ±8 (pending) |
-| Baseband offset under mismatch, GAIN low / high, 3 sigma (uV) | model | schematic | -0.70 / -6.95 | -0.84 / -8.30 | -1.01 / -10.1 | ±20 |
-| Biquad f0 (kHz), Q | biquad | extracted biquad | 240, 0.41 | 190, 0.40 | 300, 0.43 | Q at most 3 |
+| Modulator offset at 0.3 / 0.9 V common mode (uV) | modulator | extracted modulator | 6.43 / -10.8 | 0.35 / -2.54 | 73.4 / -44.0 | ±5 (pending) |
+| Modulator offset with a 1 MOhm source (uV) | modulator | extracted modulator | -6.53 | -2.32 | 7.50 | ±20 (goal ±5, pending) |
+| Modulator offset under mismatch, 3 sigma (uV) | model | extracted modulator | -6.68 | -4.04 | 8.98 | ±8 (pending) |
+| Baseband offset under mismatch, GAIN low / high, 3 sigma (uV) | model | schematic | -0.70 / -6.95 | -0.84 / -8.30 | -1.01 / -10.0 | ±20 |
+| Biquad f0 (kHz), Q | biquad | extracted biquad | 240, 0.41 | 190, 0.40 | 302, 0.43 | Q at most 3 |
 | Biquad inner node and gain under mismatch, 3 sigma | biquad | extracted biquad | | ±21.9 mV, 40.5 to 44.3 dB | | ±100 mV, 39.4 to 45.4 dB |
 | MFB Q | mfb | schematic | 0.54 | 0.54 | 0.53 | 2 |
 | Low-pass -3 dB frequency (kHz) | lowpass | schematic | 5.84 | 4.15 | 8.88 | 3.6 |
@@ -72,25 +76,30 @@ second time at GAIN high (model document, section Offset). The noise is an estim
 ngspice has no periodic noise analysis and its devices are silent in transient. It is referred
 to the demodulated gain of that held chain (`held_gain_db`), so noise and gain pass the same
 held load. The model carries the noise through the chopped load as it carries the signal
-(model document, section Noise).
+(model document, section Noise). The noise rows hold the biquad gates at VCM, as RST leaves
+them. Once RST falls only the modulator's pseudo-resistors hold those gates, and within seconds
+leakage and gm1's gate current move them to a new level. The settled rows take a true operating
+point with RST low and no hold, which gives that level. At -20 C the gates conduct less than
+gmin and have no operating point without a hold, so the slow corner runs them at 85 C only.
 
-The modulator's two clock lines now come from delay-matched paths, and its layout couples each
-input alike to both. The first clock section and layout left a 400 kHz line of 35 uV at the
+The pseudo-resistors and reset PMOS that hold the biquad gates sit in n-wells on VCM, so the
+settled gates stay within 21 mV of VCM (design failures, Noise at 1.08 V and 85 C). The
+modulator's two clock lines come from delay-matched paths, and its layout couples each input
+alike to both. The first clock section and layout left a 400 kHz line of 35 uV at the
 biquad input at fast, which gave the channel 1.59 % of chop residue in the CI run of c0bd1f4
 (design failures, Modulator). The offsets at 0.3 and 0.9 V of common mode at fast, the
 modulator's mismatch offset at fast and the offset goal with a 1 MOhm source stay open, each
 with its three attempts in the design failures. Note that the power-down current at fast has
 0.9 % left, and most of it is the sequencer's kit cells (the sequencer document).
 
-CI ran for 33.0 minutes and 237.9 CPU-minutes, against the 30 minutes and 150 CPU-minutes
-it should take. The channel bench's six transients cost most of it (about 20 minutes each at
-GAIN low and 16 at GAIN high, run side by side), then the model's 183 runs of about 30 CPU
-seconds each, the supply bench and the agreement bench. The previous run (commit c0bd1f4) took
-42.0 minutes and 297.9 CPU-minutes. Since then the channel bench steps as soon as its readings
-allow (0.9 ms at GAIN low, 0.55 ms at GAIN high, a 0.5 ms second plateau), the model reads its
-GAIN-high figures from the same runs, and the three configurations run side by side. The
-signoff command starts the GAIN-high channel runs only after the jobs of every locked row, so
-they end about 3 minutes after the others.
+CI ran for 20.1 minutes and 143.1 CPU-minutes, within the 30 minutes and 150 CPU-minutes it
+should take. The channel bench's six transients cost most of it (about 13 minutes each at GAIN
+low and 8 at GAIN high, run side by side), then the model's 93 runs, the supply bench and the
+agreement bench. The signoff command starts the GAIN-high channel runs only after the jobs of
+every locked row, so they end about 4 minutes after the others. The previous run (commit
+701ea9d) took 33.0 minutes and 237.9 CPU-minutes, with about 20 and 16 minutes a channel
+transient. The commits between the two leave the channel bench and the size of its netlists as
+they were, and the cause of the difference has not been traced.
 
 The datasheet (`doc/datasheet.rst`) gives the curves, the input range and the detector source and
 common-mode range, and the corners document (`doc/corners.rst`) the crossings of the
