@@ -521,8 +521,8 @@ proc bias_side {side} {
     mrect $side metal2 7.86 69.325 8.14 70.1
     mrect $side metal2 7.86 74.325 8.14 75.1
 
-    # Well ties on VCM, from the reset PMOS ring's top edge to the VCM riser. On VDD the
-    # p+/n-well junctions on OUTP leaked enough at 85 C to lift the biquad gates 339 mV.
+    # Well ties on VCM, from the reset PMOS ring's top edge to the VCM riser. A well on VDD
+    # would leak through the p+ junctions on OUTP and lift the biquad gates at 85 C.
     mrect $side metal1 8.9 68.8 17.3 69.2
     mvia $side 1 7.28 69.84
 }

@@ -107,7 +107,7 @@ rhold_bn xcore.xmodulator.bn xcore.vcm 10g noisy=0
 
 # Settled: nothing holds those nodes, so the operating point with RST low is where junction
 # leakage and gm1's gate current balance the pseudo-resistors, which the chip reaches seconds
-# after every wake-up. Only hot corners have one.
+# after every wake-up. At -20 C the pseudo-resistors conduct less than gmin and there is none.
 SETTLED = """* biquad gates and pseudo-resistor midpoints free, settled on leakage
 """
 
