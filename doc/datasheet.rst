@@ -214,12 +214,12 @@ in the README. A figure marked with a run name comes from that run of a make tar
      - +0.08
      - ±0.5
      - agreement bench (model against a transient of the channel core), CI
-   * - Chop residue on the output, peak to peak (% of output)
+   * - Chop residue on the output, peak to peak (% of output), INN through 1 kOhm
      - 0.12
      - 0.05
      - 0.67
      - 1
-     - channel bench, CI
+     - channel bench, CI (over 1 % at fast with INN on a stiff reference)
    * - Low-pass -3 dB frequency (kHz)
      - 5.84
      - 4.15
@@ -240,8 +240,11 @@ the gates to the settled level in the table. The settled rows take that level fr
 point with RST low and no hold. At -20 C the gates have no operating point without a hold, so
 the slow corner runs them at 85 C only. The power-down current includes the
 sequencer as routed kit cells (136, 107 and 856 nA of it at tt, slow and fast), so at fast it has
-only 0.9 % left. The chop residue is the peak-to-peak output over the 30 chop periods before the
-input step, as a share of the plateau, with 50 uV in.
+only 0.9 % left. The channel bench's detector model is a DC source behind 200 kOhm into INP,
+1 pF across INP and INN, and INN driven from the 0.6 V reference through 1 kOhm, and every
+channel bench figure is taken with it. The chop residue is the peak-to-peak output over the 30
+chop periods before the input step, as a share of the plateau, with 50 uV in. With INN on a stiff
+reference instead of the 1 kOhm, the residue is larger, and at fast it is over 1 %.
 
 The model's figures at the three corners, from the same CI run (model bench, nominal devices),
 are 61.62, 61.06 and 59.00 dB of DC gain, against 61.55, 61.10 and 58.92 dB from the agreement

@@ -39,7 +39,7 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, high passives) and fa
 | Output -3 dB bandwidth (kHz) | model | model | 5.39 | 3.87 | 8.04 | at least 3 |
 | Model less transistor DC gain (dB) | agreement | model and extracted core | +0.06 | -0.03 | +0.08 | ±0.5 |
 | Wake-up to 1 % of the raw output (us) | channel | extracted core | 238 | 311 | 197 | 1000 |
-| Chop residue, peak to peak (% of output) | channel | extracted core | 0.12 | 0.05 | 0.67 | 1 |
+| Chop residue, peak to peak (% of output), INN driven from the reference through 1 kOhm; over 1 % at fast with INN on a stiff reference | channel | extracted core | 0.12 | 0.05 | 0.67 | 1 |
 | Active power (uW) | supply | extracted core, sequencer as kit cells | 40.9 | | | 60 |
 | Power-down current (uA) | supply | extracted core, sequencer as kit cells | 0.142 | 0.108 | 0.991 | 1 |
 | Input noise at 100 Hz (nV/rtHz), .noise estimate | noise | extracted core | 26.7 | 29.1 | 32.5 | 40 (stretch 25) |
