@@ -10,7 +10,6 @@ noise at the output.
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +18,7 @@ import numpy as np
 
 from measure.operating_point import run_deck
 from measure.waves import WaveError, read_table
+from model.decks import echoed
 # the folding code lives with the model, which uses it too
 from model.folding import (demodulated_gain, folded_density, harmonic_weights,  # noqa: F401
                            interpolate_complex, interpolate_density)
@@ -75,7 +75,8 @@ set wr_vecnames
 op
 let gate_cm_mv = ((v(xcore.modp) + v(xcore.modn)) / 2 - v(xcore.vcm)) * 1000
 let gate_dm_mv = (v(xcore.modp) - v(xcore.modn)) * 1000
-echo "gate levels: $&gate_cm_mv $&gate_dm_mv"
+echo "gate_cm_mv = $&gate_cm_mv"
+echo "gate_dm_mv = $&gate_dm_mv"
 alter rdetector 1
 ac dec 100 1k 4meg
 let response_re = real(v(xcore.mfbp) - v(xcore.mfbn))
@@ -111,21 +112,10 @@ rhold_bn xcore.xmodulator.bn xcore.vcm 10g noisy=0
 SETTLED = """* biquad gates and pseudo-resistor midpoints free, settled on leakage
 """
 
-GATE_LEVELS = re.compile(r"^gate levels: (\S+) (\S+)[ \t]*$", re.M)
-
-
 def gate_levels(log):
     """Common-mode and differential DC of the biquad gates (mV) echoed by one phase's deck."""
-    found = GATE_LEVELS.findall(log)
-    if len(found) != 1:
-        raise WaveError(f"{len(found)} gate level lines in the log, expected one")
-    try:
-        common, difference = (float(word) for word in found[0])
-    except ValueError:
-        raise WaveError(f"gate levels {' '.join(found[0])!r} are not numbers") from None
-    if not (math.isfinite(common) and math.isfinite(difference)):
-        raise WaveError("a gate level is not finite")
-    return common, difference
+    found = echoed(log, ["gate_cm_mv", "gate_dm_mv"])
+    return found["gate_cm_mv"], found["gate_dm_mv"]
 
 
 def farther(first, second):

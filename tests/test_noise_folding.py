@@ -139,22 +139,22 @@ def test_deck_holds_the_gates_unless_settled():
 
 
 def test_gate_levels_read_from_the_log():
-    log = "Circuit: x\ngate levels: 3.390000e+02 -1.250000e-01\nNo. of Data Rows : 1\n"
+    log = "Circuit: x\ngate_cm_mv = 3.390000e+02\ngate_dm_mv = -1.250000e-01\nNo. of Data Rows : 1\n"
     assert noise.gate_levels(log) == (339.0, -0.125)
 
 
 def test_missing_or_repeated_gate_levels_fail():
-    with pytest.raises(WaveError, match="0 gate level lines"):
-        noise.gate_levels("Circuit: x\n")
-    with pytest.raises(WaveError, match="2 gate level lines"):
-        noise.gate_levels("gate levels: 1 2\ngate levels: 1 2\n")
+    with pytest.raises(WaveError, match="found 0"):
+        noise.gate_levels("Circuit: x\ngate_dm_mv = 2\n")
+    with pytest.raises(WaveError, match="found 2"):
+        noise.gate_levels("gate_cm_mv = 1\ngate_dm_mv = 2\ngate_cm_mv = 1\n")
 
 
 def test_garbled_gate_levels_fail():
-    with pytest.raises(WaveError, match="not numbers"):
-        noise.gate_levels("gate levels: 3.39e+02 oops\n")
+    with pytest.raises(WaveError, match="not a number"):
+        noise.gate_levels("gate_cm_mv = 3.39e+02\ngate_dm_mv = oops\n")
     with pytest.raises(WaveError, match="not finite"):
-        noise.gate_levels("gate levels: nan 0\n")
+        noise.gate_levels("gate_cm_mv = nan\ngate_dm_mv = 0\n")
 
 
 def test_farther_level_in_both_orders():
