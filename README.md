@@ -99,7 +99,8 @@ agreement bench. The signoff command starts the GAIN-high channel runs only afte
 every locked row, so they end about 4 minutes after the others. The previous run (commit
 701ea9d) took 33.0 minutes and 237.9 CPU-minutes, with about 20 and 16 minutes a channel
 transient. The commits between the two leave the channel bench and the size of its netlists as
-they were, and the cause of the difference has not been traced.
+they were, and the cause of the difference has not been traced. The run of 86f8278, which changed
+documents only, took 25.1 minutes and 179.1 CPU-minutes, over the 150 CPU-minutes.
 
 The datasheet (`doc/datasheet.rst`) gives the curves, the input range and the detector source and
 common-mode range, and the corners document (`doc/corners.rst`) the crossings of the
